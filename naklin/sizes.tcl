@@ -1,0 +1,66 @@
+namespace eval naklin::sizes {}
+
+# design/sizes.tcl as a dict of device -> {param value}, read in a safe interpreter.
+proc naklin::sizes::read {path} {
+    if {![file readable $path]} { error "$path: no such sizes file" }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    set reader [interp create -safe]
+    try {
+        $reader eval $text
+        if {![$reader eval {array exists size}]} { error "$path: sets no size(...)" }
+        set entries [$reader eval {array get size}]
+    } on error message {
+        error "$path: $message"
+    } finally {
+        interp delete $reader
+    }
+    set sizes [dict create]
+    foreach {key value} $entries {
+        if {![regexp {^([A-Za-z][A-Za-z0-9_]*)\.(w|l|nf)$} $key -> device param]} {
+            error "$path: size($key) is not DEVICE.w, .l or .nf"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: size($key) = '$value' is not a positive number"
+        }
+        dict set sizes $device $param $value
+    }
+    return $sizes
+}
+
+# Compare the sizes with the instances X<device> of the netlists. Finger width and length
+# are in um, and nf is the instance's m. Returns a list of differences, empty when equal.
+proc naklin::sizes::compare {sizes instances} {
+    set differences {}
+    set scale {w 1e-6 l 1e-6 nf 1}
+    set key {w w l l nf m}
+    dict for {device params} $sizes {
+        set name X$device
+        if {![dict exists $instances $name]} {
+            lappend differences "$device: no instance $name in the netlists"
+            continue
+        }
+        set have [dict get $instances $name params]
+        dict for {param value} $params {
+            set spice [dict get $key $param]
+            set want [expr {$value * [dict get $scale $param]}]
+            if {![dict exists $have $spice]} {
+                if {$param eq "nf" && $value == 1} continue
+                lappend differences "$device: $name has no $spice= (sizes say $value)"
+                continue
+            }
+            set got [dict get $have $spice]
+            if {abs($got - $want) > 1e-9 * abs($want)} {
+                lappend differences "$device: $spice is [format %g $got] in $name, [format %g $want] in the sizes"
+            }
+        }
+    }
+    dict for {name instance} $instances {
+        set device [string range $name 1 end]
+        if {![dict exists $sizes $device]} {
+            lappend differences "$name in [dict get $instance cell] has no entry in the sizes"
+        }
+    }
+    return $differences
+}

@@ -1,0 +1,6 @@
+* test input: a garbled parameter
+.subckt pair a b c VSS
+XMa a b c VSS sg13_lv_nmos w=1.8uu= l=0.13u
++ m=4
+XRb c VSS VSS rppd w=0.5u l=9.6u b=0
+.ends pair
