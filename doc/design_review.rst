@@ -44,9 +44,13 @@ the part lands.
      - high
      - Mismatch samples search two codes either side, the code table reuses evaluations,
        bias time constants stay under 5 ns.
-     - The first landing measures signoff's own checks (closing note of issue 2). The
-       extracted two-tone run is measured with the twotone bench (pending
-       ``naklin:bench:twotone``).
+     - Measured on lna_cg and lna_gm in the ``.ci/run`` of the first landing, on a clean
+       clone: drc 7.2 s, lvs 0.6 s, pex 0.6 s, faults 2.9 s, the whole run 16 s. In a
+       scratch run of ``signoff sim`` with a short transient deck on lna_gm, the nominal
+       run and four mismatch samples took 8.7 s together against 5.6 s for the nominal
+       alone, and their logs closed within a second of each other, so bench runs go side
+       by side. The extracted
+       two-tone run is timed with the twotone bench (pending ``naklin:bench:twotone``).
    * - DR5
      - LL = 4 nH cannot form the output L-match, and S22 is near -4 dB.
      - medium

@@ -64,8 +64,9 @@ proc strip_x {x0 k} {
 
 # Groups are placed so that their diffusion runs from y = 0.18 to 0.18 + w. The generator
 # draws the gate bar 0.19 um lower when it is at the bottom, so that group is raised.
-proc nmos_group {name x nf w gate_side} {
-    set common [list w $w l 0.13 nf $nf guard 0 doports 0 conn_gates 1 \
+proc nmos_group {name x nf w l gate_side} {
+    if {$l != 0.13} { error "$name: the finger geometry here is Magic's at l = 0.13 um, not $l" }
+    set common [list w $w l $l nf $nf guard 0 doports 0 conn_gates 1 \
                     viagate 0 viasrc 100 viadrn 100]
     if {$gate_side eq "top"} {
         device sg13_lv_nmos $name $x 0 {*}$common topc 1 botc 0

@@ -7,7 +7,7 @@ set nf $size(Mcg.nf)
 if {$nf % 2 != 0} { error "lna_cg: Mcg needs an even number of fingers" }
 
 # Mcg, source strips down to mid and drain strips up to drain
-nmos_group xMcg 0 $nf $w top
+nmos_group xMcg 0 $nf $w $size(Mcg.l) top
 set width [group_width $nf]
 set drain_y1 [expr {$w + 1.0}]
 set drain_y2 [expr {$w + 1.6}]

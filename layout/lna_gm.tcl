@@ -2,7 +2,8 @@
 # ptap guard ring on VSS. Mm and Mex share the source DEG and the drain mid.
 
 set w $size(Mex.w)
-if {$size(Mm.w) != $w} { error "lna_gm: Mm and Mex must have the same finger width" }
+set l $size(Mex.l)
+if {$size(Mm.w) != $w || $size(Mm.l) != $l} { error "lna_gm: Mm and Mex must have the same finger width and length" }
 set mm_quarter [expr {$size(Mm.nf) / 4}]
 set mex_half [expr {$size(Mex.nf) / 2}]
 if {$mm_quarter * 4 != $size(Mm.nf) || $mex_half * 2 != $size(Mex.nf)} {
@@ -20,7 +21,7 @@ set groups {}
 set index 0
 foreach {role nf side} $row {
     set name x${role}$index
-    nmos_group $name $x $nf $w $side
+    nmos_group $name $x $nf $w $l $side
     lappend groups [list $role $nf $x]
     set x [expr {$x + [group_width $nf] + $gap}]
     incr index

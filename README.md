@@ -56,7 +56,7 @@ It is never edited here.
 | cell | contents | ports |
 |---|---|---|
 | lna_gm | Mm (16 fingers of 1.8 um) and Mex (4 fingers) in a mirror-symmetric row A4 B2 A8 B2 A4, a dummy group at each end, a ptap guard ring on VSS | gate, gex, DEG, mid, VSS |
-| lna_cg | Mcg (16 fingers of 1.8 um) in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, 5.0 kOhm) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS |
+| lna_cg | Mcg (16 fingers of 1.8 um) in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, w = 0.5 um, l = 9.6 um, 5.0 kOhm in the ngspice run of `tests/rsub.test` at tt) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS |
 
 The sizes are the first cut of the hand numbers in the architecture until `naklin size`
 replaces them.
