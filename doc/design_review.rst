@@ -45,7 +45,7 @@ the part lands.
      - Mismatch samples search two codes either side, the code table reuses evaluations,
        bias time constants stay under 5 ns.
      - Measured on lna_cg and lna_gm in the ``.ci/run`` of the first landing, on a clean
-       clone: drc 7.2 s, lvs 0.6 s, pex 0.6 s, faults 2.9 s, the whole run 16 s. In a
+       clone: drc 8.8 s, lvs 0.6 s, pex 0.6 s, faults 2.6 s, the whole run 17 s. In a
        scratch run of ``signoff sim`` with a short transient deck on lna_gm, the nominal
        run and four mismatch samples took 8.7 s together against 5.6 s for the nominal
        alone, and their logs closed within a second of each other, so bench runs go side
