@@ -62,8 +62,9 @@ proc strip_x {x0 k} {
     return [expr {$x0 + 0.05 + $k * $finger(pitch)}]
 }
 
-# Groups are placed so that their diffusion runs from y = 0.18 to 0.18 + w. The generator
-# draws the gate bar 0.19 um lower when it is at the bottom, so that group is raised.
+# Groups are placed so that their diffusion runs from y = 0.18 to 0.18 + w. With the gate
+# bar at the bottom the generator draws the diffusion 0.19 um higher, so that group is
+# placed 0.19 um lower.
 proc nmos_group {name x nf w l gate_side} {
     if {$l != 0.13} { error "$name: the finger geometry here is Magic's at l = 0.13 um, not $l" }
     set common [list w $w l $l nf $nf guard 0 doports 0 conn_gates 1 \
