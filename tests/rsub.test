@@ -7,7 +7,7 @@ proc rsub_ohm {} {
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set work [makeDirectory rsub_work]
     file copy -force $kit/.spiceinit $work/.spiceinit
-    set deck [makeFile [join [list \
+    makeFile [join [list \
         "Rsub value at tt" \
         ".lib cornerRES.lib res_typ" \
         "V1 bcg 0 1" \
@@ -24,6 +24,7 @@ proc rsub_ohm {} {
     if {[regexp -nocase {error} $output] || ![regexp {rsub_ohm = (\S+)} $output -> value]} {
         error "ngspice gave no Rsub value:\n$output"
     }
+    removeDirectory rsub_work
     return $value
 }
 
