@@ -18,7 +18,7 @@ proc rsub_ohm {} {
         "let rsub = -1/i(V1)" \
         "echo \"rsub_ohm = \$&rsub\"" \
         ".endc" \
-        ".end"] \n] rsub.sp $work]
+        ".end"] \n] rsub.sp $work
     set env(PDK) ihp-sg13g2
     set output [exec sh -c "cd $work && ngspice -b rsub.sp 2>&1"]
     if {[regexp -nocase {error} $output] || ![regexp {rsub_ohm = (\S+)} $output -> value]} {
