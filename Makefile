@@ -1,5 +1,5 @@
 # Naklin LNA flow. `make` builds the layouts and signs them off, `make check` also runs
-# the tcltest suite.
+# the guard-ring check and the tcltest suite.
 
 KIT ?= ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 CELLS := lna_cg lna_gm
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout test signoff check clean kit
+.PHONY: all layout check-guard test signoff check clean kit
 
 all: layout signoff
 
@@ -24,6 +24,17 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl layout/extblock.py
 	@test -f $@ || { echo "make: Magic wrote no $@" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# Magic's own messages go to the log, and the check's lines, which start with "guard:", are
+# shown. A run that ends without the check's last line is a failure.
+check-guard: layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_guard.tcl layout/rings.tcl build/gds \
+	    $(CELLS) > build/check_guard.log 2>&1; status=$$?; \
+	grep '^guard:' build/check_guard.log; \
+	if [ $$status -eq 0 ] && ! grep -q '^guard: [0-9]* of [0-9]* rings closed' build/check_guard.log; then status=1; fi; \
+	if [ $$status -ne 0 ] && ! grep -q '^guard: FAIL' build/check_guard.log; then \
+	    echo "check-guard: Magic stopped without a result" >&2; tail -n 20 build/check_guard.log >&2; status=1; fi; \
+	exit $$status
+
 test:
 	tclsh tests/all.tcl
 
@@ -32,6 +43,7 @@ signoff: layout
 
 check: layout
 	@status=0; \
+	$(MAKE) -s check-guard || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/lna.toml || status=1; \
 	exit $$status

@@ -143,3 +143,24 @@ Layout faults of the first cells
        in the layout of lna_cg.
      - signoff's lvs check catches it (``[[fault]] body_strap``). Its IIP3 half waits for
        the twotone bench (pending ``naklin:fault:body_strap_iip3``).
+   * - L2
+     - A guard ring drawn with a gap, or one of two rings on the same net deleted, leaves the
+       netlist unchanged, so extraction and LVS cannot see it (architecture, Layout).
+     - medium
+     - ``make check-guard`` reads every built GDS into Magic and confirms that each ring of
+       ``layout/rings.tcl`` is present and closed around what it guards. A new cell adds its
+       rings there.
+     - ``tests/guard.test`` on generated layouts (a gap of 0.01 um, halves that touch only at
+       corners, a ring 2.99 and 3.01 um away against 3 um, a shape outside or under the ring,
+       a slanted edge, damaged files and ring lists), and the planted fault ``guard_ring_deleted``, which
+       signoff's faults check catches (the check prints ``lna_cg: ring nwell_tie is
+       missing``).
+   * - L3
+     - The plan asks for our own scripts to measure LU.b and the wide-line spacing rules again.
+       signoff's drc already runs the kit's KLayout deck, whose logs show LU.b in its front-end
+       pass and M1.e, M1.f, M2.e to M5.f and TM2.bR in its back-end pass, and the project
+       never writes a check that signoff makes.
+     - low
+     - None. No own script is written for these rules.
+     - signoff's drc on every cell. Magic's DRC in the build also reports LU.b, and a cell
+       with its ptap ring deleted does not build.

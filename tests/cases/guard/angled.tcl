@@ -1,0 +1,2 @@
+# A ring with a triangle that the check cannot read.
+ring angled guard ptap nmos 3.0

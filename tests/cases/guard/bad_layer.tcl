@@ -1,0 +1,2 @@
+# A ring on a layer that Magic does not know.
+ring closed guard ptapp nmos 3.0

@@ -1,0 +1,2 @@
+# A ring with a distance of zero.
+ring closed guard ptap nmos 0

@@ -1,0 +1,1 @@
+# A ring list with no ring.

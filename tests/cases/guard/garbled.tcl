@@ -1,0 +1,2 @@
+# A ring list with an unbalanced brace.
+ring closed guard {ptap nmos 3.0

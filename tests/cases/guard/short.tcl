@@ -1,0 +1,2 @@
+# A ring without its distance.
+ring closed guard ptap nmos

@@ -11,7 +11,7 @@ machine's `signoff` command.
 
 ```
 make          # builds every layout from source and runs signoff run signoff/lna.toml
-make check    # the same, with the tcltest suite between the two
+make check    # the same, with the guard-ring check and the tcltest suite before signoff
 ```
 
 `make` runs on the default kit, `KIT=ihp-sg13g2`. CI runs `.ci/run`, which calls
@@ -26,7 +26,7 @@ and that list is printed by CI.
 
 | tool | use |
 |---|---|
-| Magic 8.3 with the kit's magicrc | layout from `layout/*.tcl`, Magic DRC while building |
+| Magic 8.3 with the kit's magicrc | layout from `layout/*.tcl`, Magic DRC while building, the guard-ring check and its test layouts |
 | KLayout Python module (`$PYTHON_EXE`) | adds EXTBlock over rppd to the GDS, test layouts |
 | netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and simulation |
 | tclsh 8.6 with tcltest and tcllib | Naklin and its tests |
@@ -41,7 +41,7 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | folder | contents |
 |---|---|
 | `design/` | `sizes.tcl`, the device sizes, and the hand-written SPICE of each cell |
-| `layout/` | the Magic Tcl of each cell, shared helpers, the batch entry and `extblock.py` |
+| `layout/` | the Magic Tcl of each cell, shared helpers, the batch entry, `extblock.py`, the guard-ring list `rings.tcl` and its check `check_guard.tcl` |
 | `naklin/` | the Tcl package |
 | `signoff/` | the locked specification `lna.limits.toml`, `lna.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for inputs taken from elsewhere (none yet), `faults/` for planted faults |
@@ -60,3 +60,35 @@ It is never edited here.
 
 The sizes are the first cut of the hand numbers in the architecture until `naklin size`
 replaces them.
+
+## Guard rings
+
+Extraction cannot see a missing guard ring, so `make check-guard` (part of `make check`)
+reads every built GDS into Magic and confirms that each ring in `layout/rings.tcl` is present
+and closed around every shape of the layer it guards. A new cell adds its rings to that list.
+A ring is taken from the shapes of its layers that come within the listed distance of what it
+guards, and a walk from the guarded shapes through free space, corner to corner too, must not
+get out. The check prints the nearest distance from each closed ring to what it guards, and
+fails on a missing ring, a gap (with its place), a guarded shape left outside or crossed, a
+missing or damaged GDS, and an empty or garbled ring list. It reads rectangles only, so a
+ring or guarded shape with a slanted edge is refused rather than left out.
+
+| cell | ring | layers | guards | nearest (um) |
+|---|---|---|---|---|
+| lna_gm | guard | ptap | Mm, Mex and the dummies | 1.340 |
+| lna_cg | pwell_tie | ptap, on bcg | Mcg | 1.340 |
+| lna_cg | nwell | n-well wall over the nBuLay edge | Mcg | 2.840 |
+| lna_cg | nwell_tie | ntap, on VDD | Mcg | 3.340 |
+| lna_cg | rsub_tie | ptap, on VSS | Rsub | 1.000 |
+
+The distances are from `make check-guard` on the built cells, and each agrees with the
+geometry that the layout scripts draw (for lna_cg, the inner edge of the bcg ring lies at
+9.46 um and the last gate of Mcg ends at 8.12 um).
+
+The kit's latch-up rule LU.b and its wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and
+TM2.bR) are judged by signoff's drc, which runs the kit's KLayout deck with those rules. The
+architecture (Layout) asks for our own scripts to measure them again, but we never write a
+check that signoff makes, so there are none. Magic's DRC in the build also holds LU.b. In a
+scratch build with the ptap ring of lna_gm deleted, or the bcg ring of lna_cg, Magic reported
+LU.b errors and the cell did not build. That is why the planted fault of this check deletes the
+ntap tie of the n-well ring, which builds.
