@@ -1,5 +1,5 @@
-# Naklin LNA flow. `make` builds the layouts and signs them off, `make check` also runs
-# the guard-ring check and the tcltest suite.
+# Naklin LNA flow. `make` builds the layouts and the device curves and signs them off,
+# `make check` also runs the guard-ring check and the tcltest suite.
 
 KIT ?= ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
@@ -7,10 +7,11 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 CELLS := lna_cg lna_gm
 GDS := $(CELLS:%=build/gds/%.gds)
+JOBS ?= $(shell nproc)
 
-.PHONY: all layout check-guard test signoff check clean kit
+.PHONY: all layout curves update-curves check-guard test signoff check clean kit
 
-all: layout signoff
+all: layout curves signoff
 
 kit:
 	@test -f $(MAGICRC) || { echo "make: kit $(KIT) is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
@@ -23,6 +24,15 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl layout/extblock.py
 	    || { tail -n 20 build/gds/$*.log >&2; exit 1; }
 	@test -f $@ || { echo "make: Magic wrote no $@" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The device curves are rebuilt on every call, and signoff's rebuilt check holds them equal
+# to the committed ones in design/curves.
+curves: kit
+	tclsh bin/naklin characterise -kit $(KIT) -out build/curves -work build/characterise -jobs $(JOBS)
+
+update-curves: curves
+	rm -f design/curves/*.csv
+	cp build/curves/*.csv design/curves/
 
 # Magic's own messages go to the log, and the check's lines, which start with "guard:", are
 # shown. A run that ends without the check's last line is a failure.
@@ -38,10 +48,10 @@ check-guard: layout
 test:
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout curves
 	signoff run signoff/lna.toml
 
-check: layout
+check: layout curves
 	@status=0; \
 	$(MAKE) -s check-guard || status=1; \
 	tclsh tests/all.tcl || status=1; \

@@ -24,7 +24,11 @@ the part lands.
      - Mm is biased past its g3 zero (gm/ID near 7, VGS near 0.72 V, 1.6 mA). The first-cut
        sizes in ``design/sizes.tcl`` follow this. ``naklin size`` must stop when g3 of Mm is
        not negative at a corner from -40 to 85 C.
-     - Not built yet: the size step and its tcltest (pending ``naklin:tool:size``).
+     - The g3 zero of sg13_lv_nmos at every corner and temperature is in
+       ``design/curves/g3_zero.csv`` from ``naklin characterise`` (0.690 V and gm/ID = 7.74
+       at tt, 27 C, VDS = 0.5 V, against 0.685 V and 7.8 in the review). The stop rule was
+       replaced by the headroom rule in the second review (M2), and the size step that
+       reports the sign of g3 of Mm is not built yet (pending ``naklin:tool:size``).
    * - DR2
      - GT = 2 Gm^2 Rt Rs doubles the transducer gain, so S21 is 9.7 dB at tt and about
        8.5 dB at ss_hot.

@@ -20,10 +20,7 @@ proc naklin::spice::number {text} {
 # Instances of every subcircuit in a deck, as a dict of instance name ->
 # {cell CELL model MODEL nodes {...} params {key value ...}}. Values are in SI units.
 proc naklin::spice::instances {path} {
-    if {![file readable $path]} { error "$path: no such netlist" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [naklin::text $path "no such netlist"]
 
     # join continuation lines
     set lines {}

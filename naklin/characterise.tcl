@@ -1,0 +1,333 @@
+namespace eval naklin::characterise {
+    variable corners {tt ss ff sf fs}
+    variable temperatures {-40 27 85}
+    variable vds 0.5
+    variable finger 1.8
+    variable start -0.010
+    variable step 0.005
+    variable points 245
+    variable every 2
+    variable check_vgs 0.60
+    variable gm_limit 0.02
+    variable columns {vgs_v id_ua_um gm_id_v gm_ms_um gm_kit_ms_um cgg_ff_um ft_ghz g3_ma_v3_um}
+    variable probes {
+        gm_kit {@n.xdut.nsg13_lv_nmos[gm]}
+        cgg {@n.xdut.nsg13_lv_nmos[cgg] + @n.xdut.nsg13_lv_nmos[cgsol] + @n.xdut.nsg13_lv_nmos[cgdol]}
+    }
+}
+
+# One DC sweep of VGS at fixed VDS. The device sits between d, g and ground, and the probes
+# are vectors saved beside the drain current. Tolerances are tight because g3 is a third
+# derivative: at the default reltol single points are off by about 1e-3, and at -40 C the
+# weak-inversion current needs abstol below 1e-15.
+proc naklin::characterise::deck {title library device probes temp} {
+    variable vds
+    variable start
+    variable step
+    variable points
+    set stop [format %.3f [expr {$start + ($points - 1) * $step}]]
+    set lines [list "* $title"]
+    foreach line $library { lappend lines $line }
+    lappend lines ".temp $temp" ".options reltol=1e-7 abstol=1e-16" \
+        "Vd d 0 $vds" "Vg g 0 0" $device \
+        ".control" "set num_threads=1" "set strict_errorhandling" \
+        "set wr_vecnames" "set wr_singlescale" "option numdgt=15"
+    set saved {i(Vd)}
+    foreach {name expression} $probes {
+        foreach vector [regexp -all -inline {@[^\s\]]+\]} $expression] { lappend saved $vector }
+    }
+    lappend lines "save [join [lsort -unique $saved]]" "dc Vg $start $stop $step" "let id = -i(Vd)"
+    foreach {name expression} $probes { lappend lines "let $name = $expression" }
+    lappend lines "wrdata sweep.txt id [join [dict keys $probes]]" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc naklin::characterise::job {folder title library device probes temp} {
+    return [dict create folder $folder deck [deck $title $library $device $probes $temp] \
+        outputs sweep.txt]
+}
+
+# The sweep file of wrdata, held to the grid of the deck. Returns a dict of column lists
+# keyed vgs, id and the probe names.
+proc naklin::characterise::read_sweep {path names} {
+    variable start
+    variable step
+    variable points
+    set text [naklin::text $path "no sweep file"]
+
+    set lines [split [string trimright $text \n] \n]
+    set header [list v-sweep id {*}$names]
+    if {![llength $lines] || [regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        error "$path: header is not '$header'"
+    }
+    set columns [dict create vgs {} id {}]
+    foreach name $names { dict set columns $name {} }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path:$number: [llength $fields] fields where [llength $header] were expected"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} { error "$path:$number: '$field' is not a number" }
+        }
+        set index [expr {$number - 2}]
+        set want [expr {$start + $index * $step}]
+        if {abs([lindex $fields 0] - $want) > 1e-9} {
+            error "$path:$number: VGS is [lindex $fields 0], the sweep puts [format %.3f $want] V here"
+        }
+        dict lappend columns vgs $want
+        dict lappend columns id [lindex $fields 1]
+        foreach name $names field [lrange $fields 2 end] { dict lappend columns $name $field }
+    }
+    set rows [expr {[llength $lines] - 1}]
+    if {$rows != $points} { error "$path: $rows points where the sweep has $points (truncated)" }
+    return $columns
+}
+
+# gm and g3 from the swept current by five-point central differences, at every point
+# that has two neighbours on each side. g3 is one sixth of the third derivative of ID.
+proc naklin::characterise::derivatives {vgs id} {
+    set count [llength $id]
+    if {$count != [llength $vgs] || $count < 5} { error "derivatives need at least five points" }
+    set step [expr {double([lindex $vgs 1] - [lindex $vgs 0])}]
+    for {set k 1} {$k < $count} {incr k} {
+        if {abs([lindex $vgs $k] - [lindex $vgs $k-1] - $step) > 1e-9} {
+            error "derivatives need an even VGS step, and point $k breaks it"
+        }
+    }
+    set result [dict create vgs {} id {} gm {} g3 {}]
+    for {set k 2} {$k < $count - 2} {incr k} {
+        lassign [lrange $id $k-2 $k+2] below2 below1 centre above1 above2
+        dict lappend result vgs [lindex $vgs $k]
+        dict lappend result id $centre
+        dict lappend result gm [expr {($below2 - 8.0 * $below1 + 8.0 * $above1 - $above2) / (12.0 * $step)}]
+        dict lappend result g3 [expr {($above2 - 2.0 * $above1 + 2.0 * $below1 - $below2) / (12.0 * $step ** 3)}]
+    }
+    return $result
+}
+
+# The table of one corner, per um of width, at every $every-th point of the sweep.
+proc naklin::characterise::table {sweep width} {
+    variable columns
+    variable every
+    set derived [derivatives [dict get $sweep vgs] [dict get $sweep id]]
+    set rows {}
+    set index 0
+    foreach vgs [dict get $derived vgs] id [dict get $derived id] gm [dict get $derived gm] \
+        g3 [dict get $derived g3] {
+        set k [expr {$index + 2}]
+        if {$index % $every} {
+            incr index
+            continue
+        }
+        incr index
+        set gm_kit [lindex [dict get $sweep gm_kit] $k]
+        set cgg [lindex [dict get $sweep cgg] $k]
+        if {$id <= 0 || $cgg <= 0} {
+            error "drain current or gate capacitance is not positive at VGS = [format %.3f $vgs] V"
+        }
+        lappend rows [list [format %.3f $vgs] \
+            [format %.6g [expr {$id / $width * 1e6}]] \
+            [format %.6g [expr {$gm / $id}]] \
+            [format %.6g [expr {$gm / $width * 1e3}]] \
+            [format %.6g [expr {$gm_kit / $width * 1e3}]] \
+            [format %.6g [expr {$cgg / $width * 1e15}]] \
+            [format %.6g [expr {$gm / (2.0 * acos(-1) * $cgg) * 1e-9}]] \
+            [format %.6g [expr {$g3 / $width * 1e3}]]]
+    }
+    return [dict create columns $columns rows $rows derived $derived]
+}
+
+# Where g3 falls through zero, from positive to negative. Where it does so more than once,
+# the steepest fall is taken, because noise crossings in deep weak inversion are shallow.
+proc naklin::characterise::zero_crossing {vgs g3 gm_id} {
+    set best {}
+    set count 0
+    for {set k 1} {$k < [llength $g3]} {incr k} {
+        set before [lindex $g3 $k-1]
+        set after [lindex $g3 $k]
+        if {!($before > 0 && $after <= 0)} continue
+        incr count
+        set slope [expr {($after - $before) / ([lindex $vgs $k] - [lindex $vgs $k-1])}]
+        if {$best ne "" && $slope >= [dict get $best slope]} continue
+        set fraction [expr {double($before) / ($before - $after)}]
+        set at [expr {[lindex $vgs $k-1] + $fraction * ([lindex $vgs $k] - [lindex $vgs $k-1])}]
+        set ratio [expr {[lindex $gm_id $k-1] + $fraction * ([lindex $gm_id $k] - [lindex $gm_id $k-1])}]
+        set best [dict create slope $slope vgs $at gm_id $ratio]
+    }
+    if {$best eq ""} { return [dict create found 0 count 0] }
+    return [dict merge $best [dict create found 1 count $count]]
+}
+
+# The numerical gm against the kit's operating-point gm at one VGS of a table.
+proc naklin::characterise::check_gm {table {vgs ""} {limit ""}} {
+    variable check_vgs
+    variable gm_limit
+    if {$vgs eq ""} { set vgs $check_vgs }
+    if {$limit eq ""} { set limit $gm_limit }
+    set columns [dict get $table columns]
+    set at [lsearch -exact $columns vgs_v]
+    set numerical [lsearch -exact $columns gm_ms_um]
+    set kit [lsearch -exact $columns gm_kit_ms_um]
+    if {$at < 0 || $numerical < 0 || $kit < 0} { error "the table has no vgs_v, gm_ms_um or gm_kit_ms_um column" }
+    foreach row [dict get $table rows] {
+        if {abs([lindex $row $at] - $vgs) > 1e-6} continue
+        set ratio [expr {[lindex $row $numerical] / [lindex $row $kit] - 1.0}]
+        if {abs($ratio) > $limit} {
+            error [format "numerical gm is %+.2f%% off the kit's gm at VGS = %.3f V" [expr {100 * $ratio}] $vgs]
+        }
+        return $ratio
+    }
+    error "the table has no row at VGS = [format %.3f $vgs] V"
+}
+
+# A table written by write_table, read back strictly.
+proc naklin::characterise::read_table {path} {
+    set text [naklin::text $path "no table"]
+    set columns {}
+    set rows {}
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {[string index $line 0] eq "#"} continue
+        set fields [split $line ,]
+        if {![llength $columns]} {
+            set columns $fields
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "$path:$number: [llength $fields] fields where [llength $columns] were expected"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} { error "$path:$number: '$field' is not a number" }
+        }
+        lappend rows $fields
+    }
+    if {![llength $rows]} { error "$path: no rows" }
+    return [dict create columns $columns rows $rows]
+}
+
+proc naklin::characterise::write_table {path header columns rows} {
+    set handle [open $path w]
+    foreach line $header { puts $handle "# $line" }
+    puts $handle [join $columns ,]
+    foreach row $rows { puts $handle [join $row ,] }
+    close $handle
+}
+
+proc naklin::characterise::temperature_name {temp} {
+    return [string map {- m} $temp]
+}
+
+# Lengths of sg13_lv_nmos in the design's netlists, in um, with 0.13 um always in.
+proc naklin::characterise::design_lengths {folder} {
+    set lengths {0.13}
+    foreach path [lsort [glob -nocomplain -directory $folder *.spice]] {
+        dict for {name instance} [naklin::spice::instances $path] {
+            if {[dict get $instance model] ne "sg13_lv_nmos"} continue
+            if {![dict exists $instance params l]} { error "$path: $name has no l=" }
+            lappend lengths [format %.3f [expr {[dict get $instance params l] * 1e6}]]
+        }
+    }
+    set unique {}
+    foreach length $lengths {
+        set length [format %.3f $length]
+        if {$length ni $unique} { lappend unique $length }
+    }
+    return [lsort -real $unique]
+}
+
+proc naklin::characterise::main {arguments} {
+    variable corners
+    variable temperatures
+    variable finger
+    variable probes
+    variable vds
+    set options [dict create -out design/curves -work build/characterise -jobs 1 \
+        -kit $naklin::ngspice::kit -design design -lengths ""]
+    if {[llength $arguments] % 2} { error "characterise: options come in pairs: $arguments" }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "characterise: unknown option $key (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    set lengths [dict get $options -lengths]
+    if {$lengths eq ""} { set lengths [design_lengths [dict get $options -design]] }
+    foreach length $lengths {
+        if {![string is double -strict $length] || $length <= 0} { error "characterise: length '$length' is not a positive number" }
+    }
+
+    # one run per length, corner and temperature
+    set jobs {}
+    set runs {}
+    foreach length $lengths {
+        set tag l[format %.0f [expr {$length * 1000}]]
+        foreach corner $corners {
+            foreach temp $temperatures {
+                set name nmos_${tag}_${corner}_[temperature_name $temp]
+                set folder [file join [dict get $options -work] $name]
+                set device "Xdut d g 0 0 sg13_lv_nmos w=${finger}u l=${length}u ng=1"
+                lappend jobs [job $folder "sg13_lv_nmos L = $length um, mos_$corner, $temp C" \
+                    [list ".lib cornerMOSlv.lib mos_$corner"] $device $probes $temp]
+                lappend runs [list $name $folder $length $corner $temp]
+            }
+        }
+    }
+    naklin::ngspice::batch $jobs [dict get $options -jobs] [dict get $options -kit]
+
+    # tables and the g3 zero of each run
+    set tables {}
+    set zeros {}
+    foreach run $runs {
+        lassign $run name folder length corner temp
+        set sweep [read_sweep [file join $folder sweep.txt] [dict keys $probes]]
+        if {[catch {table $sweep $finger} table]} { error "$folder: $table" }
+        if {[catch {check_gm $table} message]} { error "$folder: $message" }
+        set derived [dict get $table derived]
+        set gm_id {}
+        foreach id [dict get $derived id] gm [dict get $derived gm] { lappend gm_id [expr {$gm / $id}] }
+        set zero [zero_crossing [dict get $derived vgs] [dict get $derived g3] $gm_id]
+        if {[dict get $zero found]} {
+            set id_at [interpolate [dict get $derived vgs] [dict get $derived id] [dict get $zero vgs]]
+            lappend zeros [list $length $corner $temp [format %.4f [dict get $zero vgs]] \
+                [format %.4g [dict get $zero gm_id]] [format %.4g [expr {$id_at / $finger * 1e6}]] \
+                [dict get $zero count]]
+        } else {
+            lappend zeros [list $length $corner $temp none none none 0]
+        }
+        lappend tables $name.csv [list \
+            [list "generated by `naklin characterise` (naklin/characterise.tcl), do not edit" \
+                 "sg13_lv_nmos w = $finger um, l = $length um, ng = 1, cornerMOSlv mos_$corner, $temp C, VDS = $vds V, VSB = 0" \
+                 "per um of width; gm from the swept current, gm_kit from the model's operating point, cgg with overlaps, ft = gm / (2 pi cgg), g3 = ID''' / 6"] \
+            [dict get $table columns] [dict get $table rows]]
+    }
+
+    # replace the old tables only once every run has passed
+    set out [dict get $options -out]
+    file mkdir $out
+    foreach old [glob -nocomplain -directory $out nmos_*.csv g3_zero.csv] { file delete $old }
+    foreach {file content} $tables {
+        write_table [file join $out $file] {*}$content
+    }
+    write_table [file join $out g3_zero.csv] [list \
+        "generated by `naklin characterise` (naklin/characterise.tcl), do not edit" \
+        "VGS, gm/ID and ID/W where g3 of sg13_lv_nmos falls through zero, VDS = $vds V" \
+        "where g3 falls through zero more than once the steepest fall is given; none means it never does between 0 and 1.2 V"] \
+        {length_um corner temp_c vgs_v gm_id_v id_ua_um falling_crossings} $zeros
+    puts "characterise: [llength $runs] ngspice runs, [llength $runs] tables and g3_zero.csv in $out"
+    return 0
+}
+
+proc naklin::characterise::interpolate {xs ys x} {
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set x0 [lindex $xs $k-1]
+        set x1 [lindex $xs $k]
+        if {$x >= $x0 && $x <= $x1} {
+            return [expr {[lindex $ys $k-1] + ($x - $x0) / ($x1 - $x0) * ([lindex $ys $k] - [lindex $ys $k-1])}]
+        }
+    }
+    error "[format %.4f $x] lies outside the sweep"
+}

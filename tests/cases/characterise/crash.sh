@@ -1,0 +1,3 @@
+#!/bin/sh
+# Stands in for ngspice: dies on a segmentation fault.
+kill -SEGV $$

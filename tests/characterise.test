@@ -1,0 +1,247 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set work [file join $root build tests characterise]
+file delete -force $work
+file mkdir $work
+set probes $naklin::characterise::probes
+
+proc at {table column vgs} {
+    set columns [dict get $table columns]
+    set index [lsearch -exact $columns $column]
+    foreach row [dict get $table rows] {
+        if {abs([lindex $row 0] - $vgs) < 1e-6} { return [lindex $row $index] }
+    }
+    error "no row at $vgs"
+}
+
+# The same sweep with one value changed, one line dropped, or the file cut short.
+proc damaged {name change} {
+    global work
+    set handle [open $work/bsource/sweep.txt]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    switch -- $change {
+        truncated { set lines [lrange $lines 0 100] }
+        garbled { lset lines 50 [regsub {^(\s*\S+\s+)\S+} [lindex $lines 50] {\11.2.3e-5}] }
+        field { lset lines 50 "[lindex $lines 50] 7" }
+        header { lset lines 0 "v-sweep current" }
+        grid { lset lines 50 [regsub {^\s*\S+} [lindex $lines 50] 0.999] }
+        empty { set lines {} }
+    }
+    set path $work/$name.txt
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# A folder holding only a stand-in ngspice, put first on PATH.
+proc with_ngspice {script body} {
+    global env work cases
+    set bin $work/bin_[file rootname [file tail $script]]
+    file mkdir $bin
+    file copy -force $cases/characterise/$script $bin/ngspice
+    file attributes $bin/ngspice -permissions 0755
+    set saved $env(PATH)
+    set env(PATH) $bin:$saved
+    try {
+        uplevel 1 $body
+    } finally {
+        set env(PATH) $saved
+    }
+}
+
+proc kit_job {name} {
+    global work probes
+    naklin::characterise::job $work/$name "kit device" {{.lib cornerMOSlv.lib mos_tt}} \
+        "Xdut d g 0 0 sg13_lv_nmos w=1.8u l=0.13u ng=1" $probes 27
+}
+
+# hand calculation: I = 1e-4 (0.2 + v + 2 v^2 - 3 v^3 + 1.5 v^4 + 0.8 v^5)
+set polynomial {1e-4*(0.2 + V(g) + 2*V(g)*V(g) - 3*V(g)*V(g)*V(g) + 1.5*V(g)*V(g)*V(g)*V(g) + 0.8*V(g)*V(g)*V(g)*V(g)*V(g))}
+proc polynomial_gm {v} { expr {1e-4 * (1 + 4*$v - 9*$v**2 + 6*$v**3 + 4*$v**4)} }
+proc polynomial_g3 {v} { expr {1e-4 * (-3 + 6*$v + 8*$v**2)} }
+
+test characterise-bsource {a B-source of known polynomial I(V) gives its gm and g3 within 1% at 0.6 V} -body {
+    naklin::ngspice::batch [list [naklin::characterise::job $work/bsource "polynomial device" {} \
+        "Bdut d 0 I = $polynomial" {} 27]]
+    set sweep [naklin::characterise::read_sweep $work/bsource/sweep.txt {}]
+    set derived [naklin::characterise::derivatives [dict get $sweep vgs] [dict get $sweep id]]
+    set k [lsearch -real [dict get $derived vgs] 0.6]
+    set gm [lindex [dict get $derived gm] $k]
+    set g3 [lindex [dict get $derived g3] $k]
+    set gm_error [expr {$gm / [polynomial_gm 0.6] - 1}]
+    set g3_error [expr {$g3 / [polynomial_g3 0.6] - 1}]
+    expr {abs($gm_error) < 0.01 && abs($g3_error) < 0.01 ? "ok" : "gm off by $gm_error, g3 off by $g3_error"}
+} -result ok
+
+test characterise-committed {design/curves holds every corner and temperature, and a g3 zero for each} -body {
+    set missing {}
+    foreach corner $naklin::characterise::corners {
+        foreach temp $naklin::characterise::temperatures {
+            set name nmos_l130_${corner}_[naklin::characterise::temperature_name $temp].csv
+            if {![file exists $root/design/curves/$name]} { lappend missing $name }
+        }
+    }
+    set handle [open $root/design/curves/g3_zero.csv]
+    set zeros [regexp -all -line -inline {^0\.130,\w+,-?\d+,[0-9.]+,} [read $handle]]
+    close $handle
+    list $missing [llength $zeros]
+} -result {{} 15}
+
+test characterise-gm-kit {numerical gm within 2% of the kit's gm at 0.60 V in each committed table} -body {
+    set off {}
+    foreach path [lsort [glob $root/design/curves/nmos_*.csv]] {
+        if {[catch {naklin::characterise::check_gm [naklin::characterise::read_table $path]} message]} {
+            lappend off "[file tail $path]: $message"
+        }
+    }
+    list [llength [glob $root/design/curves/nmos_*.csv]] $off
+} -result {15 {}}
+
+test characterise-ft {ft of the table against the kit's own fug within 1% at 0.60 V} -body {
+    set job [kit_job ft]
+    dict set job deck [naklin::characterise::deck "kit device" {{.lib cornerMOSlv.lib mos_tt}} \
+        "Xdut d g 0 0 sg13_lv_nmos w=1.8u l=0.13u ng=1" \
+        [dict merge $probes {fug {@n.xdut.nsg13_lv_nmos[fug]}}] 27]
+    naklin::ngspice::batch [list $job]
+    set sweep [naklin::characterise::read_sweep $work/ft/sweep.txt {gm_kit cgg fug}]
+    set table [naklin::characterise::table $sweep 1.8]
+    set k [lsearch -real [dict get $sweep vgs] 0.6]
+    set ratio [expr {[at $table ft_ghz 0.6] * 1e9 / [lindex [dict get $sweep fug] $k]}]
+    expr {abs($ratio - 1) < 0.01 ? "ok" : "ft / fug = $ratio"}
+} -result ok
+
+# check_gm at the limit
+proc gm_table {numerical kit} {
+    dict create columns $naklin::characterise::columns \
+        rows [list [list 0.600 10 10 $numerical $kit 1 1 1]]
+}
+test characterise-gm-high {numerical gm 2.05% above the kit's fails} -body {
+    naklin::characterise::check_gm [gm_table 1.0205 1.0]
+} -returnCodes error -result {numerical gm is +2.05% off the kit's gm at VGS = 0.600 V}
+
+test characterise-gm-low {numerical gm 2.05% below the kit's fails} -body {
+    naklin::characterise::check_gm [gm_table 0.9795 1.0]
+} -returnCodes error -result {numerical gm is -2.05% off the kit's gm at VGS = 0.600 V}
+
+test characterise-gm-inside {numerical gm 1.95% off passes} -body {
+    format %.4f [naklin::characterise::check_gm [gm_table 1.0195 1.0]]
+} -result 0.0195
+
+test characterise-gm-no-row {a table without the check point fails} -body {
+    naklin::characterise::check_gm [gm_table 1.0 1.0] 0.65
+} -returnCodes error -result {the table has no row at VGS = 0.650 V}
+
+test characterise-gm-no-column {a table without the kit's gm fails} -body {
+    naklin::characterise::check_gm [dict create columns {vgs_v gm_ms_um} rows {{0.600 1}}]
+} -returnCodes error -result {the table has no vgs_v, gm_ms_um or gm_kit_ms_um column}
+
+# damaged sweep files
+test characterise-sweep-missing {a missing sweep file fails} -body {
+    naklin::characterise::read_sweep $work/nothing.txt {}
+} -returnCodes error -match glob -result {*nothing.txt: no sweep file}
+
+test characterise-sweep-truncated {a truncated sweep file fails} -body {
+    naklin::characterise::read_sweep [damaged truncated truncated] {}
+} -returnCodes error -match glob -result {*truncated.txt: 100 points where the sweep has 245 (truncated)}
+
+test characterise-sweep-garbled {a garbled number fails with its line} -body {
+    naklin::characterise::read_sweep [damaged garbled garbled] {}
+} -returnCodes error -match glob -result {*garbled.txt:51: '1.2.3e-5' is not a number}
+
+test characterise-sweep-field {a line with an extra field fails} -body {
+    naklin::characterise::read_sweep [damaged field field] {}
+} -returnCodes error -match glob -result {*field.txt:51: 3 fields where 2 were expected}
+
+test characterise-sweep-header {a sweep with other vectors fails} -body {
+    naklin::characterise::read_sweep [damaged header header] {}
+} -returnCodes error -match glob -result {*header.txt: header is not 'v-sweep id'}
+
+test characterise-sweep-grid {a point off the sweep's grid fails} -body {
+    naklin::characterise::read_sweep [damaged grid grid] {}
+} -returnCodes error -match glob -result {*grid.txt:51: VGS is 0.999, the sweep puts 0.235 V here}
+
+test characterise-sweep-empty {an empty sweep file fails} -body {
+    naklin::characterise::read_sweep [damaged empty empty] {}
+} -returnCodes error -match glob -result {*empty.txt: header is not 'v-sweep id'}
+
+test characterise-table-garbled {a committed table with a garbled value fails to read} -body {
+    set path $work/table.csv
+    naklin::characterise::write_table $path {test} {vgs_v id_ua_um} {{0.000 1} {0.010 x}}
+    naklin::characterise::read_table $path
+} -returnCodes error -match glob -result {*table.csv:4: 'x' is not a number}
+
+# the runner
+test characterise-nokit {a kit that is not on the machine fails clearly} -body {
+    naklin::ngspice::batch [list [kit_job nokit]] 1 nokit
+} -returnCodes error -match glob -result {kit nokit is not on this machine: no */nokit/libs.tech/ngspice/.spiceinit}
+
+test characterise-nokit-command {naklin characterise -kit nokit exits 1 with the reason} -body {
+    exec [info nameofexecutable] $root/bin/naklin characterise -kit nokit -out $work/nokit_out 2>@1
+} -returnCodes error -match glob -result {naklin characterise: kit nokit is not on this machine*}
+
+test characterise-no-ngspice {no ngspice on PATH fails clearly} -body {
+    exec env PATH=$work/empty_path [info nameofexecutable] $root/bin/naklin characterise \
+        -out $work/no_ngspice 2>@1
+} -returnCodes error -match glob -result {naklin characterise: ngspice is not on PATH*}
+
+test characterise-failed-run {an ngspice error names the run folder} -body {
+    naklin::ngspice::batch [list [naklin::characterise::job $work/unknown "no device" {} \
+        "Xdut d g 0 0 no_such_device" {} 27]]
+} -returnCodes error -match regexp -result {^ngspice run \S+/unknown: .*[Ee]rror}
+
+test characterise-crash {an ngspice that dies on a signal names the run folder} -body {
+    with_ngspice crash.sh { naklin::ngspice::batch [list [kit_job crash]] }
+} -returnCodes error -match glob -result {ngspice run */crash: crashed on signal SIGSEGV*}
+
+test characterise-error-line {an error line fails the run even where ngspice exits with 0} -body {
+    with_ngspice error_line.sh { naklin::ngspice::batch [list [kit_job error_line]] }
+} -returnCodes error -match glob -result {ngspice run */error_line: error in ngspice.log, line 2: Error: no such vector id}
+
+test characterise-no-output {a run that writes no sweep file fails} -body {
+    with_ngspice no_output.sh { naklin::ngspice::batch [list [kit_job no_output]] }
+} -returnCodes error -match glob -result {ngspice run */no_output: wrote no sweep.txt}
+
+test characterise-shared-folder {two runs in one folder are refused} -body {
+    naklin::ngspice::batch [list [kit_job same] [kit_job same]]
+} -returnCodes error -match glob -result {two ngspice jobs share the run folder */same}
+
+test characterise-unknown-option {an unknown option fails} -body {
+    naklin::characterise::main {-corner tt}
+} -returnCodes error -match glob -result {characterise: unknown option -corner*}
+
+test characterise-lengths {the design's lengths, with 0.13 um always in} -body {
+    naklin::characterise::design_lengths $root/design
+} -result 0.130
+
+# the g3 zero
+proc crossing {g3} {
+    set vgs {}
+    set gm_id {}
+    for {set k 0} {$k < [llength $g3]} {incr k} {
+        lappend vgs [expr {0.1 * $k}]
+        lappend gm_id [expr {20.0 - $k}]
+    }
+    set zero [naklin::characterise::zero_crossing $vgs $g3 $gm_id]
+    if {![dict get $zero found]} { return none }
+    format "%.3f %.2f %d" [dict get $zero vgs] [dict get $zero gm_id] [dict get $zero count]
+}
+
+test characterise-zero-steep-first {of two falls the steeper is taken, steep one first} -body {
+    crossing {4 -4 -2 1 -1}
+} -result {0.050 19.50 2}
+
+test characterise-zero-steep-second {of two falls the steeper is taken, steep one second} -body {
+    crossing {1 -1 -2 4 -4}
+} -result {0.350 16.50 2}
+
+test characterise-zero-none {a curve that never falls through zero is reported as none} -body {
+    crossing {3 2 1 0.5 0.1}
+} -result none
+
+test characterise-zero-rising {a rise through zero is not a crossing} -body {
+    crossing {-3 -1 1 3}
+} -result none
+
+cleanupTests

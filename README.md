@@ -10,7 +10,7 @@ machine's `signoff` command.
 ## Fresh machine
 
 ```
-make          # builds every layout from source and runs signoff run signoff/lna.toml
+make          # builds every layout and the device curves, and runs signoff run signoff/lna.toml
 make check    # the same, with the guard-ring check and the tcltest suite before signoff
 ```
 
@@ -30,6 +30,7 @@ and that list is printed by CI.
 | KLayout Python module (`$PYTHON_EXE`) | adds EXTBlock over rppd to the GDS, test layouts |
 | netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and simulation |
 | tclsh 8.6 with tcltest and tcllib | Naklin and its tests |
+| ngspice 45 with the kit's OSDI models | Naklin's device sweeps, and the tests that run decks |
 | `signoff` | the project's sign-off, configured in `signoff/lna.toml` |
 | GNU make, patch, rsync | the flow, planted faults, the copy of the lock |
 
@@ -40,7 +41,8 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 
 | folder | contents |
 |---|---|
-| `design/` | `sizes.tcl`, the device sizes, and the hand-written SPICE of each cell |
+| `bin/` | `naklin`, the command-line entry of the tool |
+| `design/` | `sizes.tcl`, the device sizes, the hand-written SPICE of each cell, and `curves/`, the device tables that `naklin characterise` generates |
 | `layout/` | the Magic Tcl of each cell, shared helpers, the batch entry, `extblock.py`, the guard-ring list `rings.tcl` and its check `check_guard.tcl` |
 | `naklin/` | the Tcl package |
 | `signoff/` | the locked specification `lna.limits.toml`, `lna.toml` and `pending` |
@@ -60,6 +62,64 @@ It is never edited here.
 
 The sizes are the first cut of the hand numbers in the architecture until `naklin size`
 replaces them.
+
+## Device curves
+
+`naklin characterise` sweeps VGS of one 1.8 um finger of sg13_lv_nmos at VDS = 0.5 V (near
+where `mid` sits) at the five process corners of cornerMOSlv (mos_tt, mos_ss, mos_ff, mos_sf,
+mos_fs) and at -40, 27 and 85 C, for L = 0.13 um and every other length that the design's
+netlists use (none yet). Each run is one ngspice process with one thread in its own folder
+under `build/characterise/`, beside a copy of the kit's `.spiceinit`. A run that exits with
+an error or a signal, prints an error line, or leaves no sweep file stops the step with the
+run folder named, and the old tables stay as they were.
+
+```
+make curves          # writes build/curves/, as make check does
+make update-curves   # copies them over design/curves/ to be committed
+bin/naklin characterise -out DIR -jobs N -kit ihp-sg13g2 -lengths {0.13}
+```
+
+Each table (`nmos_l130_tt_27.csv`, `nmos_l130_ss_m40.csv` and so on) holds, every 10 mV from
+0 to 1.2 V and per um of width:
+
+| column | contents |
+|---|---|
+| `vgs_v` | gate-source voltage |
+| `id_ua_um` | drain current |
+| `gm_id_v` | gm/ID |
+| `gm_ms_um` | gm, from the swept current |
+| `gm_kit_ms_um` | gm from the model's operating point, the check on the line before |
+| `cgg_ff_um` | gate capacitance with the overlaps (PSP's cgg + cgsol + cgdol) |
+| `ft_ghz` | gm / (2 pi cgg) |
+| `g3_ma_v3_um` | g3, one sixth of the third derivative of the swept current |
+
+The sweep runs at 5 mV and the derivatives are five-point central differences. g3 is a third
+derivative, so the decks set reltol = 1e-7 and abstol = 1e-16. In scratch sweeps at the
+default reltol, single points of the current were off by about 1e-3 and g3 read 19 times too
+large there (tt, 27 C, 0.59 V), and at ss, -40 C with abstol = 1e-15, g3 fell through zero
+near 0.05 V where it is positive. The step fails when gm from the current is more than 2%
+off the kit's gm at 0.60 V. In the committed tables the two agree to 1e-6 there. The tables
+hold DC figures of the quasi-static device (rfmode = 0), so the extra gate capacitance and
+gate resistance of rfmode = 1 are not in them.
+
+`g3_zero.csv` gives, for each corner and temperature, the VGS, gm/ID and ID/W where g3 falls
+through zero. Where it falls through zero more than once the steepest fall is given, and
+`none` means it never does between 0 and 1.2 V. In the committed tables every run has
+exactly one such fall. From `make curves` on the committed sources:
+
+| temp | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| -40 C | 0.743 V, 7.60 | 0.760 V, 8.48 | 0.699 V, 7.38 | 0.752 V, 8.02 | 0.722 V, 7.48 |
+| 27 C | 0.690 V, 7.74 | 0.711 V, 8.65 | 0.646 V, 7.50 | 0.700 V, 8.17 | 0.668 V, 7.61 |
+| 85 C | 0.651 V, 7.51 | 0.675 V, 8.35 | 0.606 V, 7.29 | 0.663 V, 7.91 | 0.629 V, 7.39 |
+
+The figures are VGS and gm/ID (1/V) at L = 0.13 um, VDS = 0.5 V.
+
+A full characterisation is 15 ngspice runs. `tests/characterise.test` runs a B-source of
+known polynomial I(V) through the same runner and derivative code (gm and g3 within 1% of the
+hand values at 0.6 V), compares ft with the kit's own fug, and holds gm within 2% of the
+kit's in each committed table. signoff's rebuilt check holds the tables that `make check`
+writes equal to the committed ones.
 
 ## Guard rings
 
