@@ -108,23 +108,17 @@ proc naklin::characterise::derivatives {vgs id} {
     return $result
 }
 
-# The table of one corner, per um of width, at every $every-th point of the sweep.
+# The table of one corner, per um of width, at every $every-th point of the sweep. Point
+# k of the derivatives is point k + 2 of the sweep.
 proc naklin::characterise::table {sweep width} {
     variable columns
     variable every
     set derived [derivatives [dict get $sweep vgs] [dict get $sweep id]]
     set rows {}
-    set index 0
-    foreach vgs [dict get $derived vgs] id [dict get $derived id] gm [dict get $derived gm] \
-        g3 [dict get $derived g3] {
-        set k [expr {$index + 2}]
-        if {$index % $every} {
-            incr index
-            continue
-        }
-        incr index
-        set gm_kit [lindex [dict get $sweep gm_kit] $k]
-        set cgg [lindex [dict get $sweep cgg] $k]
+    for {set index 0} {$index < [llength [dict get $derived vgs]]} {incr index $every} {
+        foreach name {vgs id gm g3} { set $name [lindex [dict get $derived $name] $index] }
+        set gm_kit [lindex [dict get $sweep gm_kit] $index+2]
+        set cgg [lindex [dict get $sweep cgg] $index+2]
         if {$id <= 0 || $cgg <= 0} {
             error "drain current or gate capacitance is not positive at VGS = [format %.3f $vgs] V"
         }
@@ -223,7 +217,7 @@ proc naklin::characterise::temperature_name {temp} {
 
 # Lengths of sg13_lv_nmos in the design's netlists, in um, with 0.13 um always in.
 proc naklin::characterise::design_lengths {folder} {
-    set lengths {0.13}
+    set lengths {0.130}
     foreach path [lsort [glob -nocomplain -directory $folder *.spice]] {
         dict for {name instance} [naklin::spice::instances $path] {
             if {[dict get $instance model] ne "sg13_lv_nmos"} continue
@@ -231,12 +225,7 @@ proc naklin::characterise::design_lengths {folder} {
             lappend lengths [format %.3f [expr {[dict get $instance params l] * 1e6}]]
         }
     }
-    set unique {}
-    foreach length $lengths {
-        set length [format %.3f $length]
-        if {$length ni $unique} { lappend unique $length }
-    }
-    return [lsort -real $unique]
+    return [lsort -real -unique $lengths]
 }
 
 proc naklin::characterise::main {arguments} {

@@ -85,11 +85,6 @@ proc naklin::ngspice::batch {jobs {workers 1} {kit ""}} {
     if {[llength $state(failures)]} { error [join $state(failures) \n] }
 }
 
-proc naklin::ngspice::run {folder deck outputs {kit ""}} {
-    batch [list [dict create folder $folder deck $deck outputs $outputs]] 1 $kit
-    return [file normalize $folder]
-}
-
 proc naklin::ngspice::start {job} {
     variable state
     set folder [file normalize [dict get $job folder]]
