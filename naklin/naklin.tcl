@@ -14,10 +14,12 @@ source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
+source [file join [file dirname [info script]] network.tcl]
+source [file join [file dirname [info script]] size.tcl]
 
 # The command line: naklin STEP ?-option value ...?
 proc naklin::main {arguments} {
-    set steps {characterise}
+    set steps {characterise size}
     set step [lindex $arguments 0]
     if {$step ni $steps} {
         puts stderr "usage: naklin [join $steps |] ?-option value ...?"

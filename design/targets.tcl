@@ -1,0 +1,48 @@
+# Targets of `naklin size`, hand-written. Frequencies in Hz, currents in A, voltages in V.
+# The corners come from the specification, not from here.
+
+# band and ports
+set target(f_low)  2.11e9
+set target(f_high) 2.17e9
+set target(f0)     2.14e9
+set target(rs)     50.0
+
+# External inductors: a lumped L with a series R of Q = 10 at f0, fixed over frequency.
+set target(q) 10.0
+
+# aims on the schematic at every sign-off corner, a reserve for extraction
+set target(supply)   1.9e-3
+set target(headroom) 0.250
+set target(nf_db)    2.8
+set target(s21_db)   11.0
+set target(mu)       1.02
+set target(mu_band)  {1e9 10e9}
+set target(bond_wire) {0 1e-9 2e-9}
+
+# devices
+set target(finger)     1.8
+set target(length)     0.13
+set target(mcg_max)    100
+set target(mm_below_zero) 0.110
+set target(mex_fingers) 24
+set target(mex_share)  0.2
+
+# bias
+set target(ibias)  20e-6
+set target(is)     10e-6
+set target(dac)    30e-6
+set target(rbias)  10e3
+set target(rex)    20e3
+set target(mrc_w)  0.5
+
+# Cex passes this share of the gate signal to Mex.
+set target(cex_share) 0.7
+
+# passives fixed by the plan
+set target(cin)   5e-12
+set target(cdec)  10e-12
+set target(rdec)  20.0
+set target(rl)    5.0
+
+# S21 above the aim at ss_hot is traded for linearity by capacitance added at the drain.
+set target(s21_reserve) 0.5
