@@ -2,6 +2,7 @@ namespace eval naklin::characterise {
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 27 85}
     variable vds 0.5
+    variable body_bias 0.5
     variable finger 1.8
     variable start -0.010
     variable step 0.005
@@ -9,18 +10,30 @@ namespace eval naklin::characterise {
     variable every 2
     variable check_vgs 0.60
     variable gm_limit 0.02
-    variable columns {vgs_v id_ua_um gm_id_v gm_ms_um gm_kit_ms_um cgg_ff_um ft_ghz g3_ma_v3_um}
+    variable columns {vgs_v id_ua_um gm_id_v gm_ms_um gm_kit_ms_um cgg_ff_um ft_ghz g3_ma_v3_um
+        vdsat_v gds_ms_um gmb_ms_um}
     variable probes {
         gm_kit {@n.xdut.nsg13_lv_nmos[gm]}
         cgg {@n.xdut.nsg13_lv_nmos[cgg] + @n.xdut.nsg13_lv_nmos[cgsol] + @n.xdut.nsg13_lv_nmos[cgdol]}
+        vdsat {@n.xdut.nsg13_lv_nmos[vdss]}
+        gds {@n.xdut.nsg13_lv_nmos[gds]}
+        gmb {@n.xdut.nsg13_lv_nmos[gmb]}
     }
+    variable rf_frequency 2.14e9
+    variable rf_start 0.300
+    variable rf_step 0.010
+    variable rf_points 61
+    variable rf_vectors {y11r y11i y12r y12i y21r y21i y22r y22i}
+    variable rf_columns {vgs_v y11_re_ms_um y11_im_ms_um y12_re_ms_um y12_im_ms_um
+        y21_re_ms_um y21_im_ms_um y22_re_ms_um y22_im_ms_um}
 }
 
 # One DC sweep of VGS at fixed VDS. The device sits between d, g and ground, and the probes
 # are vectors saved beside the drain current. Tolerances are tight because g3 is a third
 # derivative: at the default reltol single points are off by about 1e-3, and at -40 C the
-# weak-inversion current needs abstol below 1e-15.
-proc naklin::characterise::deck {title library device probes temp} {
+# weak-inversion current needs abstol below 1e-15. With a body bias the device's body goes
+# to node b, which is held $vsb below the grounded source.
+proc naklin::characterise::deck {title library device probes temp {vsb 0}} {
     variable vds
     variable start
     variable step
@@ -28,8 +41,9 @@ proc naklin::characterise::deck {title library device probes temp} {
     set stop [format %.3f [expr {$start + ($points - 1) * $step}]]
     set lines [list "* $title"]
     foreach line $library { lappend lines $line }
-    lappend lines ".temp $temp" ".options reltol=1e-7 abstol=1e-16" \
-        "Vd d 0 $vds" "Vg g 0 0" $device \
+    lappend lines ".temp $temp" ".options reltol=1e-7 abstol=1e-16" "Vd d 0 $vds" "Vg g 0 0"
+    if {$vsb != 0} { lappend lines "Vb b 0 [expr {-$vsb}]" }
+    lappend lines $device \
         ".control" "set num_threads=1" "set strict_errorhandling" \
         "set wr_vecnames" "set wr_singlescale" "option numdgt=15"
     set saved {i(Vd)}
@@ -42,9 +56,58 @@ proc naklin::characterise::deck {title library device probes temp} {
     return [join $lines \n]
 }
 
-proc naklin::characterise::job {folder title library device probes temp} {
-    return [dict create folder $folder deck [deck $title $library $device $probes $temp] \
+proc naklin::characterise::job {folder title library device probes temp {vsb 0}} {
+    return [dict create folder $folder deck [deck $title $library $device $probes $temp $vsb] \
         outputs sweep.txt]
+}
+
+# Y-parameters at one frequency by an .ac run, without a control loop. Every VGS point has
+# two copies of the two-port, one driven at the gate and one at the drain, each with its own
+# sources, so one .ac gives every column. The current into a port is minus the current of
+# its source. The template is the two-port of one copy, with @name, @g and @d standing for
+# its name, gate node and drain node, and its source and body on ground.
+proc naklin::characterise::rf_deck {title library template temp} {
+    variable vds
+    variable rf_frequency
+    variable rf_start
+    variable rf_step
+    variable rf_points
+    variable rf_vectors
+    set lines [list "* $title"]
+    foreach line $library { lappend lines $line }
+    lappend lines ".temp $temp" ".options reltol=1e-7 abstol=1e-16"
+    for {set k 0} {$k < $rf_points} {incr k} {
+        set vgs [format %.3f [expr {$rf_start + $k * $rf_step}]]
+        foreach port {1 2} {
+            set name ${k}p$port
+            lappend lines "Vg$name g$name 0 dc $vgs ac [expr {$port == 1}]" \
+                "Vd$name d$name 0 dc $vds ac [expr {$port == 2}]" \
+                [string map [list @name $name @g g$name @d d$name] $template]
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "set strict_errorhandling" \
+        "set wr_vecnames" "set wr_singlescale" "option numdgt=15" \
+        "ac lin 1 $rf_frequency $rf_frequency"
+
+    # one vector per column, one entry per VGS point, with VGS as the scale
+    lappend lines "let vgs = vector($rf_points)"
+    for {set k 0} {$k < $rf_points} {incr k} {
+        lappend lines "let vgs\[$k\] = [format %.3f [expr {$rf_start + $k * $rf_step}]]"
+    }
+    foreach {parameter prefix port} {y11 Vg 1 y12 Vg 2 y21 Vd 1 y22 Vd 2} {
+        foreach {part function} {r real i imag} {
+            lappend lines "let $parameter$part = vector($rf_points)"
+            for {set k 0} {$k < $rf_points} {incr k} {
+                lappend lines "let $parameter$part\[$k\] = ${function}(-i($prefix${k}p$port))"
+            }
+        }
+    }
+    lappend lines "setscale vgs" "wrdata rf.txt [join $rf_vectors]" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc naklin::characterise::rf_job {folder title library template temp} {
+    return [dict create folder $folder deck [rf_deck $title $library $template $temp] outputs rf.txt]
 }
 
 # The sweep file of wrdata, held to the grid of the deck. Returns a dict of column lists
@@ -53,15 +116,33 @@ proc naklin::characterise::read_sweep {path names} {
     variable start
     variable step
     variable points
-    set text [naklin::text $path "no sweep file"]
+    read_grid $path "no sweep file" [list v-sweep id {*}$names] [list vgs id {*}$names] \
+        $start $step $points
+}
+
+# The result file of an RF run, held to its VGS points. Returns a dict of column lists keyed
+# vgs and the vectors y11r, y11i and so on, in siemens of the whole two-port.
+proc naklin::characterise::read_rf {path} {
+    variable rf_start
+    variable rf_step
+    variable rf_points
+    variable rf_vectors
+    read_grid $path "no RF result file" [list vgs {*}$rf_vectors] [list vgs {*}$rf_vectors] \
+        $rf_start $rf_step $rf_points
+}
+
+# A wrdata file with the header $header and one row per point of a VGS grid, every field a
+# number. The first column must sit on the grid, and the dict returned holds the grid's own
+# values there.
+proc naklin::characterise::read_grid {path missing header keys start step points} {
+    set text [naklin::text $path $missing]
 
     set lines [split [string trimright $text \n] \n]
-    set header [list v-sweep id {*}$names]
     if {![llength $lines] || [regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
         error "$path: header is not '$header'"
     }
-    set columns [dict create vgs {} id {}]
-    foreach name $names { dict set columns $name {} }
+    set columns [dict create]
+    foreach key $keys { dict set columns $key {} }
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -77,12 +158,12 @@ proc naklin::characterise::read_sweep {path names} {
         if {abs([lindex $fields 0] - $want) > 1e-9} {
             error "$path:$number: VGS is [lindex $fields 0], the sweep puts [format %.3f $want] V here"
         }
-        dict lappend columns vgs $want
-        dict lappend columns id [lindex $fields 1]
-        foreach name $names field [lrange $fields 2 end] { dict lappend columns $name $field }
+        dict lappend columns [lindex $keys 0] $want
+        foreach key [lrange $keys 1 end] field [lrange $fields 1 end] { dict lappend columns $key $field }
     }
     set rows [expr {[llength $lines] - 1}]
-    if {$rows != $points} { error "$path: $rows points where the sweep has $points (truncated)" }
+    if {$rows < $points} { error "$path: $rows points where the sweep has $points (truncated)" }
+    if {$rows > $points} { error "$path: $rows points where the sweep has $points" }
     return $columns
 }
 
@@ -117,8 +198,7 @@ proc naklin::characterise::table {sweep width} {
     set rows {}
     for {set index 0} {$index < [llength [dict get $derived vgs]]} {incr index $every} {
         foreach name {vgs id gm g3} { set $name [lindex [dict get $derived $name] $index] }
-        set gm_kit [lindex [dict get $sweep gm_kit] $index+2]
-        set cgg [lindex [dict get $sweep cgg] $index+2]
+        foreach name {gm_kit cgg vdsat gds gmb} { set $name [lindex [dict get $sweep $name] $index+2] }
         if {$id <= 0 || $cgg <= 0} {
             error "drain current or gate capacitance is not positive at VGS = [format %.3f $vgs] V"
         }
@@ -129,9 +209,30 @@ proc naklin::characterise::table {sweep width} {
             [format %.6g [expr {$gm_kit / $width * 1e3}]] \
             [format %.6g [expr {$cgg / $width * 1e15}]] \
             [format %.6g [expr {$gm / (2.0 * acos(-1) * $cgg) * 1e-9}]] \
-            [format %.6g [expr {$g3 / $width * 1e3}]]]
+            [format %.6g [expr {$g3 / $width * 1e3}]] \
+            [format %.6g $vdsat] \
+            [format %.6g [expr {$gds / $width * 1e3}]] \
+            [format %.6g [expr {$gmb / $width * 1e3}]]]
     }
     return [dict create columns $columns rows $rows derived $derived]
+}
+
+# The RF table of one run in mS per um of the given finger width.
+proc naklin::characterise::rf_table {result width} {
+    variable rf_columns
+    variable rf_vectors
+    set rows {}
+    foreach vgs [dict get $result vgs] {
+        lappend rows [list [format %.3f $vgs]]
+    }
+    foreach vector $rf_vectors {
+        set index 0
+        foreach value [dict get $result $vector] {
+            lset rows $index end+1 [format %.6g [expr {$value / $width * 1e3}]]
+            incr index
+        }
+    }
+    return [dict create columns $rf_columns rows $rows]
 }
 
 # Where g3 falls through zero, from positive to negative. Where it does so more than once,
@@ -234,6 +335,8 @@ proc naklin::characterise::main {arguments} {
     variable finger
     variable probes
     variable vds
+    variable body_bias
+    variable rf_frequency
     set options [dict create -out design/curves -work build/characterise -jobs 1 \
         -kit $naklin::ngspice::kit -design design -lengths ""]
     if {[llength $arguments] % 2} { error "characterise: options come in pairs: $arguments" }
@@ -249,32 +352,70 @@ proc naklin::characterise::main {arguments} {
         if {![string is double -strict $length] || $length <= 0} { error "characterise: length '$length' is not a positive number" }
     }
 
-    # one run per length, corner and temperature
+    # per length, corner and temperature a DC run at each body bias and an RF run
     set jobs {}
     set runs {}
     foreach length $lengths {
         set tag l[format %.0f [expr {$length * 1000}]]
         foreach corner $corners {
             foreach temp $temperatures {
-                set name nmos_${tag}_${corner}_[temperature_name $temp]
+                set base ${tag}_${corner}_[temperature_name $temp]
+                set title "sg13_lv_nmos L = $length um, mos_$corner, $temp C"
+                set library [list ".lib cornerMOSlv.lib mos_$corner"]
+                foreach vsb [list 0 $body_bias] {
+                    if {$vsb == 0} {
+                        set name nmos_$base
+                        set device "Xdut d g 0 0 sg13_lv_nmos w=${finger}u l=${length}u ng=1"
+                        set run_title $title
+                    } else {
+                        set name nmos_${base}_vsb[format %.0f [expr {$vsb * 1000}]]
+                        set device "Xdut d g 0 b sg13_lv_nmos w=${finger}u l=${length}u ng=1"
+                        set run_title "$title, VSB = $vsb V"
+                    }
+                    set folder [file join [dict get $options -work] $name]
+                    lappend jobs [job $folder $run_title $library $device $probes $temp $vsb]
+                    lappend runs [list dc $name $folder $length $corner $temp $vsb]
+                }
+                set name rf_$base
                 set folder [file join [dict get $options -work] $name]
-                set device "Xdut d g 0 0 sg13_lv_nmos w=${finger}u l=${length}u ng=1"
-                lappend jobs [job $folder "sg13_lv_nmos L = $length um, mos_$corner, $temp C" \
-                    [list ".lib cornerMOSlv.lib mos_$corner"] $device $probes $temp]
-                lappend runs [list $name $folder $length $corner $temp]
+                lappend jobs [rf_job $folder "$title, rfmode = 1" $library \
+                    "X@name @d @g 0 0 sg13_lv_nmos w=${finger}u l=${length}u ng=1 rfmode=1" $temp]
+                lappend runs [list rf $name $folder $length $corner $temp 0]
             }
         }
     }
     naklin::ngspice::batch $jobs [dict get $options -jobs] [dict get $options -kit]
 
-    # tables and the g3 zero of each run
+    # tables of every run, and the g3 zero of each run without body bias
+    set generated "generated by `naklin characterise` (naklin/characterise.tcl), do not edit"
     set tables {}
     set zeros {}
     foreach run $runs {
-        lassign $run name folder length corner temp
+        lassign $run kind name folder length corner temp vsb
+        set part "sg13_lv_nmos w = $finger um, l = $length um, ng = 1"
+        set bias "cornerMOSlv mos_$corner, $temp C, VDS = $vds V"
+        if {$kind eq "rf"} {
+            set table [rf_table [read_rf [file join $folder rf.txt]] $finger]
+            lappend tables $name.csv [list \
+                [list $generated \
+                     "$part, rfmode = 1, $bias, VSB = 0, f = [format %.2f [expr {$rf_frequency / 1e9}]] GHz" \
+                     "common-source Y-parameters from an .ac run, port 1 the gate and port 2 the drain, in mS per um of width" \
+                     "valid for $finger um fingers only, because the gate resistance does not scale per um with the finger width"] \
+                [dict get $table columns] [dict get $table rows]]
+            continue
+        }
+
         set sweep [read_sweep [file join $folder sweep.txt] [dict keys $probes]]
         if {[catch {table $sweep $finger} table]} { error "$folder: $table" }
         if {[catch {check_gm $table} message]} { error "$folder: $message" }
+        set body [expr {$vsb == 0 ? "VSB = 0" : "VSB = $vsb V (body at [expr {-$vsb}] V)"}]
+        lappend tables $name.csv [list \
+            [list $generated "$part, $bias, $body" \
+                 "per um of width; gm from the swept current, gm_kit from the model's operating point, cgg with overlaps, ft = gm / (2 pi cgg), g3 = ID''' / 6" \
+                 "vdsat_v is the model's vdss in V; gds_ms_um and gmb_ms_um are the model's operating-point gds and gmb per um of width"] \
+            [dict get $table columns] [dict get $table rows]]
+        if {$vsb != 0} continue
+
         set derived [dict get $table derived]
         set gm_id {}
         foreach id [dict get $derived id] gm [dict get $derived gm] { lappend gm_id [expr {$gm / $id}] }
@@ -287,26 +428,20 @@ proc naklin::characterise::main {arguments} {
         } else {
             lappend zeros [list $length $corner $temp none none none 0]
         }
-        lappend tables $name.csv [list \
-            [list "generated by `naklin characterise` (naklin/characterise.tcl), do not edit" \
-                 "sg13_lv_nmos w = $finger um, l = $length um, ng = 1, cornerMOSlv mos_$corner, $temp C, VDS = $vds V, VSB = 0" \
-                 "per um of width; gm from the swept current, gm_kit from the model's operating point, cgg with overlaps, ft = gm / (2 pi cgg), g3 = ID''' / 6"] \
-            [dict get $table columns] [dict get $table rows]]
     }
 
     # replace the old tables only once every run has passed
     set out [dict get $options -out]
     file mkdir $out
-    foreach old [glob -nocomplain -directory $out nmos_*.csv g3_zero.csv] { file delete $old }
+    foreach old [glob -nocomplain -directory $out nmos_*.csv rf_*.csv g3_zero.csv] { file delete $old }
     foreach {file content} $tables {
         write_table [file join $out $file] {*}$content
     }
-    write_table [file join $out g3_zero.csv] [list \
-        "generated by `naklin characterise` (naklin/characterise.tcl), do not edit" \
+    write_table [file join $out g3_zero.csv] [list $generated \
         "VGS, gm/ID and ID/W where g3 of sg13_lv_nmos falls through zero, VDS = $vds V" \
         "where g3 falls through zero more than once the steepest fall is given; none means it never does between 0 and 1.2 V"] \
         {length_um corner temp_c vgs_v gm_id_v id_ua_um falling_crossings} $zeros
-    puts "characterise: [llength $runs] ngspice runs, [llength $runs] tables and g3_zero.csv in $out"
+    puts "characterise: [llength $runs] ngspice runs, [expr {[llength $tables] / 2}] tables and g3_zero.csv in $out"
     return 0
 }
 

@@ -97,7 +97,7 @@ test characterise-gm-kit {numerical gm within 2% of the kit's gm at 0.60 V in ea
         }
     }
     list [llength [glob $root/design/curves/nmos_*.csv]] $off
-} -result {15 {}}
+} -result {30 {}}
 
 test characterise-ft {ft of the table against the kit's own fug within 1% at 0.60 V} -body {
     set job [kit_job ft]
@@ -105,17 +105,174 @@ test characterise-ft {ft of the table against the kit's own fug within 1% at 0.6
         "Xdut d g 0 0 sg13_lv_nmos w=1.8u l=0.13u ng=1" \
         [dict merge $probes {fug {@n.xdut.nsg13_lv_nmos[fug]}}] 27]
     naklin::ngspice::batch [list $job]
-    set sweep [naklin::characterise::read_sweep $work/ft/sweep.txt {gm_kit cgg fug}]
+    set sweep [naklin::characterise::read_sweep $work/ft/sweep.txt [list {*}[dict keys $probes] fug]]
     set table [naklin::characterise::table $sweep 1.8]
     set k [lsearch -real [dict get $sweep vgs] 0.6]
     set ratio [expr {[at $table ft_ghz 0.6] * 1e9 / [lindex [dict get $sweep fug] $k]}]
     expr {abs($ratio - 1) < 0.01 ? "ok" : "ft / fug = $ratio"}
 } -result ok
 
+# vdsat, gds, gmb and the body-biased tables
+proc committed {name} {
+    global root
+    naklin::characterise::read_table $root/design/curves/$name.csv
+}
+
+proc each_run {body} {
+    foreach corner $naklin::characterise::corners {
+        foreach temp $naklin::characterise::temperatures {
+            uplevel 1 [list set run ${corner}_[naklin::characterise::temperature_name $temp]]
+            uplevel 1 $body
+        }
+    }
+}
+
+test characterise-committed-new {design/curves holds a body-biased and an RF table for every corner and temperature, with their columns} -body {
+    set wrong {}
+    each_run {
+        foreach {name columns count} [list nmos_l130_$run $naklin::characterise::columns 121 \
+                nmos_l130_${run}_vsb500 $naklin::characterise::columns 121 \
+                rf_l130_$run $naklin::characterise::rf_columns 61] {
+            if {[catch {committed $name} table]} {
+                lappend wrong $table
+            } elseif {[join [dict get $table columns] ,] ne [join $columns ,] || [llength [dict get $table rows]] != $count} {
+                lappend wrong "$name: [llength [dict get $table rows]] rows of [dict get $table columns]"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test characterise-vdsat-op {vdsat of the tt, 27 C table at 0.6 V (0.186 V) equals the kit's vdss from an op run} -body {
+    set deck [join {
+        "* vdsat at one point"
+        ".lib cornerMOSlv.lib mos_tt"
+        ".temp 27"
+        ".options reltol=1e-7 abstol=1e-16"
+        "Vd d 0 0.5"
+        "Vg g 0 0.6"
+        "Xdut d g 0 0 sg13_lv_nmos w=1.8u l=0.13u ng=1"
+        ".control"
+        "set strict_errorhandling"
+        "set wr_vecnames"
+        "option numdgt=15"
+        "op"
+        "let vdsat = @n.xdut.nsg13_lv_nmos[vdss]"
+        "wrdata op.txt vdsat"
+        ".endc"
+        ".end"
+        ""} \n]
+    naklin::ngspice::batch [list [dict create folder $work/vdsat deck $deck outputs op.txt]]
+    lassign [split [string trim [naklin::text $work/vdsat/op.txt "no op file"]] \n] header values
+    set op [lindex $values [lsearch -exact $header vdsat]]
+    set table [at [committed nmos_l130_tt_27] vdsat_v 0.6]
+    expr {abs($table / $op - 1) < 1e-5 && $table > 0.05 && $table < 0.4 ? "ok" : "table $table V, op $op V"}
+} -result ok
+
+test characterise-vdsat-rises {vdsat rises with VGS from 0.6 to 0.9 V in every committed table} -body {
+    set falls {}
+    foreach path [lsort [glob $root/design/curves/nmos_*.csv]] {
+        set table [naklin::characterise::read_table $path]
+        set before 0
+        for {set millivolts 600} {$millivolts <= 900} {incr millivolts 10} {
+            set vdsat [at $table vdsat_v [expr {$millivolts / 1000.0}]]
+            if {$vdsat <= $before} { lappend falls "[file tail $path] at $millivolts mV" }
+            set before $vdsat
+        }
+    }
+    set falls
+} -result {}
+
+test characterise-body-effect {ID at VSB = 0.5 V is below ID at VSB = 0 at 0.6 V in every corner and temperature} -body {
+    set wrong {}
+    each_run {
+        set plain [at [committed nmos_l130_$run] id_ua_um 0.6]
+        set biased [at [committed nmos_l130_${run}_vsb500] id_ua_um 0.6]
+        if {$biased >= $plain} { lappend wrong "$run: $biased uA/um at VSB = 0.5 V, $plain uA/um at VSB = 0" }
+    }
+    set wrong
+} -result {}
+
+# the RF tables
+proc twoport_y {vgs} {
+    set omega [expr {2 * acos(-1) * 2.14e9}]
+    set feedback [list [expr {1 / 2e3}] [expr {$omega * 20e-15}]]
+    lassign $feedback gf bf
+    list [expr {1 / 1e3 + $gf}] [expr {$omega * 100e-15 + $bf}] \
+        [expr {-$gf}] [expr {-$bf}] \
+        [expr {-$gf + 4e-3 * $vgs}] [expr {-$bf}] \
+        [expr {1 / 500.0 + $gf}] [expr {$omega * 50e-15 + $bf}]
+}
+
+# A pi of resistors and capacitors with a transconductance 4 mS/V * VGS from drain to ground,
+# so y21 differs from y12 and from one VGS point to the next.
+test characterise-rf-twoport {a known two-port through the RF deck, runner and reader gives its Y-parameters within 0.5% at every point} -body {
+    set template [join {
+        "Rin@name @g 0 1k"
+        "Cin@name @g 0 100f"
+        "Rfb@name @g @d 2k"
+        "Cfb@name @g @d 20f"
+        "Rout@name @d 0 500"
+        "Cout@name @d 0 50f"
+        "Bgm@name @d 0 I = 2m*V(@g)*V(@g)"} \n]
+    naklin::ngspice::batch [list [naklin::characterise::rf_job $work/twoport "known two-port" {} $template 27]]
+    set table [naklin::characterise::rf_table [naklin::characterise::read_rf $work/twoport/rf.txt] 1.8]
+    set off {}
+    foreach row [dict get $table rows] {
+        set vgs [lindex $row 0]
+        foreach value [lrange $row 1 end] want [twoport_y $vgs] column [lrange [dict get $table columns] 1 end] {
+            set want [expr {$want / 1.8 * 1e3}]
+            if {abs($value / $want - 1) > 0.005} { lappend off "$column at $vgs V: $value, not $want" }
+        }
+    }
+    list [llength [dict get $table rows]] $off
+} -result {61 {}}
+
+test characterise-rf-gm {Re(y21) at 0.6 V, tt, 27 C (0.2014 mS/um) within 10% of the DC gm_kit (0.2015 mS/um)} -body {
+    set y21 [at [committed rf_l130_tt_27] y21_re_ms_um 0.6]
+    set gm [at [committed nmos_l130_tt_27] gm_kit_ms_um 0.6]
+    expr {abs($y21 / $gm - 1) < 0.1 ? "ok" : "Re(y21) $y21, gm_kit $gm mS/um"}
+} -result ok
+
+test characterise-rf-cgg {Im(y11) / (2 pi 2.14 GHz) at 0.6 V, tt, 27 C (1.857 fF/um) above the rfmode = 0 cgg (1.616 fF/um)} -body {
+    set cgg_rf [expr {[at [committed rf_l130_tt_27] y11_im_ms_um 0.6] * 1e-3 / (2 * acos(-1) * 2.14e9) * 1e15}]
+    set cgg [at [committed nmos_l130_tt_27] cgg_ff_um 0.6]
+    expr {$cgg_rf > $cgg ? "ok" : "rfmode = 1 $cgg_rf fF/um, rfmode = 0 $cgg fF/um"}
+} -result ok
+
+# damaged RF result files
+proc damaged_rf {name change} {
+    global work
+    set handle [open $work/twoport/rf.txt]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    switch -- $change {
+        truncated { set lines [lrange $lines 0 40] }
+        garbled { lset lines 20 [regsub {^(\s*\S+\s+\S+\s+)\S+} [lindex $lines 20] {\1-4.5e-0x5}] }
+    }
+    set path $work/$name.txt
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+test characterise-rf-missing {a missing RF result file fails} -body {
+    naklin::characterise::read_rf $work/no_rf.txt
+} -returnCodes error -match glob -result {*no_rf.txt: no RF result file}
+
+test characterise-rf-truncated {a truncated RF result file fails} -body {
+    naklin::characterise::read_rf [damaged_rf rf_truncated truncated]
+} -returnCodes error -match glob -result {*rf_truncated.txt: 40 points where the sweep has 61 (truncated)}
+
+test characterise-rf-garbled {a garbled field of an RF result file fails with its line} -body {
+    naklin::characterise::read_rf [damaged_rf rf_garbled garbled]
+} -returnCodes error -match glob -result {*rf_garbled.txt:21: '-4.5e-0x5' is not a number}
+
 # check_gm at the limit
 proc gm_table {numerical kit} {
     dict create columns $naklin::characterise::columns \
-        rows [list [list 0.600 10 10 $numerical $kit 1 1 1]]
+        rows [list [list 0.600 10 10 $numerical $kit 1 1 1 0.2 0.01 0.02]]
 }
 test characterise-gm-high {numerical gm 2.05% above the kit's fails} -body {
     naklin::characterise::check_gm [gm_table 1.0205 1.0]

@@ -68,9 +68,11 @@ replaces them.
 `naklin characterise` sweeps VGS of one 1.8 um finger of sg13_lv_nmos at VDS = 0.5 V (near
 where `mid` sits) at the five process corners of cornerMOSlv (mos_tt, mos_ss, mos_ff, mos_sf,
 mos_fs) and at -40, 27 and 85 C, for L = 0.13 um and every other length that the design's
-netlists use (none yet). Each run is one ngspice process with one thread in its own folder
-under `build/characterise/`, beside a copy of the kit's `.spiceinit`. A run that exits with
-an error or a signal, prints an error line, or leaves no sweep file stops the step with the
+netlists use (none yet). Each corner and temperature gets three runs: a DC sweep with the
+body on the source, the same sweep at VSB = 0.5 V for the cascode device, and an RF run at
+the kit's rfmode = 1. Each run is one ngspice process with one thread in its own folder under
+`build/characterise/`, beside a copy of the kit's `.spiceinit`. A run that exits with an
+error or a signal, prints an error line, or leaves no result file stops the step with the
 run folder named, and the old tables stay as they were.
 
 ```
@@ -79,8 +81,17 @@ make update-curves   # copies them over design/curves/ to be committed
 bin/naklin characterise -out DIR -jobs N -kit ihp-sg13g2 -lengths {0.13}
 ```
 
-Each table (`nmos_l130_tt_27.csv`, `nmos_l130_ss_m40.csv` and so on) holds, every 10 mV from
-0 to 1.2 V and per um of width:
+The files in `design/curves` are these, for L = 0.13 um (`l130`), each corner (`tt` and so
+on) and each temperature (`m40`, `27`, `85`):
+
+| file | contents |
+|---|---|
+| `nmos_l130_tt_27.csv` | DC table, VSB = 0 |
+| `nmos_l130_tt_27_vsb500.csv` | DC table, VSB = 0.5 V (body at -0.5 V, source at 0) |
+| `rf_l130_tt_27.csv` | Y-parameters at 2.14 GHz, rfmode = 1 |
+| `g3_zero.csv` | where g3 falls through zero, VSB = 0 |
+
+A DC table holds, every 10 mV from 0 to 1.2 V and per um of width:
 
 | column | contents |
 |---|---|
@@ -92,19 +103,46 @@ Each table (`nmos_l130_tt_27.csv`, `nmos_l130_ss_m40.csv` and so on) holds, ever
 | `cgg_ff_um` | gate capacitance with the overlaps (PSP's cgg + cgsol + cgdol) |
 | `ft_ghz` | gm / (2 pi cgg) |
 | `g3_ma_v3_um` | g3, one sixth of the third derivative of the swept current |
+| `vdsat_v` | saturation voltage, the model's vdss (V, not per um) |
+| `gds_ms_um` | output conductance from the model's operating point |
+| `gmb_ms_um` | body transconductance from the model's operating point |
 
 The sweep runs at 5 mV and the derivatives are five-point central differences. g3 is a third
 derivative, so the decks set reltol = 1e-7 and abstol = 1e-16. In scratch sweeps at the
 default reltol, single points of the current were off by about 1e-3 and g3 read 19 times too
 large there (tt, 27 C, 0.59 V), and at ss, -40 C with abstol = 1e-15, g3 fell through zero
 near 0.05 V where it is positive. The step fails when gm from the current is more than 2%
-off the kit's gm at 0.60 V. In the committed tables the two agree to 1e-6 there. The tables
-hold DC figures of the quasi-static device (rfmode = 0), so the extra gate capacitance and
-gate resistance of rfmode = 1 are not in them.
+off the kit's gm at 0.60 V, in the body-biased tables as well. In the committed tables the
+two agree to 1e-6 there. The DC tables hold figures of the quasi-static device (rfmode = 0),
+so the extra gate capacitance and gate resistance of rfmode = 1 are not in them.
 
-`g3_zero.csv` gives, for each corner and temperature, the VGS, gm/ID and ID/W where g3 falls
-through zero. Where it falls through zero more than once the steepest fall is given, and
-`none` means it never does between 0 and 1.2 V. In the committed tables every run has
+From `make curves` on the committed sources, at tt, 27 C and VGS = 0.6 V, vdsat is 0.186 V,
+and the body bias of 0.5 V takes ID from 19.45 to 10.68 uA/um and gm from 0.2015 to
+0.1292 mS/um.
+
+The RF tables give the common-source Y-parameters of the finger at 2.14 GHz, with port 1 at
+the gate and port 2 at the drain, source and body grounded, VDS = 0.5 V, and VGS from 0.30 to
+0.90 V every 10 mV. rfmode = 1 selects an NQS PSP model with gate resistance whose charge
+operating-point values are not usable, so the figures come from one .ac run. Its deck holds,
+for every VGS point, one copy of the device driven at the gate and one driven at the drain.
+The values are in mS per um of width but hold for 1.8 um fingers only, because the gate
+resistance does not scale per um with the finger width.
+
+| column | contents |
+|---|---|
+| `vgs_v` | gate-source voltage |
+| `y11_re_ms_um`, `y11_im_ms_um` | input admittance, gate current per gate volt |
+| `y12_re_ms_um`, `y12_im_ms_um` | reverse transfer, gate current per drain volt |
+| `y21_re_ms_um`, `y21_im_ms_um` | forward transfer, drain current per gate volt |
+| `y22_re_ms_um`, `y22_im_ms_um` | output admittance, drain current per drain volt |
+
+From `make curves` on the committed sources, at tt, 27 C and VGS = 0.6 V, Re(y21) is
+0.2014 mS/um against 0.2015 mS/um of the DC gm_kit, and Im(y11) / (2 pi 2.14 GHz) is
+1.857 fF/um against the rfmode = 0 cgg of 1.616 fF/um.
+
+`g3_zero.csv` gives, for each corner and temperature at VSB = 0, the VGS, gm/ID and ID/W where
+g3 falls through zero. Where it falls through zero more than once the steepest fall is given,
+and `none` means it never does between 0 and 1.2 V. In the committed tables every run has
 exactly one such fall. From `make curves` on the committed sources:
 
 | temp | tt | ss | ff | sf | fs |
@@ -115,11 +153,14 @@ exactly one such fall. From `make curves` on the committed sources:
 
 The figures are VGS and gm/ID (1/V) at L = 0.13 um, VDS = 0.5 V.
 
-A full characterisation is 15 ngspice runs. `tests/characterise.test` runs a B-source of
+A full characterisation is 45 ngspice runs. `tests/characterise.test` runs a B-source of
 known polynomial I(V) through the same runner and derivative code (gm and g3 within 1% of the
-hand values at 0.6 V), compares ft with the kit's own fug, and holds gm within 2% of the
-kit's in each committed table. signoff's rebuilt check holds the tables that `make check`
-writes equal to the committed ones.
+hand values at 0.6 V), compares ft with the kit's own fug and vdsat with an op run of the
+kit's device, and holds gm within 2% of the kit's in each committed table. It also puts a
+known two-port of resistors, capacitors and a transconductance through the RF deck, runner
+and reader (every Y-parameter within 0.5% of its closed form), and checks that the body bias
+lowers ID in every committed corner. signoff's rebuilt check holds the tables that
+`make check` writes equal to the committed ones.
 
 ## Guard rings
 
