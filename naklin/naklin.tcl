@@ -13,6 +13,7 @@ proc naklin::text {path missing} {
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] rf.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
 
 # The command line: naklin STEP ?-option value ...?
