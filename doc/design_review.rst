@@ -22,8 +22,9 @@ the part lands.
        as Mex, so the trim settles at code 0 and IIP3 is that of Mm alone.
      - high
      - Mm is biased past its g3 zero (gm/ID near 7, VGS near 0.72 V, 1.6 mA). The first-cut
-       sizes in ``design/sizes.tcl`` follow this. ``naklin size`` must stop when g3 of Mm is
-       not negative at a corner from -40 to 85 C.
+       sizes followed this. ``naklin size`` must stop when g3 of Mm is not negative at a
+       corner from -40 to 85 C. The trial sizes now in ``design/sizes.tcl`` (Mm of 56 fingers)
+       put Mm well below its g3 zero instead, as the wide-Mm bias of the architecture asks.
      - The g3 zero of sg13_lv_nmos at every corner and temperature is in
        ``design/curves/g3_zero.csv`` from ``naklin characterise`` (0.690 V and gm/ID = 7.74
        at tt, 27 C, VDS = 0.5 V, against 0.685 V and 7.8 in the review). The stop rule was

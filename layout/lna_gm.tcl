@@ -1,5 +1,5 @@
 # lna_gm: Mm and Mex side by side in one row, with a dummy group at each end and a
-# ptap guard ring on VSS. Mm and Mex share the source DEG and the drain mid.
+# ptap guard ring on VSS. Mm and Mex share the drain mid. Mm's source is DEG, Mex's is VSS.
 
 set w $size(Mex.w)
 set l $size(Mex.l)
@@ -10,7 +10,7 @@ if {$mm_quarter * 4 != $size(Mm.nf) || $mex_half * 2 != $size(Mex.nf)} {
     error "lna_gm: Mm needs a multiple of 4 fingers and Mex a multiple of 2"
 }
 
-# Common-centroid row: A4 B2 A8 B2 A4 for 16 and 4 fingers, mirror-symmetric about
+# Common-centroid row: A14 B12 A28 B12 A14 for 56 and 24 fingers, mirror-symmetric about
 # the middle, so both devices share one centroid.
 set row [list dummy 2 top  Mm $mm_quarter top  Mex $mex_half bottom \
               Mm [expr {2 * $mm_quarter}] top  Mex $mex_half bottom \
@@ -35,8 +35,10 @@ set mid_y1  [expr {$w + 1.0}]
 set mid_y2  [expr {$w + 1.6}]
 set gex_y1 -0.42
 set gex_y2 0.04
-set deg_y1 -1.4
-set deg_y2 -0.8
+set vss_y1 -1.2
+set vss_y2 -0.8
+set deg_y1 -2.2
+set deg_y2 -1.6
 
 set mm_x {}
 set mex_x {}
@@ -49,10 +51,15 @@ foreach group $groups {
         Mex { lappend mex_x $x1 $x2 }
     }
     if {$role eq "dummy"} continue
+    set source_y1 [expr {$role eq "Mm" ? $deg_y1 : $vss_y1}]
+
+    # A group right of the middle counts its strips from its right end, so that a group of
+    # an odd count still mirrors its partner, drain for drain.
+    set mirrored [expr {$x0 > $row_end / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [strip_x $x0 $k]
-        if {$k % 2 == 0} {
-            rect metal2 $sx $deg_y1 [expr {$sx + 0.2}] 0.5
+        if {($mirrored ? $nf - $k : $k) % 2 == 0} {
+            rect metal2 $sx $source_y1 [expr {$sx + 0.2}] 0.5
         } else {
             rect metal2 $sx [expr {$w}] [expr {$sx + 0.2}] $mid_y2
         }
@@ -73,6 +80,16 @@ set ring_x2 [expr {$row_end + 1.5}]
 set ring_y1 [expr {$deg_y1 - 1.0}]
 set ring_y2 [expr {$mid_y2 + 1.0}]
 tie_ring ptap $ring_x1 $ring_y1 $ring_x2 $ring_y2 0.5
+
+# Mex sources to VSS, on metal1 under the DEG bus
+foreach group $groups {
+    lassign $group role nf x0
+    if {$role ne "Mex"} continue
+    set x1 [strip_x $x0 0]
+    set x2 [expr {[strip_x $x0 $nf] + 0.2}]
+    via1 $x1 $vss_y1 $x2 $vss_y2
+    rect metal1 [expr {$x1 - 0.06}] [expr {$ring_y1 + 0.25}] [expr {$x2 + 0.06}] $vss_y1
+}
 
 # Dummies: gate, source and drain all on VSS, so that LVS drops them as shorted devices.
 foreach group [list [lindex $groups 0] [lindex $groups end]] side {left right} {

@@ -57,11 +57,18 @@ It is never edited here.
 
 | cell | contents | ports |
 |---|---|---|
-| lna_gm | Mm (16 fingers of 1.8 um) and Mex (4 fingers) in a mirror-symmetric row A4 B2 A8 B2 A4, a dummy group at each end, a ptap guard ring on VSS | gate, gex, DEG, mid, VSS |
-| lna_cg | Mcg (16 fingers of 1.8 um) in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, w = 0.5 um, l = 9.6 um, 5.0 kOhm in the ngspice run of `tests/rsub.test` at tt) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS |
+| lna_gm | Mm (56 fingers of 1.8 um) and Mex (24 fingers) in a mirror-symmetric row A14 B12 A28 B12 A14, a dummy group at each end, a ptap guard ring on VSS. Mm's source strips go down to the DEG bus, and Mex's to a metal2 bar under each Mex group that drops to the ring on metal1, under the DEG bus | gate, gex, DEG, mid, VSS |
+| lna_cg | Mcg (80 fingers of 1.8 um) in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, w = 0.5 um, l = 9.6 um, 5.0 kOhm in the ngspice run of `tests/rsub.test` at tt) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS |
 
-The sizes are the first cut of the hand numbers in the architecture until `naklin size`
-replaces them.
+The sizes are trial sizes for the layout until `naklin size` writes `design/sizes.tcl`, and
+the cells are drawn from whatever that file holds. lna_gm takes Mm in multiples of 4 and Mex in
+multiples of 2, and lna_cg an even Mcg, whose p-well and rings grow with it. A group of an odd
+count in the lna_gm row is mirrored by its partner, drain for drain. Both cells pass Magic's
+DRC and signoff's drc, lvs and pex with Mcg of 16, 48, 80 and 100 fingers and Mm of 48 to 64.
+At the trial sizes lna_gm is 51.6 um by 7.7 um and lna_cg 55.6 um by 15.9 um.
+
+Mm, Mex and Mcg carry `rfmode=1` in the cell SPICE. The kit's netgen setup deletes rfmode
+before comparing, so LVS does not see it.
 
 ## Device curves
 
@@ -142,8 +149,9 @@ ring or guarded shape with a slanted edge is refused rather than left out.
 | lna_cg | rsub_tie | ptap, on VSS | Rsub | 1.000 |
 
 The distances are from `make check-guard` on the built cells, and each agrees with the
-geometry that the layout scripts draw (for lna_cg, the inner edge of the bcg ring lies at
-9.46 um and the last gate of Mcg ends at 8.12 um).
+geometry that the layout scripts draw (for lna_cg at 80 fingers, the inner edge of the bcg
+ring lies at 42.10 um and the last gate of Mcg ends at 40.76 um). The rings are drawn at fixed
+distances from the device edges, so the distances hold at every finger count.
 
 The kit's latch-up rule LU.b and its wide-line spacing rules (M1.e, M1.f, M2.e to M5.f and
 TM2.bR) are judged by signoff's drc, which runs the kit's KLayout deck with those rules. The
