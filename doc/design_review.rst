@@ -4,9 +4,13 @@ Design review
 This table holds every fault found in the design, with the case that shows it, its
 severity, the fix and what covers it. DR1 to DR8 come from the review of the first plan
 (Design review of the first plan). R2-1 to R2-5 are the cases of the second review of the
-plan, found by reading the plan and the specification. Where the part that a case concerns
-is not built yet, its rule is written here and the case stands in ``signoff/pending`` until
-the part lands.
+plan, found by reading the plan and the specification. M1 to M13 come from the scratch
+simulations of the first cut and its variants, and RV1 to RV5 and RW1 to RW5 from the
+reviews of the revised plan (Review of the revised plan). That part gives no severities,
+so we rated a case high where it makes a binding row of the specification fail or leaves
+the trim next to nothing to trim, and medium otherwise. Where the part that a case
+concerns is not built yet, its rule is written here and the case stands in
+``signoff/pending`` until the part lands.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +30,9 @@ the part lands.
        not negative at a corner from -40 to 85 C.
      - The g3 zero of sg13_lv_nmos at every corner and temperature is in
        ``design/curves/g3_zero.csv`` from ``naklin characterise`` (0.690 V and gm/ID = 7.74
-       at tt, 27 C, VDS = 0.5 V, against 0.685 V and 7.8 in the review). The stop rule was
-       replaced by the headroom rule in the second review (M2), and the size step that
-       reports the sign of g3 of Mm is not built yet (pending ``naklin:tool:size``).
+       at tt, 27 C, VDS = 0.5 V, against 0.685 V and 7.8 in the review). The stop rule gave
+       way to the headroom rule (M2), under which ``naklin size`` is now built and reports
+       the sign of g3 of Mm at every corner without stopping on it.
    * - DR2
      - GT = 2 Gm^2 Rt Rs doubles the transducer gain, so S21 is 9.7 dB at tt and about
        8.5 dB at ss_hot.
@@ -80,7 +84,8 @@ the part lands.
      - medium
      - None to the design. The sizing report predicts the LS-halved S11 at each corner, and
        a miss is listed.
-     - Not built yet (pending ``naklin:fault:ls_halved``).
+     - The sizing report now predicts S11 with LS halved at each corner. The fault itself
+       waits (pending ``naklin:fault:ls_halved``).
    * - R2-1
      - With the fifth-order term at 2% of the third-order term of Mex at -35 dBm, a code
        that leaves a +3% residual has an IM3 slope of 3.56 between -35 and -40 dBm and is
@@ -127,6 +132,233 @@ the part lands.
        reports its whole current plus the IBIAS reference, counted once. The same holds for
        the attenuation-mode figure.
      - Not built yet (pending ``naklin:bench:supply``).
+   * - M1
+     - In the first cut ``mid`` swings more than the gate of Mm, Mm keeps 84 mV of headroom
+       at ss_hot, IIP3 is -1.1 dBm at tt and -3.2 dBm at ss_hot, and Mex adds at most
+       0.8 dB over switching it off.
+     - high
+     - Mcg is made wide for 250 mV of headroom on Mm at ss_hot, with a wide Mm, Mex on VSS
+       and LL near 12 nH. M9 then moves Mm well below its g3 zero.
+     - The sizing report gives the headroom of Mm at every corner, and ``tests/size.test``
+       holds it to an ngspice operating point at ss_hot within 30 mV. The IIP3 with Mex
+       off beside the trimmed figure waits for the twotone bench (pending
+       ``naklin:bench:twotone``).
+   * - M2
+     - The best sizing found puts Mm at VGS 0.646 V at tt, below its g3 zero, where g3 is
+       positive, so the DR1 stop rule would refuse it.
+     - medium
+     - The stop rule gives way to the headroom rule and the effective third-order term of
+       the input stage. The sign of g3 of Mm is reported at every corner and never stops
+       the step.
+     - ``tests/size.test`` on the headroom rule (249 mV fails and 251 mV passes, two
+       corners of unequal headroom in both orders), and the sign and size of g3 of Mm at
+       every corner in the sizing report.
+   * - M3
+     - With the maximum step at half the sample step the -40 dBm intercept reads 3.2 dB
+       low, and a tenfold tighter reltol changes nothing, so the floor run first planned
+       would pass a wrong figure.
+     - medium
+     - Every reported figure uses a maximum step of one eighth of the sample step, and the
+       floor run halves it again.
+     - Not built yet: the floor run of the chosen code at tt and the budget table (pending
+       ``naklin:bench:twotone``).
+   * - M4
+     - A 50 Ohm source with ``temp=16.85`` shows the noise of 317 K at 27 C and 85 C alike,
+       so the DR6 fix reads a 6 dB pad about 0.1 dB high.
+     - medium
+     - Noiseless ports and the 290 K source term in closed form, in place of the DR6 fix.
+     - Not built yet: the matched-attenuator check at 27 C and 85 C (pending
+       ``naklin:bench:noise``).
+   * - M5
+     - At rfmode = 0 the gate of Mm (1.6 mA, tt) shows 47 fF and 6 Ohm against 56 fF and
+       10 Ohm at rfmode = 1, and the extracted netlist carries no rfmode.
+     - medium
+     - Mm, Mex and Mcg take rfmode = 1 in the schematic, and the extracted difference is
+       measured before the input is laid out (RV1).
+     - Mm, Mex and Mcg carry rfmode = 1 in the cells, and ``naklin characterise`` writes
+       Y-parameters at rfmode = 1. The sparam run both ways waits for the sparam bench
+       (pending ``naklin:bench:sparam``), the extracted comparison for
+       ``naklin:study:extracted_gate``.
+   * - M6
+     - At ss_hot with rfmode = 1, Mex biases from 0.40 to 0.54 V lie within 0.1 dB of the
+       best IIP3, the sweep takes 0.406 V, and S21 there is 10.75 dB against 11.23 dB at
+       0.526 V.
+     - medium
+     - Codes within 0.1 dB of the best are tied, and the tie goes to the middle of the tied
+       run.
+     - Not built yet: a search tcltest on a made-up plateau in both orders (pending
+       ``naklin:tool:trim``).
+   * - M7
+     - The first cut gives S21 of 8.3 dB at ss_hot with LL at 9.7 nH. At 19.8 nH S21
+       passes, but NF is 3.14 dB and IIP3 -5.8 dBm there.
+     - high
+     - The revised sizing of M1, aimed at the reserve of RV1.
+     - The sizing report predicts S21 and NF with its split at every corner, and
+       ``tests/size.test`` holds the predicted S21 to the ``.ac`` at tt tightly enough to
+       catch a factor of 2. The benches at three corners wait (pending
+       ``naklin:bench:sparam``, ``naklin:bench:noise``).
+   * - M8
+     - Rsub of 5 kOhm against ``bcg`` tied to VSS moves IIP3 by +0.17 dB or -0.6 dB, because
+       neither the device model nor Magic's extraction carries the p-well to nBuLay
+       junction.
+     - medium
+     - The rsub bench and the Rsub study add the kit's isolbox model of the drawn p-well as
+       a bench element and report what they find.
+     - Not built yet: the study from 700 Ohm to 4 kOhm and the rsub bench (pending
+       ``naklin:study:rsub_sweep``, ``naklin:bench:rsub``).
+   * - M9
+     - With Mm at its g3 zero (28 fingers, VGS 0.646 V at tt) the residual IM3 phasor with
+       Mex off points near 170 degrees, which the Mex term never opposes over its bias, so
+       the trim gains at most about 1.8 dB and the +5 dBm stretch row fails at ss_hot and
+       ff_cold.
+     - high
+     - Mm is made wide at the same current, well below its g3 zero, so that the Mex term
+       passes close to zero. Its width is chosen from the predicted residual phasor.
+     - For now ``naklin size`` makes Mm wide at the budgeted current with VGS about 110 mV
+       below the characterised g3 zero at tt, an interim rule. The width from the residual
+       phasor, and its check against the IM3 phasor measured over the Mex bias, wait for
+       ``naklin:tool:size_mex``, and the IIP3 with Mex off for ``naklin:bench:twotone``.
+   * - M10
+     - With the wide Mm, IIP3 falls 1 to 2 dB per 10 mV either side of its peak at tt, so
+       the step must be near 5 mV, while the best Mex bias spreads over 220 mV across three
+       corners. Fifteen such steps cover 75 mV.
+     - medium
+     - The window and its unequal segments are sized from the fifteen corner points (RW3,
+       which withdraws the claim that the replica takes out most of the spread).
+     - Not built yet: the fifteen best biases relative to VGS(Mrep), the code table and its
+       check against all sixteen codes (pending ``naklin:tool:dac_window``,
+       ``naklin:tool:codetable``, ``naklin:cell:lna_dac``).
+   * - M11
+     - With 1 nH of bond wire in the VDD pin, an undamped 5 pF on the Mcg gate gives mu of
+       0.29 at 2.19 GHz, 2 pF gives 0.90 at 3.3 GHz, and no decoupling 0.90 at 9.6 GHz.
+     - high
+     - The Mcg gate is decoupled by a cap_cmim in series with an rppd of 5 Ohm or more.
+     - The sizing decouples the Mcg gate with a cap_cmim and a damping rppd, and its report
+       gives the lowest mu from 1 to 10 GHz and its frequency at each sign-off corner with
+       0, 1 and 2 nH of bond wire in the VDD pin. The sparam bench waits (pending
+       ``naklin:bench:sparam``).
+   * - M12
+     - Mex draws 0.33 mA at its best bias at tt and 0.49 mA at ss_hot, so the wide-Mm
+       sizing reaches 2.01 mA at ss_hot once the DAC is counted.
+     - high
+     - The sizing holds the supply to at most 1.9 mA at the best code of every corner, with
+       the DAC and the mirrors, and the supply bench runs at the code the trim chose.
+     - The sizing report gives the supply with Mex at its sized bias and the DAC counted at
+       the five process corners at -40, 27 and 85 C and at 1.2 and 1.26 V. The figure at
+       the trimmed code waits for the trim and the supply bench (pending
+       ``naklin:tool:trim``, ``naklin:bench:supply``).
+   * - M13
+     - The lowest mu from 0.1 to 10 GHz is 1.0001 at 0.1 GHz, where the DC blocks leave both
+       ports nearly lossless, so a bench that rounds mu or works in single precision can
+       read 0.9999 and fail the row with no oscillation behind it.
+     - high
+     - None to the design. The bench computes mu in double precision and prints six
+       significant digits, and the reserve of 1.02 applies from 1 to 10 GHz only.
+     - ``naklin/rf.tcl`` computes S-parameters and mu in double precision, with a tcltest
+       on a lossy pad whose mu is known in closed form, and the sizing report gives mu at
+       0.1 GHz with six significant digits. The sparam bench's mu row waits (pending
+       ``naklin:bench:sparam``).
+   * - RV1
+     - Schematic NF of 2.95 dB at ss_hot leaves a margin of 0.023 in F. About 0.93 Ohm more
+       in the input path or 26 fF more on the gate uses it, and signoff's extracted fingers
+       can carry up to 20% more gate capacitance, which alone puts NF near 3.05 dB.
+     - high
+     - The sizing aims at NF of at most 2.8 dB and S21 of at least 11 dB at ss_hot on the
+       schematic. The drawn Mm is extracted before the input is laid out, and a stand-in
+       covers only the measured difference, in the extracted netlist alone.
+     - The sizing report predicts NF with its split and S21 at every corner. The extracted
+       gate comparison and the noise bench wait (pending ``naklin:study:extracted_gate``,
+       ``naklin:bench:noise``).
+   * - RV2
+     - At one eighth of the sample step and 20 to 30 s per extracted run, ranking every code
+       at both levels takes about 560 runs, 1.5 to 2.3 hours on two cores against 60
+       minutes for all of CI.
+     - medium
+     - Rank at -35 dBm with a step proven against one eighth, run both levels on the tied
+       codes only, give a mismatch sample its corner's code and one either side, prove the
+       floor at tt only and the settling time once. No sample or corner is dropped.
+     - Not built yet: the timing of one extracted run and the budget table (pending
+       ``naklin:bench:twotone``).
+   * - RV3
+     - Mex at 150 uA keeps about 3 mS with Mm off, so the attenuation mode is only about
+       14 dB below maximum, and a weak steering branch leaves the range row failing.
+     - high
+     - The range is budgeted as maximum less attenuation with Mex at its code, plus the
+       steering depth of the minimum mode, for at least 27 dB at ss_hot and ff_cold.
+       gainctl prints the step between modes.
+     - Not built yet: the gainctl bench with the mode-end check of R2-3 (pending
+       ``naklin:bench:gainctl``, ``naklin:cell:lna_steer``).
+   * - RV4
+     - Under the headroom rule, Mcg of 80 fingers or more let mu fall to 0.994 to 0.9999
+       near 10 GHz at ss_hot in some sizings, and extraction adds capacitance on ``mid``.
+     - high
+     - Stability comes first. The sizing aims at mu of at least 1.02 from 1 to 10 GHz on the
+       schematic, damps the decoupling of the Mcg gate and takes the smallest Mcg that gives
+       the headroom.
+     - ``naklin size`` takes Mcg from the headroom rule, and its report gives the lowest mu
+       from 1 to 10 GHz and its frequency at each sign-off corner. The sparam bench's mu row
+       at three corners waits (pending ``naklin:bench:sparam``).
+   * - RV5
+     - Rsub carries no DC, IIP3 is near +4 dBm at every corner, and a well junction of more
+       than 15 fF is below 5 kOhm at 2.14 GHz, so the strap leaves IIP3 above 0 dBm and its
+       IIP3 fault entry is not caught.
+     - medium
+     - None to the design. The IIP3 entry is listed as a miss with this reason, and may
+       stand at a release only after three recorded attempts in the Rsub study.
+     - The lvs half is caught by signoff's lvs (L1). The IIP3 half and the three attempts
+       wait (pending ``naklin:fault:body_strap_iip3``, ``naklin:study:rsub_sweep``).
+   * - RW1
+     - The claim was that the kit's KLayout LVS sets rfmode to 1 only inside a labelled
+       ptap ring, so Mm, Mex and Mcg at rfmode = 1 would show property errors.
+     - medium
+     - None. signoff's lvs runs Magic and netgen, and the kit's netgen setup deletes rfmode
+       before comparing, so the claim does not hold in this flow.
+     - signoff's lvs on every landing, now on cells whose Mm, Mex and Mcg carry
+       rfmode = 1.
+   * - RW2
+     - The 37 minutes of RV2 count the twotone bench alone. The rsub bench, the two IIP3
+       faults and the code-table check add some 39 minutes at 30 s a run, and an extracted
+       netlist of some 160 RF fingers and 50 more devices may run far slower than 30 s.
+     - medium
+     - The search predicts the null from the IM3 phasor (about four runs a corner, two a
+       sample), the code-table check scans all sixteen codes at tt only, only the output
+       node is saved, one extracted run is timed first, and every consumer goes in one
+       budget table.
+     - Not built yet (pending ``naklin:bench:twotone``, ``naklin:tool:trim``,
+       ``naklin:tool:codetable``).
+   * - RW3
+     - Mex draws under 20 uA at the ff_cold optimum and 0.49 mA at the ss_hot one, so about
+       119 mV of spread survives any threshold tracking. With the margins the window is at
+       least 166 mV, and fifteen equal steps of 11 mV cost 0.5 to 1.1 dB at tt.
+     - medium
+     - Unequal segments sized from the fifteen corner points, coarse at the low end and 5 to
+       6 mV over the band of the sharp peaks. The replica still takes out the threshold.
+     - Not built yet: the fifteen points with their code and the IIP3 lost to the step,
+       and the code table (pending ``naklin:tool:dac_window``, ``naklin:tool:codetable``).
+       Whether the window absorbs a Mex four times too wide waits for
+       ``naklin:fault:mex_4x``.
+   * - RW4
+     - At ss_hot Mex keeps 0.49 mA in the attenuation mode, so that step is 4 to 9 dB
+       rather than 14 dB, and steering sized for 13 dB of depth gives 17 to 22 dB of range.
+     - high
+     - The step is budgeted with the trimmed Mex current at each corner, and the minimum
+       mode is sized for 18 to 23 dB of depth at ss_hot, with the on-resistance of Msteer
+       checked at 1.14 V.
+     - Not built yet: the gainctl bench at three corners and the mode-end check (pending
+       ``naklin:bench:gainctl``, ``naklin:cell:lna_steer``).
+   * - RW5
+     - Mm's current rises about 0.09 mA per 0.1 V of ``mid``, so at ff, 85 C, 1.2 V it may
+       reach 1.67 mA and the supply 2.0 to 2.2 mA with Mex at its code, a point that neither
+       the CI corners nor the crossings ran.
+     - high
+     - The mirror gets a replica of Mcg on the drain of Mb so that Mm's current does not
+       follow ``mid``. The sizing holds at most 1.9 mA at the best code of all fifteen
+       corner points at 1.2 and 1.26 V, and ff at 85 C and 1.26 V joins the crossings.
+     - The sizing gives Mm's mirror a replica of Mcg on the drain of Mb, and its report
+       gives the supply at the fifteen corner points at 1.2 and 1.26 V with Mex at its sized
+       bias. The cell, the supply bench and the crossing wait (pending
+       ``naklin:cell:lna_bias``, ``naklin:bench:supply``,
+       ``naklin:study:corner_crossings``).
 
 Layout faults of the first cells
 --------------------------------
