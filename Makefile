@@ -9,9 +9,9 @@ CELLS := lna_cg lna_gm
 GDS := $(CELLS:%=build/gds/%.gds)
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout curves update-curves check-guard test signoff check clean kit
+.PHONY: all layout curves update-curves size update-sizes check-guard test signoff check clean kit
 
-all: layout curves signoff
+all: layout curves size signoff
 
 kit:
 	@test -f $(MAGICRC) || { echo "make: kit $(KIT) is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
@@ -34,6 +34,17 @@ update-curves: curves
 	rm -f design/curves/*.csv
 	cp build/curves/*.csv design/curves/
 
+# The sizing reads the curves just built, and its checks simulate the hand-written netlists
+# in design/, which must hold the sizes it writes. signoff's rebuilt check holds the sizes
+# and the report equal to the committed ones.
+size: curves
+	tclsh bin/naklin size -curves build/curves -out build/size/sizes.tcl -report build/size/sizing_report.rst \
+	    -work build/size/runs -jobs $(JOBS) -kit $(KIT)
+
+update-sizes: size
+	cp build/size/sizes.tcl design/sizes.tcl
+	cp build/size/sizing_report.rst doc/sizing_report.rst
+
 # Magic's own messages go to the log, and the check's lines, which start with "guard:", are
 # shown. A run that ends without the check's last line is a failure.
 check-guard: layout
@@ -48,10 +59,10 @@ check-guard: layout
 test:
 	tclsh tests/all.tcl
 
-signoff: layout curves
+signoff: layout curves size
 	signoff run signoff/lna.toml
 
-check: layout curves
+check: layout curves size
 	@status=0; \
 	$(MAKE) -s check-guard || status=1; \
 	tclsh tests/all.tcl || status=1; \

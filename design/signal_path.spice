@@ -1,29 +1,31 @@
 * signal_path: the signal path of the LNA around lna_gm and lna_cg, with the mirror of Mm,
-* one tap of the trim DAC on its replica Mrep, and the decoupling of VDD, which is the gate
-* of Mcg. The DAC string, its switches and the current source of IS come with lna_dac.
+* one tap of the trim DAC above its replica Mrep, and the decoupling of VDD, which is the
+* gate of Mcg. The DAC string, its switches and the source of IS come with lna_dac.
 .subckt signal_path RFIN DEG LOAD RFOUT VDD VSS IBIAS IS
 Xgm gate gex DEG mid VSS lna_gm
 Xcg mid drain bcg VDD VSS lna_cg
 
 * input
 XCin RFIN gate cap_cmim w=57.68u l=57.68u
-XCGS gate DEG cap_cmim w=11.495u l=11.495u
+XCGS gate DEG cap_cmim w=12.195u l=12.195u
 XRbias IBIAS gate VSS rppd w=0.5u l=19.19u b=0
 
-* mirror of Mm, with a replica of Mcg on the drain of Mb
-XMb nrep IBIAS VSS VSS sg13_lv_nmos w=1.355u l=0.13u
+* mirror of Mm. Mrc, a replica of Mcg with its gate on VDD, holds the drain of Mb down
+* with `mid`, so that Mm's current does not follow the supply.
+XMb nrep IBIAS VSS VSS sg13_lv_nmos w=1.39u l=0.13u
 XMrc IBIAS VDD nrep VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * bias of Mex from one tap above the replica Mrep
 XMrep rep rep VSS VSS sg13_lv_nmos w=1.8u l=0.13u
-XRtap IS rep VSS rppd w=0.5u l=3.07u b=0
+XRtap IS rep VSS rppd w=0.5u l=1.53u b=0
 XRex IS gex VSS rppd w=0.5u l=38.65u b=0
-XCex gate gex cap_cmim w=10.62u l=10.62u
+XCex gate gex cap_cmim w=10.555u l=10.555u
 
-* output
+* output, with a damped capacitor at the drain
 XRL LOAD drain VSS rppd w=40u l=0.5u b=0
-XCout drain RFOUT cap_cmim w=18.26u l=18.26u
-XCadd drain VSS cap_cmim w=15.44u l=15.44u
+XCout drain RFOUT cap_cmim w=17.335u l=17.335u
+XCadd drain cadd cap_cmim w=13.305u l=13.305u
+XRadd cadd VSS VSS rppd w=40u l=0.5u b=0
 
 * decoupling of VDD with its damping resistor
 XCdec VDD dec cap_cmim w=81.595u l=81.595u

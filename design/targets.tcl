@@ -44,5 +44,7 @@ set target(cdec)  10e-12
 set target(rdec)  20.0
 set target(rl)    5.0
 
-# S21 above the aim at ss_hot is traded for linearity by capacitance added at the drain.
+# S21 above the aim at ss_hot is traded for linearity by capacitance added at the drain,
+# with a series resistor that damps it above the band.
 set target(s21_reserve) 0.5
+set target(radd) 5.0

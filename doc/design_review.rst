@@ -27,20 +27,26 @@ concerns is not built yet, its rule is written here and the case stands in
      - high
      - Mm is biased past its g3 zero (gm/ID near 7, VGS near 0.72 V, 1.6 mA). The first-cut
        sizes followed this. ``naklin size`` must stop when g3 of Mm is not negative at a
-       corner from -40 to 85 C. The trial sizes now in ``design/sizes.tcl`` (Mm of 56 fingers)
-       put Mm well below its g3 zero instead, as the wide-Mm bias of the architecture asks.
+       corner from -40 to 85 C. The sizes that ``naklin size`` now writes put Mm below its g3
+       zero instead (48 fingers at VGS 0.574 V at tt, 116 mV below it), as the wide-Mm bias
+       of the architecture asks.
      - The g3 zero of sg13_lv_nmos at every corner and temperature is in
        ``design/curves/g3_zero.csv`` from ``naklin characterise`` (0.690 V and gm/ID = 7.74
        at tt, 27 C, VDS = 0.5 V, against 0.685 V and 7.8 in the review). The stop rule gave
        way to the headroom rule (M2), under which ``naklin size`` is now built and reports
-       the sign of g3 of Mm at every corner without stopping on it.
+       the sign of g3 of Mm at every corner without stopping on it. In ``make size`` on the
+       committed sources g3 of Mm is positive at all fifteen corner points.
    * - DR2
      - GT = 2 Gm^2 Rt Rs doubles the transducer gain, so S21 is 9.7 dB at tt and about
        8.5 dB at ss_hot.
      - high
      - GT = Gm^2 Rt Rs with Gm = gm Xc / (2 Rs) and Rt near 1.3 kOhm.
-     - Not built yet: the gain formula of ``naklin size`` against the sparam bench
-       (pending ``naklin:tool:size``, ``naklin:bench:sparam``).
+     - ``tests/size.test`` holds the S21 that ``naklin size`` predicts to an ``.ac`` run of
+       the hand-written signal path at tt within 1 dB (12.36 against 12.03 dB in
+       ``make size``), and a gain doubled in the prediction fails it. The planted fault
+       ``s21_doubled`` doubles the predicted power gain and is caught by signoff's rebuilt
+       check. The sizing report also gives S21 by GT = Gm^2 Rt Rs. The sparam bench waits
+       (pending ``naklin:bench:sparam``).
    * - DR3
      - ngspice's ``fft`` here pads 13,729 points to 16,384, so tones leak into the IM3 bins
        and a true +5 dBm intercept reads -23.7 dBm.
@@ -64,7 +70,10 @@ concerns is not built yet, its rule is written here and the case stands in
      - LL = 4 nH cannot form the output L-match, and S22 is near -4 dB.
      - medium
      - LL near 9.7 nH, solved with Cout and the drain capacitance in ``naklin size``.
-     - Not built yet: the sizing report's S21 and S22 against the sparam bench.
+     - ``naklin size`` solves LL and Cout with the capacitance at the drain (LL 7.24 nH,
+       Cout 0.454 pF and a damped Cadd of 0.268 pF), and its report predicts the highest
+       S22 in the band at each corner (-21.9, -10.9 and -9.1 dB at tt, ss_hot and ff_cold).
+       The comparison with the sparam bench waits (pending ``naklin:bench:sparam``).
    * - DR6
      - The noise source at the corner temperature reads NF about 0.45 dB wrong at ss_hot.
      - medium
@@ -141,7 +150,8 @@ concerns is not built yet, its rule is written here and the case stands in
      - Mcg is made wide for 250 mV of headroom on Mm at ss_hot, with a wide Mm, Mex on VSS
        and LL near 12 nH. M9 then moves Mm well below its g3 zero.
      - The sizing report gives the headroom of Mm at every corner, and ``tests/size.test``
-       holds it to an ngspice operating point at ss_hot within 30 mV. The IIP3 with Mex
+       holds it to an ngspice operating point at ss_hot within 30 mV (253 mV predicted,
+       258 mV simulated in ``make size``, with Mcg of 38 fingers). The IIP3 with Mex
        off beside the trimmed figure waits for the twotone bench (pending
        ``naklin:bench:twotone``).
    * - M2
@@ -196,7 +206,8 @@ concerns is not built yet, its rule is written here and the case stands in
      - The revised sizing of M1, aimed at the reserve of RV1.
      - The sizing report predicts S21 and NF with its split at every corner, and
        ``tests/size.test`` holds the predicted S21 to the ``.ac`` at tt tightly enough to
-       catch a factor of 2. The benches at three corners wait (pending
+       catch a factor of 2. At ss_hot ``make size`` gives S21 of 11.50 dB predicted and
+       11.07 dB simulated, NF of 2.74 and 2.67 dB. The benches at three corners wait (pending
        ``naklin:bench:sparam``, ``naklin:bench:noise``).
    * - M8
      - Rsub of 5 kOhm against ``bcg`` tied to VSS moves IIP3 by +0.17 dB or -0.6 dB, because
@@ -234,9 +245,10 @@ concerns is not built yet, its rule is written here and the case stands in
        0.29 at 2.19 GHz, 2 pF gives 0.90 at 3.3 GHz, and no decoupling 0.90 at 9.6 GHz.
      - high
      - The Mcg gate is decoupled by a cap_cmim in series with an rppd of 5 Ohm or more.
-     - The sizing decouples the Mcg gate with a cap_cmim and a damping rppd, and its report
-       gives the lowest mu from 1 to 10 GHz and its frequency at each sign-off corner with
-       0, 1 and 2 nH of bond wire in the VDD pin. The sparam bench waits (pending
+     - The sizing decouples the Mcg gate with 10 pF of cap_cmim and a 20 Ohm rppd, and its
+       report gives the lowest mu from 1 to 10 GHz and its frequency at each sign-off corner
+       with 0, 1 and 2 nH of bond wire in the VDD pin. The bond wire moves it by less than
+       1e-4 in ``make size``. The sparam bench waits (pending
        ``naklin:bench:sparam``).
    * - M12
      - Mex draws 0.33 mA at its best bias at tt and 0.49 mA at ss_hot, so the wide-Mm
@@ -245,7 +257,9 @@ concerns is not built yet, its rule is written here and the case stands in
      - The sizing holds the supply to at most 1.9 mA at the best code of every corner, with
        the DAC and the mirrors, and the supply bench runs at the code the trim chose.
      - The sizing report gives the supply with Mex at its sized bias and the DAC counted at
-       the five process corners at -40, 27 and 85 C and at 1.2 and 1.26 V. The figure at
+       the five process corners at -40, 27 and 85 C and at 1.2 and 1.26 V. It lowers the
+       current of Mm until the predicted supply holds 1.9 mA everywhere (worst ff, 85 C,
+       1.26 V: 1.898 mA predicted, 1.878 mA simulated in ``make size``). The figure at
        the trimmed code waits for the trim and the supply bench (pending
        ``naklin:tool:trim``, ``naklin:bench:supply``).
    * - M13
@@ -267,7 +281,9 @@ concerns is not built yet, its rule is written here and the case stands in
      - The sizing aims at NF of at most 2.8 dB and S21 of at least 11 dB at ss_hot on the
        schematic. The drawn Mm is extracted before the input is laid out, and a stand-in
        covers only the measured difference, in the extracted netlist alone.
-     - The sizing report predicts NF with its split and S21 at every corner. The extracted
+     - The sizing report predicts NF with its split and S21 at every corner, and simulates
+       both on the schematic. At ss_hot ``make size`` gives NF of 2.67 dB and S21 of
+       11.07 dB, inside the aims of 2.8 and 11 dB. The extracted
        gate comparison and the noise bench wait (pending ``naklin:study:extracted_gate``,
        ``naklin:bench:noise``).
    * - RV2
@@ -296,9 +312,19 @@ concerns is not built yet, its rule is written here and the case stands in
      - Stability comes first. The sizing aims at mu of at least 1.02 from 1 to 10 GHz on the
        schematic, damps the decoupling of the Mcg gate and takes the smallest Mcg that gives
        the headroom.
-     - ``naklin size`` takes Mcg from the headroom rule, and its report gives the lowest mu
-       from 1 to 10 GHz and its frequency at each sign-off corner. The sparam bench's mu row
-       at three corners waits (pending ``naklin:bench:sparam``).
+     - ``naklin size`` takes Mcg from the headroom rule (38 fingers), and its report gives
+       the lowest mu from 1 to 10 GHz and its frequency at each sign-off corner. In
+       ``make size`` it is 1.0195, 1.0253 and 1.0148 at tt, ss_hot and ff_cold, each at
+       1 GHz, where it equals the inverse magnitude of S22 of the DC-blocked output
+       (1.0199, 1.0257, 1.0151). The aim of 1.02 is missed at tt and ff_cold and stands in
+       pending (``naklin:aim:mu_reserve``). Three scratch variants of the signal path at the
+       three corners with 1 nH of bond wire, not committed, were run first. With Cadd
+       undamped the lowest mu fell near 9.5 GHz (1.0095 to 1.0108). A series rppd of 5, 10
+       or 20 Ohm on Cadd moved it to 1 GHz (1.0146 to 1.0253, S21 0.2 to 0.7 dB lower).
+       Rdec of 10 or 60 Ohm in place of 20 Ohm gave 1.0099 to 1.0117 and 1.0015 to
+       1.0032 near 9.5 GHz, and no Cadd at all gave 1.012 to 1.020 at 1 GHz with S21 near
+       9 dB. The sparam bench's mu row at three corners waits (pending
+       ``naklin:bench:sparam``).
    * - RV5
      - Rsub carries no DC, IIP3 is near +4 dBm at every corner, and a well junction of more
        than 15 fF is below 5 kOhm at 2.14 GHz, so the strap leaves IIP3 above 0 dBm and its
@@ -357,7 +383,11 @@ concerns is not built yet, its rule is written here and the case stands in
        corner points at 1.2 and 1.26 V, and ff at 85 C and 1.26 V joins the crossings.
      - The sizing gives Mm's mirror a replica of Mcg on the drain of Mb, and its report
        gives the supply at the fifteen corner points at 1.2 and 1.26 V with Mex at its sized
-       bias. The cell, the supply bench and the crossing wait (pending
+       bias. In ``make size`` Mm's simulated current runs from 1.372 to 1.487 mA over those
+       thirty points (8%). In a scratch run of an earlier sizing, not committed, the same
+       mirror moved Mm by 6% over tt, ss_hot, ff_cold and ff at 85 C and 1.26 V, and a plain
+       diode mirror by 18%. The replica works in triode here, because the VGS of Mb lies
+       below VDD less the threshold of Mrc, so it follows ``mid`` only in part. The cell, the supply bench and the crossing wait (pending
        ``naklin:cell:lna_bias``, ``naklin:bench:supply``,
        ``naklin:study:corner_crossings``).
 

@@ -11,13 +11,14 @@ namespace eval naklin::characterise {
     variable check_vgs 0.60
     variable gm_limit 0.02
     variable columns {vgs_v id_ua_um gm_id_v gm_ms_um gm_kit_ms_um cgg_ff_um ft_ghz g3_ma_v3_um
-        vdsat_v gds_ms_um gmb_ms_um}
+        vdsat_v gds_ms_um gmb_ms_um sid_a2_hz_um}
     variable probes {
         gm_kit {@n.xdut.nsg13_lv_nmos[gm]}
         cgg {@n.xdut.nsg13_lv_nmos[cgg] + @n.xdut.nsg13_lv_nmos[cgsol] + @n.xdut.nsg13_lv_nmos[cgdol]}
         vdsat {@n.xdut.nsg13_lv_nmos[vdss]}
         gds {@n.xdut.nsg13_lv_nmos[gds]}
         gmb {@n.xdut.nsg13_lv_nmos[gmb]}
+        sid {@n.xdut.nsg13_lv_nmos[sid]}
     }
     variable rf_frequency 2.14e9
     variable rf_start 0.300
@@ -198,7 +199,7 @@ proc naklin::characterise::table {sweep width} {
     set rows {}
     for {set index 0} {$index < [llength [dict get $derived vgs]]} {incr index $every} {
         foreach name {vgs id gm g3} { set $name [lindex [dict get $derived $name] $index] }
-        foreach name {gm_kit cgg vdsat gds gmb} { set $name [lindex [dict get $sweep $name] $index+2] }
+        foreach name {gm_kit cgg vdsat gds gmb sid} { set $name [lindex [dict get $sweep $name] $index+2] }
         if {$id <= 0 || $cgg <= 0} {
             error "drain current or gate capacitance is not positive at VGS = [format %.3f $vgs] V"
         }
@@ -212,7 +213,8 @@ proc naklin::characterise::table {sweep width} {
             [format %.6g [expr {$g3 / $width * 1e3}]] \
             [format %.6g $vdsat] \
             [format %.6g [expr {$gds / $width * 1e3}]] \
-            [format %.6g [expr {$gmb / $width * 1e3}]]]
+            [format %.6g [expr {$gmb / $width * 1e3}]] \
+            [format %.6g [expr {$sid / $width}]]]
     }
     return [dict create columns $columns rows $rows derived $derived]
 }
@@ -337,15 +339,8 @@ proc naklin::characterise::main {arguments} {
     variable vds
     variable body_bias
     variable rf_frequency
-    set options [dict create -out design/curves -work build/characterise -jobs 1 \
-        -kit $naklin::ngspice::kit -design design -lengths ""]
-    if {[llength $arguments] % 2} { error "characterise: options come in pairs: $arguments" }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "characterise: unknown option $key (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [naklin::options characterise [dict create -out design/curves -work build/characterise \
+        -jobs 1 -kit $naklin::ngspice::kit -design design -lengths ""] $arguments]
     set lengths [dict get $options -lengths]
     if {$lengths eq ""} { set lengths [design_lengths [dict get $options -design]] }
     foreach length $lengths {
@@ -412,7 +407,8 @@ proc naklin::characterise::main {arguments} {
         lappend tables $name.csv [list \
             [list $generated "$part, $bias, $body" \
                  "per um of width; gm from the swept current, gm_kit from the model's operating point, cgg with overlaps, ft = gm / (2 pi cgg), g3 = ID''' / 6" \
-                 "vdsat_v is the model's vdss in V; gds_ms_um and gmb_ms_um are the model's operating-point gds and gmb per um of width"] \
+                 "vdsat_v is the model's vdss in V; gds_ms_um and gmb_ms_um are the model's operating-point gds and gmb per um of width" \
+                 "sid_a2_hz_um is the model's drain current noise density per um of width, in A^2/Hz"] \
             [dict get $table columns] [dict get $table rows]]
         if {$vsb != 0} continue
 

@@ -10,12 +10,39 @@ proc naklin::text {path missing} {
     return $text
 }
 
+# Options of a step as a dict, from its defaults and the command line.
+proc naklin::options {step defaults arguments} {
+    if {[llength $arguments] % 2} { error "$step: options come in pairs: $arguments" }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "$step: unknown option $key (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+# The entries of one array that a Tcl file sets, read in a safe interpreter.
+proc naklin::array_of {path name missing} {
+    set text [text $path $missing]
+    set reader [interp create -safe]
+    try {
+        $reader eval $text
+        if {![$reader eval [list array exists $name]]} { error "sets no $name\(...)" }
+        return [$reader eval [list array get $name]]
+    } on error message {
+        error "$path: $message"
+    } finally {
+        interp delete $reader
+    }
+}
+
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] network.tcl]
 source [file join [file dirname [info script]] rf.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
-source [file join [file dirname [info script]] network.tcl]
 source [file join [file dirname [info script]] size.tcl]
 
 # The command line: naklin STEP ?-option value ...?

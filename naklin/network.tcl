@@ -1,32 +1,32 @@
 namespace eval naklin::network {
-    namespace export c add sub mul div inv mag mag2 scale phase capacitor series_rl series_rc
+    namespace export c add sub mul div inv conj mag mag2 scale capacitor series_rl series_rc
 }
 
-# Complex numbers are {re im} pairs.
+# Complex numbers are {re im} pairs, in double precision.
 proc naklin::network::c {re {im 0.0}} { return [list [expr {double($re)}] [expr {double($im)}]] }
 proc naklin::network::add {a b} {
     lassign $a ar ai; lassign $b br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+    return [list [expr {double($ar) + $br}] [expr {double($ai) + $bi}]]
 }
 proc naklin::network::sub {a b} {
     lassign $a ar ai; lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+    return [list [expr {double($ar) - $br}] [expr {double($ai) - $bi}]]
 }
 proc naklin::network::mul {a b} {
     lassign $a ar ai; lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+    return [list [expr {double($ar) * $br - double($ai) * $bi}] [expr {double($ar) * $bi + double($ai) * $br}]]
 }
 proc naklin::network::div {a b} {
     lassign $a ar ai; lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0.0} { error "division by a complex zero" }
+    set d [expr {double($br) * $br + double($bi) * $bi}]
+    if {$d == 0.0} { error "complex division by zero" }
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 proc naklin::network::inv {a} { return [div {1.0 0.0} $a] }
+proc naklin::network::conj {a} { lassign $a re im; return [list [expr {double($re)}] [expr {-double($im)}]] }
 proc naklin::network::mag {a} { lassign $a re im; return [expr {hypot($re, $im)}] }
-proc naklin::network::mag2 {a} { lassign $a re im; return [expr {$re * $re + $im * $im}] }
-proc naklin::network::scale {a k} { lassign $a re im; return [list [expr {$re * $k}] [expr {$im * $k}]] }
-proc naklin::network::phase {a} { lassign $a re im; return [expr {atan2($im, $re) * 180.0 / acos(-1)}] }
+proc naklin::network::mag2 {a} { lassign $a re im; return [expr {double($re) * $re + double($im) * $im}] }
+proc naklin::network::scale {a k} { lassign $a re im; return [list [expr {double($re) * $k}] [expr {double($im) * $k}]] }
 
 # Admittances at angular frequency w.
 proc naklin::network::capacitor {w c} { return [list 0.0 [expr {$w * $c}]] }

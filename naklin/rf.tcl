@@ -1,47 +1,12 @@
 namespace eval naklin::rf {
+    namespace import ::naklin::network::add ::naklin::network::sub ::naklin::network::mul \
+        ::naklin::network::div ::naklin::network::conj ::naklin::network::mag
     variable resistance 50
     variable output ports.txt
     variable vectors {1 {v11 v21} 2 {v12 v22}}
     # Frequencies this close are one point, because ngspice steps a dec sweep by repeated
     # multiplication and a point need not equal its nominal frequency to the last digit.
     variable tolerance 1e-9
-}
-
-# complex numbers as {re im}
-proc naklin::rf::add {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {double($ar) + $br}] [expr {double($ai) + $bi}]]
-}
-
-proc naklin::rf::sub {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {double($ar) - $br}] [expr {double($ai) - $bi}]]
-}
-
-proc naklin::rf::mul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {double($ar) * $br - double($ai) * $bi}] [expr {double($ar) * $bi + double($ai) * $br}]]
-}
-
-proc naklin::rf::div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set size [expr {double($br) * $br + double($bi) * $bi}]
-    if {$size == 0} { error "complex division by zero" }
-    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
-}
-
-proc naklin::rf::abs {a} {
-    lassign $a re im
-    return [expr {hypot($re, $im)}]
-}
-
-proc naklin::rf::conj {a} {
-    lassign $a re im
-    return [list [expr {double($re)}] [expr {-double($im)}]]
 }
 
 proc naklin::rf::frequency {text} {
@@ -262,7 +227,7 @@ proc naklin::rf::mu {s11 s21 s12 s22} {
     set delta [sub [mul $s11 $s22] [mul $s12 $s21]]
     lassign $s11 re im
     set numerator [expr {1.0 - ($re * $re + $im * $im)}]
-    set denominator [expr {[abs [sub $s22 [mul $delta [conj $s11]]]] + [abs [mul $s12 $s21]]}]
+    set denominator [expr {[mag [sub $s22 [mul $delta [conj $s11]]]] + [mag [mul $s12 $s21]]}]
     if {$denominator == 0} {
         if {$numerator > 0} { return Inf }
         error "mu is undefined where |S11| = 1 and the port 2 terms vanish"
@@ -271,7 +236,7 @@ proc naklin::rf::mu {s11 s21 s12 s22} {
 }
 
 proc naklin::rf::db {a} {
-    return [expr {20.0 * log10([abs $a])}]
+    return [expr {20.0 * log10([mag $a])}]
 }
 
 # S-parameters from the port voltages of a 1 V source behind 50 Ohm, with dB figures, mu

@@ -13,17 +13,7 @@ namespace eval naklin::size {
 
 # The targets file, read in a safe interpreter. Every key must be a number or a list of numbers.
 proc naklin::size::read_targets {path} {
-    set text [naklin::text $path "no targets file"]
-    set reader [interp create -safe]
-    try {
-        $reader eval $text
-        if {![$reader eval {array exists target}]} { error "sets no target(...)" }
-        set entries [$reader eval {array get target}]
-    } on error message {
-        error "$path: $message"
-    } finally {
-        interp delete $reader
-    }
+    set entries [naklin::array_of $path target "no targets file"]
     set targets [dict create]
     foreach {key value} $entries {
         foreach number $value {
@@ -33,7 +23,7 @@ proc naklin::size::read_targets {path} {
     }
     set needed {f_low f_high f0 rs q supply headroom nf_db s21_db mu mu_band bond_wire finger length
         mcg_max mm_below_zero mex_fingers mex_share ibias is dac rbias rex mrc_w cex_share cin cdec
-        rdec rl s21_reserve}
+        rdec rl radd s21_reserve}
     foreach key $needed {
         if {![dict exists $targets $key]} { error "$path: no target($key)" }
     }
@@ -79,9 +69,9 @@ proc naklin::size::curves {folder process temp} {
                             rf rf_l130_${process}_$name.csv] {
         set table [naklin::characterise::read_table [file join $folder $file]]
         set data [dict create]
-        foreach name [dict get $table columns] {
-            set at [lsearch -exact [dict get $table columns] $name]
-            dict set data $name [lmap row [dict get $table rows] { lindex $row $at }]
+        foreach heading [dict get $table columns] {
+            set at [lsearch -exact [dict get $table columns] $heading]
+            dict set data $heading [lmap row [dict get $table rows] { lindex $row $at }]
         }
         dict set table data $data
         dict set table path [file join $folder $file]
@@ -95,40 +85,36 @@ proc naklin::size::column {table name} {
     return [dict get $table data $name]
 }
 
-# y at x by linear interpolation between the rows of a table.
+# y at x by linear interpolation between the rows of a table, whose x rises row by row.
+# With a rising y column as x it gives the inverse, such as VGS at a current density.
 proc naklin::size::lookup {table xname x yname} {
     set xs [column $table $xname]
+    set k [bracket $xs $x]
+    if {$k < 0} { error "$xname = [format %.4g $x] lies outside the table" }
     set ys [column $table $yname]
-    for {set k 1} {$k < [llength $xs]} {incr k} {
-        set x0 [lindex $xs $k-1]
-        set x1 [lindex $xs $k]
-        if {$x >= $x0 && $x <= $x1} {
-            return [expr {[lindex $ys $k-1] + ($x - $x0) / ($x1 - $x0) * ([lindex $ys $k] - [lindex $ys $k-1])}]
-        }
-    }
-    error "$xname = [format %.4g $x] lies outside the table"
+    set x0 [lindex $xs $k]
+    set x1 [lindex $xs $k+1]
+    return [expr {[lindex $ys $k] + ($x - $x0) / ($x1 - $x0) * ([lindex $ys $k+1] - [lindex $ys $k])}]
 }
 
-# x where y first rises through a value.
-proc naklin::size::solve_for {table yname y xname} {
-    set xs [column $table $xname]
-    set ys [column $table $yname]
-    for {set k 1} {$k < [llength $xs]} {incr k} {
-        set y0 [lindex $ys $k-1]
-        set y1 [lindex $ys $k]
-        if {$y0 <= $y && $y1 >= $y && $y1 > $y0} {
-            return [expr {[lindex $xs $k-1] + ($y - $y0) / ($y1 - $y0) * ([lindex $xs $k] - [lindex $xs $k-1])}]
-        }
+# The index k of a rising list with v between elements k and k + 1, or -1.
+proc naklin::size::bracket {values v} {
+    set low 0
+    set high [expr {[llength $values] - 1}]
+    if {$high < 1 || $v < [lindex $values 0] || $v > [lindex $values $high]} { return -1 }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $values $middle] <= $v} { set low $middle } else { set high $middle }
     }
-    error "$yname = [format %.4g $y] is not reached in the table"
+    return $low
 }
 
 # VGS of a device carrying a current density (A per um) at VSB = 0, or at the given VSB
 # by linear interpolation between the tables at 0 and 0.5 V.
 proc naklin::size::vgs_at {tables density {vsb 0.0}} {
-    set at0 [solve_for [dict get $tables dc] id_ua_um [expr {$density * 1e6}] vgs_v]
+    set at0 [lookup [dict get $tables dc] id_ua_um [expr {$density * 1e6}] vgs_v]
     if {$vsb == 0.0} { return $at0 }
-    set at5 [solve_for [dict get $tables vsb] id_ua_um [expr {$density * 1e6}] vgs_v]
+    set at5 [lookup [dict get $tables vsb] id_ua_um [expr {$density * 1e6}] vgs_v]
     return [expr {$at0 + ($at5 - $at0) * $vsb / 0.5}]
 }
 
@@ -150,7 +136,9 @@ proc naklin::size::ymatrix {tables density width f f0} {
     return $result
 }
 
-# Drawn passives of the kit at a corner. Capacitors are square cap_cmim, resistors rppd.
+# Drawn passives at a corner, from the kit's models. A cap_cmim has an area and a perimeter
+# term and 55 mOhm in series. An rppd has its sheet resistance per corner over w + 6 nm and
+# two heads of 35 Ohm um / w each, with their own temperature coefficients.
 proc naklin::size::cmim_value {w l cap} {
     variable carea
     variable cperimeter
@@ -200,7 +188,7 @@ proc naklin::size::operating_point {design targets tables vdd res temp} {
     set nrep [expr {$vdd - 0.8}]
     for {set pass 0} {$pass < 30} {incr pass} {
         set vgs [mirror_vgs $tables [dict get $targets ibias] [dict get $design Mb.w] $nrep]
-        set im [expr {[dc $tables $vgs id_ua_um] * 1e-6 * $wm * [vds_factor $tables $vgs $mid]}]
+        set im [expr {[dc $tables $vgs id_ua_um] * 1e-6 * $wm * [vds_factor $tables $vgs $mid] * [dict get $design mirror]}]
         set iex [expr {[dc $tables $tap id_ua_um] * 1e-6 * $wex * [vds_factor $tables $tap $mid]}]
         set icg [expr {$im + $iex}]
         set drain [expr {$vdd - $icg * ($rll + $rl)}]
@@ -228,7 +216,7 @@ proc naklin::size::vds_factor {tables vgs vds} {
 proc naklin::size::mirror_vgs {tables ibias w vds} {
     set low 0.2
     set high 1.0
-    for {set k 0} {$k < 60} {incr k} {
+    for {set k 0} {$k < 36} {incr k} {
         set vgs [expr {($low + $high) / 2.0}]
         set i [expr {[dc $tables $vgs id_ua_um] * 1e-6 * $w * [vds_factor $tables $vgs $vds]}]
         if {$i > $ibias} { set high $vgs } else { set low $vgs }
@@ -281,7 +269,9 @@ proc naklin::size::circuit {design targets tables op corner f {port1 1} {port2 1
         [list device 0 drain mid [ymatrix $tables [expr {([dict get $op im] + [dict get $op iex]) / ([dict get $design Mcg.nf] * $finger)}] \
             [expr {[dict get $design Mcg.nf] * $finger}] $f $f0]] \
         [list y drain 0 [series_rl $w [expr {$w0 * $ll / $q + [res_of $design RL $res $temp]}] $ll]]
-    if {[dict exists $design Cadd.w]} { lappend stamps [list y drain 0 [capacitor $w [cap_of $design Cadd $cap]]] }
+    if {[dict exists $design Cadd.w]} {
+        lappend stamps [list y drain 0 [series_rc $w [expr {$cap_series + [res_of $design Radd $res $temp]}] [cap_of $design Cadd $cap]]]
+    }
     set nodes {rfin gate deg gex mid drain}
     if {$output eq "full"} {
         lappend stamps [list y drain out [series_rc $w $cap_series [cap_of $design Cout $cap]]]
@@ -362,9 +352,7 @@ proc naklin::size::noise {design targets tables op corner} {
     }
     foreach {name g d s density width} [list Mm gate mid deg $dm $wm Mex gex mid 0 $dex $wex Mcg 0 drain mid $dcg $wcg] {
         set vgs [vgs_at $tables $density]
-        set gm [expr {[dc $tables $vgs gm_kit_ms_um] * 1e-3 * $width}]
-        set gamma [dc $tables $vgs gamma]
-        lappend sources $name $d $s [expr {$kt * $gamma * $gm}]
+        lappend sources $name $d $s [expr {[dc $tables $vgs sid_a2_hz_um] * $width}]
         if {$g ne "0"} {
             set y11 [lindex [ymatrix $tables $density $width $f $f] 0]
             lappend sources $name $g $s [expr {$kt * [lindex $y11 0]}]
@@ -400,7 +388,7 @@ proc naklin::size::input_match {design targets tables op corner} {
     set rs [dict get $targets rs]
     set low 0.02e-9
     set high 10e-9
-    for {set k 0} {$k < 40} {incr k} {
+    for {set k 0} {$k < 32} {incr k} {
         set ls [expr {sqrt($low * $high)}]
         dict set design LS $ls
         set zr [dict get [naklin::network::solve [circuit $design $targets $tables $op $corner $f0 0 1 rfin] \
@@ -431,9 +419,9 @@ proc naklin::size::output_match {design targets tables op corner} {
 
     # LL at resonance, where the drain turns from inductive to capacitive
     set low 0.1e-9
-    set high 100e-9
-    if {[lindex [apply $drain $high] 1] > 0} { error "the drain does not resonate with LL up to 100 nH" }
-    for {set k 0} {$k < 50} {incr k} {
+    set high 1e-6
+    if {[lindex [apply $drain $high] 1] > 0} { error "the drain does not resonate with LL up to 1 uH" }
+    for {set k 0} {$k < 32} {incr k} {
         set ll [expr {sqrt($low * $high)}]
         if {[lindex [apply $drain $ll] 1] < 0} { set high $ll } else { set low $ll }
     }
@@ -442,7 +430,7 @@ proc naklin::size::output_match {design targets tables op corner} {
 
     set low 0.1e-9
     set high $resonance
-    for {set k 0} {$k < 50} {incr k} {
+    for {set k 0} {$k < 32} {incr k} {
         set ll [expr {($low + $high) / 2.0}]
         set zd [apply $drain $ll]
         if {[lindex $zd 0] > $rs} { set high $ll } else { set low $ll }
@@ -456,6 +444,13 @@ proc naklin::size::set_cap {design name value} {
     dict set design $name.w $side
     dict set design $name.l $side
     return $design
+}
+
+# Capacitance added at the drain, damped by a small series resistor so that it does not
+# leave the output nearly lossless near 10 GHz, where mu would fall toward 1.
+proc naklin::size::set_drain {design targets value} {
+    set design [set_cap $design Cadd $value]
+    return [set_res $design Radd [dict get $targets radd] 40.0]
 }
 
 proc naklin::size::set_res {design name value width} {
@@ -515,7 +510,7 @@ proc naklin::size::choose_mcg {design targets curves corners} {
             # a Mcg so narrow that its current lies past the end of the curves has no headroom to give
             if {[catch {operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] \
                     [dict get $corner temp]} op]} {
-                if {![string match "*is not reached in the table" $op]} { error $op }
+                if {![string match "id_ua_um = * lies outside the table" $op]} { error $op }
                 set short [list [dict get $corner name] -1.0]
                 break
             }
@@ -554,7 +549,41 @@ proc naklin::size::g3_zero {folder} {
 }
 
 # The sizing, rule by rule. Returns the design and the figures the report needs.
-proc naklin::size::choose {targets corners curves folder} {
+# The sizing at the largest current of Mm that holds the supply aim at every process
+# corner and temperature at 1.2 and 1.26 V, with Mex at its bias and the DAC counted.
+proc naklin::size::choose {targets corners curves folder run} {
+    set overhead [expr {[dict get $targets ibias] + [dict get $targets dac]}]
+    set current [expr {([dict get $targets supply] - $overhead) / (1.0 + [dict get $targets mex_share])}]
+    set aim [dict get $targets supply]
+    for {set pass 1} {$pass <= 6} {incr pass} {
+        set chosen [choose_at $targets $corners $curves $folder $run $current]
+        set worst [lindex [lsort -real -index 3 [supply_table [dict get $chosen design] $targets $curves]] end]
+        if {[lindex $worst 3] <= $aim} { return [dict merge $chosen [dict create worst $worst passes $pass]] }
+        set current [expr {$current * (1.0 - ([lindex $worst 3] - $aim) / [lindex $worst 3]) - 1e-6}]
+    }
+    error [format "the supply stays above %.3f mA: %.3f mA at %s, %s C, %s V" [expr {$aim * 1e3}] \
+        [expr {[lindex $worst 3] * 1e3}] {*}[lrange $worst 0 2]]
+}
+
+# Predicted supply at every process corner and temperature at 1.2 and 1.26 V, with the
+# resistors typical, as rows of process, temperature, supply voltage and current.
+proc naklin::size::supply_table {design targets curves} {
+    variable processes
+    variable temperatures
+    variable supplies
+    set rows {}
+    foreach process $processes {
+        foreach temp $temperatures {
+            foreach vdd $supplies {
+                set op [operating_point $design $targets [dict get $curves $process,$temp] $vdd typ $temp]
+                lappend rows [list $process $temp $vdd [dict get $op supply] [dict get $op im] [dict get $op iex]]
+            }
+        }
+    }
+    return $rows
+}
+
+proc naklin::size::choose_at {targets corners curves folder run current} {
     set finger [dict get $targets finger]
     set length [dict get $targets length]
     set nominal [corner_named $corners tt]
@@ -568,8 +597,6 @@ proc naklin::size::choose {targets corners curves folder} {
     set zero [g3_zero $folder]
     set vgs [expr {$zero - [dict get $targets mm_below_zero]}]
     set density [expr {[dc $tt $vgs id_ua_um] * 1e-6}]
-    set overhead [expr {[dict get $targets ibias] + [dict get $targets dac]}]
-    set current [expr {([dict get $targets supply] - $overhead) / (1.0 + [dict get $targets mex_share])}]
     set nf [expr {4 * max(1, round($current / ($density * $finger) / 4.0))}]
     dict set design Mm.w $finger
     dict set design Mm.nf $nf
@@ -613,8 +640,11 @@ proc naklin::size::choose {targets corners curves folder} {
     dict set design Rsub.l 9.6
 
     # Mcg from the headroom, Mb for the current, twice, since each moves `mid`
+    dict set design mirror 1.0
     foreach pass {1 2} {
         dict set design Mcg.nf [choose_mcg $design $targets $curves $corners]
+        dict set design Mb.w [choose_mb $design $targets $curves $nominal $current]
+        dict set design mirror [calibrate_mirror $design $targets $curves $nominal $run]
         dict set design Mb.w [choose_mb $design $targets $curves $nominal $current]
     }
 
@@ -623,28 +653,37 @@ proc naklin::size::choose {targets corners curves folder} {
     set aim [expr {[dict get $targets s21_db] + [dict get $targets s21_reserve]}]
     set best ""
     set scan {}
-    for {set cgs 50e-15} {$cgs <= 800e-15 + 1e-18} {set cgs [expr {$cgs + 25e-15}]} {
-        set trial [match [set_cap $design CGS $cgs] $targets $curves $nominal]
-        set figures [evaluate $trial $targets $curves $hot]
-        set nf_db [dict get $figures noise nf_db]
-        set s21 [dict get $figures s21_db]
-        lappend scan [list $cgs $nf_db $s21]
-        set ok [expr {$s21 >= $aim}]
-        if {$best eq "" || ($ok && (![dict get $best ok] || $nf_db < [dict get $best nf_db])) ||
-            (!$ok && ![dict get $best ok] && $s21 > [dict get $best s21])} {
-            set best [dict create ok $ok nf_db $nf_db s21 $s21 design $trial]
+    set step 50e-15
+    set candidates {}
+    for {set k 1} {$k <= 16} {incr k} { lappend candidates [expr {$k * $step}] }
+    foreach pass {coarse fine} {
+        foreach cgs $candidates {
+            set trial [match [set_cap $design CGS $cgs] $targets $curves $nominal]
+            set figures [evaluate $trial $targets $curves $hot]
+            set nf_db [dict get $figures noise nf_db]
+            set s21 [dict get $figures s21_db]
+            lappend scan [list $cgs $nf_db $s21]
+            set ok [expr {$s21 >= $aim}]
+            if {$best eq "" || ($ok && (![dict get $best ok] || $nf_db < [dict get $best nf_db])) ||
+                (!$ok && ![dict get $best ok] && $s21 > [dict get $best s21])} {
+                set best [dict create ok $ok nf_db $nf_db s21 $s21 design $trial cgs $cgs]
+            }
         }
+        set centre [dict get $best cgs]
+        set candidates [list [expr {$centre - $step / 2.0}] [expr {$centre + $step / 2.0}]]
     }
     set design [dict get $best design]
 
     # surplus gain at ss_hot goes into capacitance at the drain
-    set step 20e-15
-    set added 0.0
-    while {[dict get $best ok]} {
-        set trial [match [set_cap $design Cadd [expr {$added + $step}]] $targets $curves $nominal]
-        if {[dict get [evaluate $trial $targets $curves $hot 0] s21_db] < $aim} break
-        set added [expr {$added + $step}]
-        set design $trial
+    if {[dict get $best ok]} {
+        set low 0.0
+        set high 2e-12
+        for {set k 0} {$k < 10} {incr k} {
+            set added [expr {($low + $high) / 2.0}]
+            set trial [match [set_drain $design $targets $added] $targets $curves $nominal]
+            if {[dict get [evaluate $trial $targets $curves $hot 0] s21_db] >= $aim} { set low $added } else { set high $added }
+        }
+        if {$low >= 20e-15} { set design [match [set_drain $design $targets $low] $targets $curves $nominal] }
     }
 
     # the headroom again with the final inductors
@@ -653,31 +692,35 @@ proc naklin::size::choose {targets corners curves folder} {
         dict set design Mcg.nf $check
         set design [match $design $targets $curves $nominal]
     }
-    return [dict create design $design scan $scan zero $zero current $current]
+    return [dict create design $design scan $scan zero $zero current $current rep $rep]
 }
 
+# LS and LG for the input, then LL and Cout for the output, twice, because the output
+# network reaches back to the input through the gate-drain capacitance of Mm.
 proc naklin::size::match {design targets curves corner} {
     set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
-    set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
-    set input [input_match $design $targets $tables $op $corner]
-    foreach name {LS LG} { dict set design $name [format %.4g [dict get $input $name]] }
-    set output [output_match $design $targets $tables $op $corner]
-    dict set design LL [format %.4g [dict get $output LL]]
-    return [set_cap $design Cout [dict get $output Cout]]
+    foreach pass {1 2} {
+        set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
+        set input [input_match $design $targets $tables $op $corner]
+        foreach name {LS LG} { dict set design $name [format %.4g [dict get $input $name]] }
+        set output [output_match $design $targets $tables $op $corner]
+        dict set design LL [format %.4g [dict get $output LL]]
+        set design [set_cap $design Cout [dict get $output Cout]]
+    }
+    return $design
 }
 
-# A bench deck of the hand-written signal path at one corner. The inductors are the
-# lumped L and series R of the plan, the ports 50 Ohm, and the bias currents ideal sources
-# from the supply. analysis is the list of lines inside .control after the setup.
-proc naklin::size::deck {design targets corner folder analysis {bond 0.0} {ports 1}} {
+# The hand-written signal path at one corner as a circuit for a bench: the kit's corner
+# libraries, the netlists, the supply, the inductors as the lumped L and series R of the
+# plan, and the bias currents as ideal sources from the supply. The RF input is the node
+# src ahead of LG and the output is rfout. The VDD pin is fed through a bond wire of the
+# given inductance, or directly.
+proc naklin::size::circuit_text {design targets corner folder {bond 0.0}} {
     set q [dict get $targets q]
     set w0 [expr {2.0 * acos(-1) * [dict get $targets f0]}]
-    set process [dict get $corner process]
-    set lines [list "* signal path at [dict get $corner name]" \
-        ".lib cornerMOSlv.lib mos_$process" \
+    set lines [list ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".lib cornerRES.lib res_[dict get $corner res]" \
         ".lib cornerCAP.lib cap_[dict get $corner cap]" \
-        ".temp [dict get $corner temp]" \
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-9"]
     foreach cell {lna_gm lna_cg signal_path} {
         lappend lines ".include [file normalize [file join $folder $cell.spice]]"
@@ -695,11 +738,18 @@ proc naklin::size::deck {design targets corner folder analysis {bond 0.0} {ports
             [format "R$name ${name}_r $b %.6g" [expr {$w0 * $value / $q}]]
     }
     lappend lines "Ibias vdd ibias [dict get $targets ibias]" "Is vdd is [dict get $targets is]"
-    if {$ports} {
-        lappend lines "Vp1 p1 0 dc 0 ac 1" "Rp1 p1 src [dict get $targets rs]" "Rp2 rfout 0 [dict get $targets rs]"
-    }
-    lappend lines ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" \
-        "set wr_singlescale" "option numdgt=15" {*}$analysis ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# A bench deck with noiseless 50 Ohm ports, src driven with 1 V. analysis is the list of
+# lines inside .control after the setup.
+proc naklin::size::deck {design targets corner folder analysis {bond 0.0}} {
+    set rs [dict get $targets rs]
+    set lines [list "* signal path at [dict get $corner name]" \
+        [circuit_text $design $targets $corner $folder $bond] ".temp [dict get $corner temp]" \
+        "Vp1 p1 0 dc 0 ac 1" "Rp1 p1 src $rs noisy=0" "Rp2 rfout 0 $rs noisy=0" \
+        ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" \
+        "set wr_singlescale" "option numdgt=15" {*}$analysis ".endc" ".end" ""]
     return [join $lines \n]
 }
 
@@ -726,6 +776,7 @@ proc naklin::size::read_results {path names} {
 
 # Operating point and the small-signal figures at f0 of the hand-written signal path.
 proc naklin::size::probe_job {design targets corner folder run} {
+    variable boltzmann
     set mm {@n.xsp.xgm.xmm.nsg13_lv_nmos}
     set f0 [dict get $targets f0]
     set rs [dict get $targets rs]
@@ -742,14 +793,18 @@ proc naklin::size::probe_job {design targets corner folder run} {
         "let zin_re = real(zin)" "let zin_im = imag(zin)" \
         "let zgate_re = real(zgate)" "let zgate_im = imag(zgate)" \
         "let s21_re = real(s21)" "let s21_im = imag(s21)" \
-        "wrdata ac.txt zin_re zin_im zgate_re zgate_im s21_re s21_im"]
-    return [dict create folder $run deck [deck $design $targets $corner $folder $analysis] outputs {op.txt ac.txt}]
+        "wrdata ac.txt zin_re zin_im zgate_re zgate_im s21_re s21_im" \
+        "noise v(rfout) Vp1 lin 1 $f0 $f0" \
+        [format "let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * %.7g * 290 * $rs))" $boltzmann] \
+        "wrdata noise.txt nf_db"]
+    return [dict create folder $run deck [deck $design $targets $corner $folder $analysis] outputs {op.txt ac.txt noise.txt}]
 }
 
 proc naklin::size::probe_results {run} {
     set op [read_results [file join $run op.txt] {gm_m vdsat_m im iex v_mid v_deg supply}]
     set ac [read_results [file join $run ac.txt] {zin_re zin_im zgate_re zgate_im s21_re s21_im}]
-    return [dict merge $op $ac]
+    set noise [read_results [file join $run noise.txt] nf_db]
+    return [dict merge $op $ac $noise]
 }
 
 # Predicted against simulated: the relative difference, or an error past the limit.
@@ -803,7 +858,7 @@ proc naklin::size::write_sizes {path design targets} {
         input {Cin CGS Rbias}
         "Mex bias, the DAC stand-in" {Cex Rex Rtap Mrep}
         "mirror of Mm" {Mb Mrc}
-        output {RL Cout Cadd}
+        output {RL Cout Cadd Radd}
         "supply and Mcg gate decoupling" {Cdec Rdec}
     }
     set lines [list "# Device sizes of Naklin's LNA, generated by `naklin size` (naklin/size.tcl) from" \
@@ -841,16 +896,9 @@ proc naklin::size::main {arguments} {
     variable processes
     variable temperatures
     variable supplies
-    set options [dict create -curves design/curves -targets design/targets.tcl \
+    set options [naklin::options size [dict create -curves design/curves -targets design/targets.tcl \
         -spec signoff/lna.limits.toml -design design -out design/sizes.tcl \
-        -report doc/sizing_report.rst -work build/size -jobs 1 -kit $naklin::ngspice::kit]
-    if {[llength $arguments] % 2} { error "size: options come in pairs: $arguments" }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "size: unknown option $key (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+        -report doc/sizing_report.rst -work build/size -jobs 1 -kit $naklin::ngspice::kit] $arguments]
     set folder [dict get $options -curves]
     set targets [read_targets [dict get $options -targets]]
     set corners [read_corners [dict get $options -spec]]
@@ -861,9 +909,10 @@ proc naklin::size::main {arguments} {
         }
     }
 
-    set chosen [choose $targets $corners $curves $folder]
+    set run [dict create work [dict get $options -work] jobs [dict get $options -jobs] kit [dict get $options -kit]]
+    set chosen [choose $targets $corners $curves $folder $run]
     set design [dict get $chosen design]
-    file mkdir [file dirname [dict get $options -out]]
+    file mkdir [file dirname [dict get $options -out]] [file dirname [dict get $options -report]]
     write_sizes [dict get $options -out] $design $targets
 
     # The checks simulate the hand-written netlists, so they must hold the new sizes.
@@ -873,8 +922,7 @@ proc naklin::size::main {arguments} {
         error "the hand-written netlists in [dict get $options -design] differ from the new sizes in\
             [dict get $options -out]:\n  [join $differences "\n  "]"
     }
-    set checks [simulate $design $targets $corners [dict get $options -design] [dict get $options -work] \
-        [dict get $options -jobs] [dict get $options -kit]]
+    set checks [simulate $design $targets $corners [dict get $options -design] $run]
     write_report [dict get $options -report] $chosen $targets $corners $curves $checks
     puts "size: [dict get $options -out] and [dict get $options -report] written"
     return 0
@@ -898,40 +946,333 @@ proc naklin::size::design_instances {folder} {
 # The simulated checks of the sizing on the hand-written netlists: the operating point and
 # the small-signal figures at f0 at each sign-off corner, and the supply at every process
 # corner and temperature at 1.2 and 1.26 V.
-proc naklin::size::simulate {design targets corners folder work jobs kit} {
+proc naklin::size::simulate {design targets corners folder run} {
     variable processes
     variable temperatures
     variable supplies
     set list {}
     set runs [dict create]
     foreach corner $corners {
-        set run [file join $work probe_[dict get $corner name]]
-        lappend list [probe_job $design $targets $corner $folder $run]
-        dict set runs probe,[dict get $corner name] $run
+        set folder_run [file join [dict get $run work] probe_[dict get $corner name]]
+        lappend list [probe_job $design $targets $corner $folder $folder_run]
+        dict set runs probe,[dict get $corner name] $folder_run
     }
     foreach process $processes {
         foreach temp $temperatures {
             foreach vdd $supplies {
                 set name ${process}_[naklin::characterise::temperature_name $temp]_[string map {. p} $vdd]
                 set corner [dict create name $name process $process temp $temp vdd $vdd res typ cap typ]
-                set run [file join $work supply_$name]
+                set folder_run [file join [dict get $run work] supply_$name]
                 set analysis [list "op" "let supply = -i(Vdd)" "let im = @n.xsp.xgm.xmm.nsg13_lv_nmos\[ids\]" \
                     "let iex = @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" "let v_mid = v(xsp.mid)" \
                     "wrdata op.txt supply im iex v_mid"]
-                lappend list [dict create folder $run deck [deck $design $targets $corner $folder $analysis] outputs op.txt]
-                dict set runs supply,$process,$temp,$vdd $run
+                lappend list [dict create folder $folder_run deck [deck $design $targets $corner $folder $analysis] outputs op.txt]
+                dict set runs supply,$process,$temp,$vdd $folder_run
             }
         }
     }
-    naklin::ngspice::batch $list $jobs $kit
+    naklin::ngspice::batch $list [dict get $run jobs] [dict get $run kit]
+
+    # S-parameters and mu with the VDD pin fed through each bond wire
+    set rf_jobs {}
+    set rf_keys {}
+    foreach corner $corners {
+        foreach bond [dict get $targets bond_wire] {
+            set name [dict get $corner name]_[format %.0f [expr {$bond * 1e9}]]nh
+            lappend rf_jobs [naklin::rf::job [file join [dict get $run work] sparam_$name] "signal path at $name" \
+                [circuit_text $design $targets $corner $folder $bond] {src rfout} \
+                "dec 40 0.1g 10g [dict get $targets f0]" [dict get $corner temp]]
+            lappend rf_keys sparam,[dict get $corner name],$bond
+        }
+    }
+    set measured [naklin::rf::measure $rf_jobs [dict get $run jobs] [dict get $run kit]]
 
     set results [dict create]
-    dict for {key run} $runs {
+    foreach key $rf_keys result $measured {
+        lassign [naklin::rf::mu_min $result {*}[dict get $targets mu_band]] lowest at
+        set s21 [naklin::rf::mu_at $result [dict get $targets f0] s21_db]
+        set s22 [naklin::rf::mu_at $result $at s22_db]
+        dict set results $key [dict create mu_min $lowest mu_frequency $at \
+            mu_low [naklin::rf::mu_at $result 0.1e9] s21_db $s21 port [expr {10.0 ** (-$s22 / 20.0)}]]
+    }
+    dict for {key folder_run} $runs {
         if {[string match probe,* $key]} {
-            dict set results $key [probe_results $run]
+            dict set results $key [probe_results $folder_run]
         } else {
-            dict set results $key [read_results [file join $run op.txt] {supply im iex v_mid}]
+            dict set results $key [read_results [file join $folder_run op.txt] {supply im iex v_mid}]
         }
     }
     return $results
+}
+
+# The ratio of Mm's current in an ngspice operating point of the mirror at tt to the closed
+# form. Mb is one narrow finger and its replica holds its drain well below `mid`, and
+# neither lies in the curves, which hold 1.8 um fingers at VDS = 0.5 V.
+proc naklin::size::calibrate_mirror {design targets curves corner run} {
+    set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
+    set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
+    set l [dict get $targets length]
+    set lines [list "* mirror of Mm at [dict get $corner name]" \
+        ".lib cornerMOSlv.lib mos_[dict get $corner process]" ".temp [dict get $corner temp]" \
+        "Vdd vdd 0 [dict get $corner vdd]" "Ibias vdd nin [dict get $targets ibias]" \
+        "XMrc nin vdd nrep 0 sg13_lv_nmos w=[dict get $design Mrc.w]u l=${l}u" \
+        "XMb nrep nin 0 0 sg13_lv_nmos w=[dict get $design Mb.w]u l=${l}u" \
+        [format "Vmid mid 0 %.6f" [dict get $op mid]] [format "Vdeg deg 0 %.6f" [dict get $op deg]] \
+        "XMm mid nin deg 0 sg13_lv_nmos w=[dict get $targets finger]u l=${l}u m=[dict get $design Mm.nf]" \
+        ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" "set wr_singlescale" \
+        "option numdgt=15" "op" "let im = -i(Vmid)" "wrdata mirror.txt im" ".endc" ".end" ""]
+    set folder [file join [dict get $run work] mirror]
+    naklin::ngspice::batch [list [dict create folder $folder deck [join $lines \n] outputs mirror.txt]] 1 [dict get $run kit]
+    set simulated [dict get [read_results [file join $folder mirror.txt] im] im]
+    return [expr {[dict get $design mirror] * $simulated / [dict get $op im]}]
+}
+
+# Figures of the report at one sign-off corner: predicted, and simulated where a run gave them.
+proc naklin::size::corner_figures {design targets curves corner checks} {
+    set name [dict get $corner name]
+    set finger [dict get $targets finger]
+    set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
+    set figures [evaluate $design $targets $curves $corner]
+    set op [dict get $figures op]
+    set wm [expr {[dict get $design Mm.nf] * $finger}]
+    set probe [dict get $checks probe,$name]
+    set zgate [list [dict get $probe zgate_re] [dict get $probe zgate_im]]
+    set band [band $design $targets $curves $corner]
+    set halved [band $design $targets $curves $corner 0.5]
+    set result [dict create \
+        gm [list [expr {[dc $tables [dict get $op vgs_m] gm_kit_ms_um] * $wm}] [expr {[dict get $probe gm_m] * 1e3}]] \
+        ct [list [expr {[dict get $figures ct] * 1e12}] [expr {[gate_capacitance $zgate [dict get $design LS] [dict get $targets f0]] * 1e12}]] \
+        rin [list [lindex [dict get $figures zin] 0] [dict get $probe zin_re]] \
+        headroom [list [expr {[dict get $op headroom] * 1e3}] \
+            [expr {([dict get $probe v_mid] - [dict get $probe v_deg] - [dict get $probe vdsat_m]) * 1e3}]] \
+        s21 [list [dict get $figures s21_db] [db [expr {hypot([dict get $probe s21_re], [dict get $probe s21_im])}]]] \
+        nf [list [dict get $figures noise nf_db] [dict get $probe nf_db]] \
+        supply [list [expr {[dict get $op supply] * 1e3}] \
+            [expr {([dict get $probe supply] + [dict get $targets dac] - [dict get $targets is]) * 1e3}]] \
+        s11 [dict get $band s11_db] s22 [dict get $band s22_db] s11_halved [dict get $halved s11_db] \
+        split [dict get $figures noise split] im [expr {[dict get $op im] * 1e3}] iex [expr {[dict get $op iex] * 1e3}] \
+        vgs_m [dict get $op vgs_m] vgs_ex [dict get $op vgs_ex] mid [dict get $op mid]]
+    foreach bond [dict get $targets bond_wire] {
+        dict set result mu,$bond [dict get $checks sparam,$name,$bond]
+    }
+
+    # the hand formula of the gain, with Rt the tank resistance at the drain with no load
+    set f0 [dict get $targets f0]
+    set rs [dict get $targets rs]
+    set tank [dict get [naklin::network::solve [circuit $design $targets $tables $op $corner $f0 1 1 full drain] \
+        [dict create drain {1.0 0.0}]] drain]
+    set rt [expr {1.0 / [lindex [inv $tank] 0]}]
+    set xc [expr {1.0 / (2.0 * acos(-1) * $f0 * [dict get $figures ct])}]
+    set gm [expr {[lindex [dict get $result gm] 0] * 1e-3}]
+    dict set result gt [expr {10.0 * log10(($gm * $xc / (2.0 * $rs)) ** 2 * $rt * $rs)}]
+    return $result
+}
+
+proc naklin::size::table_rst {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+proc naklin::size::pair {values format} {
+    lassign $values predicted simulated
+    return "[format $format $predicted] / [format $format $simulated]"
+}
+
+proc naklin::size::write_report {path chosen targets corners curves checks} {
+    variable processes
+    variable temperatures
+    variable supplies
+    set design [dict get $chosen design]
+    set finger [dict get $targets finger]
+    set f0 [dict get $targets f0]
+    set w0 [expr {2.0 * acos(-1) * $f0}]
+    set q [dict get $targets q]
+    set nominal [corner_named $corners tt]
+    set figures [dict create]
+    foreach corner $corners {
+        dict set figures [dict get $corner name] [corner_figures $design $targets $curves $corner $checks]
+    }
+    set names [lmap corner $corners { dict get $corner name }]
+    set tt [dict get $figures tt]
+
+    set lines [list "Sizing report" "=============" "" \
+        "Generated by ``naklin size`` (naklin/size.tcl) from design/targets.tcl, the device curves in" \
+        "design/curves and the corners of the specification, do not edit. A predicted figure comes" \
+        "from the closed-form model of the size step, a simulated one from ngspice runs of the" \
+        "hand-written netlists (design/lna_gm.spice, design/lna_cg.spice, design/signal_path.spice)" \
+        "made by the same step. Inductors are a lumped L with a series R of Q = [format %g $q] at" \
+        "[format %g [expr {$f0 / 1e9}]] GHz, the bias currents ideal sources, and the ports 50 Ohm." ""]
+
+    # the design
+    set zero [dict get $chosen zero]
+    lappend lines "The design" "----------" "" \
+        [format "Mm has %d fingers of %g um and carries %.3f mA at tt, where its VGS of %.3f V lies %.0f mV below" \
+            [dict get $design Mm.nf] $finger [dict get $tt im] [dict get $tt vgs_m] [expr {($zero - [dict get $tt vgs_m]) * 1e3}]] \
+        [format "the g3 zero of the curves (%.4f V). Mex has %d fingers with its source on VSS, and its gate sits" $zero [dict get $design Mex.nf]] \
+        [format "on a tap %.1f mV above the replica Mrep, which gives it %.3f mA at tt, a fifth of Mm's current." \
+            [expr {([dict get $tt vgs_ex] - [dict get $chosen rep]) * 1e3}] [dict get $tt iex]] \
+        [format "Mcg has %d fingers, the smallest count that leaves Mm %.0f mV of headroom at every sign-off corner." \
+            [dict get $design Mcg.nf] [expr {[dict get $targets headroom] * 1e3}]] \
+        [format "The current of Mm was lowered in %d passes until the predicted supply held %.2f mA at every" \
+            [dict get $chosen passes] [expr {[dict get $targets supply] * 1e3}]] \
+        [format "process corner and temperature at 1.2 and 1.26 V (worst %s, %s C, %s V: %.3f mA)." {*}[lrange [dict get $chosen worst] 0 2] \
+            [expr {[lindex [dict get $chosen worst] 3] * 1e3}]] \
+        "CGS was chosen for the lowest predicted NF at ss_hot among values that reach" \
+        [format "%.1f dB of S21 there, and the gain above that went into Cadd, which lowers LL." \
+            [expr {[dict get $targets s21_db] + [dict get $targets s21_reserve]}]] ""
+
+    set rows {}
+    foreach {device kind} {Mm sg13_lv_nmos Mex sg13_lv_nmos Mcg sg13_lv_nmos Mb sg13_lv_nmos Mrc sg13_lv_nmos Mrep sg13_lv_nmos} {
+        set nf [expr {[dict exists $design $device.nf] ? [dict get $design $device.nf] : 1}]
+        lappend rows [list $device $kind [format "%d x %g / %g um" $nf [dict get $design $device.w] [dict get $design $device.l]] ""]
+    }
+    foreach device {Cin CGS Cex Cout Cadd Cdec} {
+        if {![dict exists $design $device.w]} continue
+        lappend rows [list $device cap_cmim [format "%g x %g um" [dict get $design $device.w] [dict get $design $device.l]] \
+            [format "%.3f pF" [expr {[cap_of $design $device typ] * 1e12}]]]
+    }
+    foreach device {Rbias Rex Rtap RL Radd Rdec Rsub} {
+        if {![dict exists $design $device.w]} continue
+        set ohm [res_of $design $device typ 27]
+        lappend rows [list $device rppd [format "%g x %g um" [dict get $design $device.w] [dict get $design $device.l]] \
+            [format [expr {$ohm < 100 ? "%.1f Ohm" : "%.0f Ohm"}] $ohm]]
+    }
+    foreach device {LG LS LL} {
+        lappend rows [list $device external [format "%.4g nH" [expr {[dict get $design $device] * 1e9}]] \
+            [format "%.3g Ohm in series" [expr {$w0 * [dict get $design $device] / $q}]]]
+    }
+    lappend lines {*}[table_rst {device kind size "value at tt, typical"} $rows]
+
+    # the sign-off corners
+    lappend lines "Sign-off corners" "----------------" "" \
+        "Each cell holds the predicted figure and, after the slash, the simulated one. The gate" \
+        "capacitance Ct is taken from the impedance into the gate against LS, Ct = -1 / (w (Im Zgate - w LS))," \
+        "in the model and in the .ac run alike. The supply counts IBIAS and the DAC string with its" \
+        "mirrors ([format %.0f [expr {[dict get $targets dac] * 1e6}]] uA, of which the simulated run has only the string current)." ""
+    set rows {}
+    foreach {label key format} {
+        "gm of Mm (mS)" gm %.2f
+        "gate capacitance Cgs, as Ct (pF)" ct %.3f
+        "input real part (Ohm)" rin %.1f
+        "headroom of Mm (mV)" headroom %.0f
+        "S21 at 2.14 GHz (dB)" s21 %.2f
+        "NF at 2.14 GHz (dB)" nf %.2f
+        "supply (mA)" supply %.3f} {
+        set row [list $label]
+        foreach name $names { lappend row [pair [dict get $figures $name $key] $format] }
+        lappend rows $row
+    }
+    set row [list "S21 by GT = Gm^2 Rt Rs with Gm = gm Xc / (2 Rs), without Mex's gain or the loss at mid (dB)"]
+    foreach name $names { lappend row [format %.2f [dict get $figures $name gt]] }
+    lappend rows $row
+    foreach {label key} {"highest S11 in the band (dB)" s11 "highest S22 in the band (dB)" s22 "highest S11 with LS halved (dB)" s11_halved} {
+        set row [list "$label, predicted"]
+        foreach name $names { lappend row [format %.1f [dict get $figures $name $key]] }
+        lappend rows $row
+    }
+    foreach bond [dict get $targets bond_wire] {
+        set row [list [format "lowest mu from 1 to 10 GHz, %g nH bond wire, simulated" [expr {$bond * 1e9}]]]
+        foreach name $names {
+            set mu [dict get $figures $name mu,$bond]
+            lappend row [format "%.4f at %.2f GHz" [dict get $mu mu_min] [expr {[dict get $mu mu_frequency] / 1e9}]]
+        }
+        lappend rows $row
+    }
+    set row [list "inverse magnitude of S22 where mu is lowest, no bond wire, simulated"]
+    foreach name $names { lappend row [format %.4f [dict get $figures $name mu,[lindex [dict get $targets bond_wire] 0] port]] }
+    lappend rows $row
+    set row [list "mu at 0.1 GHz, no bond wire, simulated"]
+    foreach name $names { lappend row [format %.5f [dict get $figures $name mu,[lindex [dict get $targets bond_wire] 0] mu_low]] }
+    lappend rows $row
+    lappend lines {*}[table_rst [list figure {*}$names] $rows]
+
+    lappend lines "Aims" "----" "" \
+        "The sizing aims on the schematic at every sign-off corner, as a reserve for extraction, at" \
+        [format "NF of at most %.1f dB, S21 of at least %.0f dB, a supply of at most %.1f mA and mu of at least" \
+            [dict get $targets nf_db] [dict get $targets s21_db] [expr {[dict get $targets supply] * 1e3}]] \
+        [format "%.2f from %g to %g GHz with every bond wire. Each cell gives the simulated figure and whether it" \
+            [dict get $targets mu] {*}[lmap f [dict get $targets mu_band] { expr {$f / 1e9} }]] \
+        "meets the aim. The limits of the specification are not these." ""
+    set rows {}
+    foreach {label key test format} {
+        "NF (dB)" nf {$value <= [dict get $targets nf_db]} %.2f
+        "S21 (dB)" s21 {$value >= [dict get $targets s21_db]} %.2f
+        "supply (mA)" supply {$value <= [dict get $targets supply] * 1e3} %.3f} {
+        set row [list $label]
+        foreach name $names {
+            set value [lindex [dict get $figures $name $key] 1]
+            lappend row "[format $format $value] [expr $test ? {"met"} : {"missed"}]"
+        }
+        lappend rows $row
+    }
+    set row [list "lowest mu"]
+    foreach name $names {
+        set value [tcl::mathfunc::min {*}[lmap bond [dict get $targets bond_wire] { dict get $figures $name mu,$bond mu_min }]]
+        lappend row "[format %.4f $value] [expr {$value >= [dict get $targets mu] ? "met" : "missed"}]"
+    }
+    lappend rows $row
+    lappend lines {*}[table_rst [list aim {*}$names] $rows]
+
+    lappend lines "The noise figure splits as follows, as parts of F - 1 at the corner temperature against" \
+        "a source at 290 K (predicted). The gate noise of Mm and Mex is the thermal noise of the real part" \
+        "of their gate admittance. The rest is RL, Rbias and Rex." ""
+    set rows {}
+    foreach part {LG Mm Mex LL Mcg LS rest} {
+        set row [list $part]
+        foreach name $names { lappend row [format %.3f [dict get $figures $name split $part]] }
+        lappend rows $row
+    }
+    lappend lines {*}[table_rst [list "part of F - 1" {*}$names] $rows]
+
+    # the supply at every process corner
+    lappend lines "Supply" "------" "" \
+        "Supply current in mA with Mex at its tap and the DAC counted, resistors typical, predicted and" \
+        "simulated. Mm's current in mA follows in the last columns, which shows how far the mirror holds it." ""
+    set rows {}
+    foreach row [supply_table $design $targets $curves] {
+        lassign $row process temp vdd supply im
+        set run [dict get $checks supply,$process,$temp,$vdd]
+        lappend rows [list $process $temp $vdd [format %.3f [expr {$supply * 1e3}]] \
+            [format %.3f [expr {([dict get $run supply] + [dict get $targets dac] - [dict get $targets is]) * 1e3}]] \
+            [format %.3f [expr {$im * 1e3}]] [format %.3f [expr {[dict get $run im] * 1e3}]]]
+    }
+    lappend lines {*}[table_rst {process "temp (C)" "VDD (V)" "supply, predicted" "supply, simulated" "Mm, predicted" "Mm, simulated"} $rows]
+
+    # g3 of Mm
+    lappend lines "g3 of Mm" "--------" "" \
+        "g3 of the whole of Mm at its operating point (1.2 V, resistors typical), from the curves. Mm" \
+        "sits below its g3 zero, where g3 is positive, the same sign as Mex in weak inversion. The size" \
+        "step reports it and does not stop on it." ""
+    set rows {}
+    foreach process $processes {
+        foreach temp $temperatures {
+            set tables [dict get $curves $process,$temp]
+            set op [operating_point $design $targets $tables 1.2 typ $temp]
+            set g3 [expr {[dc $tables [dict get $op vgs_m] g3_ma_v3_um] * [dict get $design Mm.nf] * $finger}]
+            lappend rows [list $process $temp [format %.3f [dict get $op vgs_m]] [format %+.2f $g3] \
+                [expr {$g3 > 0 ? "positive" : "negative"}]]
+        }
+    }
+    lappend lines {*}[table_rst {process "temp (C)" "VGS (V)" "g3 (mA/V^3)" sign} $rows]
+
+    # the CGS scan
+    lappend lines "CGS scan" "--------" "" "Predicted NF and S21 at ss_hot for each CGS tried, with Cadd left out." ""
+    set rows {}
+    foreach entry [lsort -real -index 0 [dict get $chosen scan]] {
+        lassign $entry cgs nf s21
+        lappend rows [list [format %.1f [expr {$cgs * 1e15}]] [format %.2f $nf] [format %.2f $s21]]
+    }
+    lappend lines {*}[table_rst {"CGS (fF)" "NF at ss_hot (dB)" "S21 at ss_hot (dB)"} $rows]
+
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }

@@ -2,20 +2,7 @@ namespace eval naklin::sizes {}
 
 # design/sizes.tcl as a dict of device -> {param value}, read in a safe interpreter.
 proc naklin::sizes::read {path} {
-    if {![file readable $path]} { error "$path: no such sizes file" }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
-    set reader [interp create -safe]
-    try {
-        $reader eval $text
-        if {![$reader eval {array exists size}]} { error "$path: sets no size(...)" }
-        set entries [$reader eval {array get size}]
-    } on error message {
-        error "$path: $message"
-    } finally {
-        interp delete $reader
-    }
+    set entries [naklin::array_of $path size "no such sizes file"]
     set sizes [dict create]
     foreach {key value} $entries {
         if {![regexp {^([A-Za-z][A-Za-z0-9_]*)\.(w|l|nf)$} $key -> device param]} {

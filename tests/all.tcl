@@ -1,9 +1,11 @@
-# Runs every tests/*.test file in its own tclsh and ends with the line "N passed, N failed".
-# A file that stops before its summary counts as one failure.
+# Runs every tests/*.test file, or those whose names start with the given words, each in its
+# own tclsh, and ends with the line "N passed, N failed". A file that stops before its
+# summary counts as one failure.
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
-set files [lsort [glob -directory $here *.test]]
+set patterns [expr {[llength $argv] ? [lmap word $argv { string cat $word *.test }] : {*.test}}]
+set files [lsort -unique [glob -nocomplain -directory $here {*}$patterns]]
 if {![llength $files]} {
     puts "no test files in $here"
     puts "0 passed, 1 failed"

@@ -112,6 +112,24 @@ test characterise-ft {ft of the table against the kit's own fug within 1% at 0.6
     expr {abs($ratio - 1) < 0.01 ? "ok" : "ft / fug = $ratio"}
 } -result ok
 
+# A second simulation of the drain noise: ngspice's .noise on the same device, with the drain
+# current sensed by a 0 V source and turned into a voltage by a noiseless 1 Ohm transresistance.
+# It runs at 2.14 GHz, because at low frequency the flicker noise, which sid leaves out, dominates.
+test characterise-sid {the table's drain noise density against a .noise run at tt, 27 C, 0.60 V, 2.14 GHz within 5% (3.1% measured)} -body {
+    set deck [join [list "* drain noise" ".lib cornerMOSlv.lib mos_tt" ".temp 27" \
+        "Vg g 0 dc 0.6 ac 1" "Vd dd 0 0.5" "Vsense dd d 0" "Xdut d g 0 0 sg13_lv_nmos w=1.8u l=0.13u ng=1" \
+        "H1 out 0 Vsense 1" ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" \
+        "set wr_singlescale" "option numdgt=15" "noise v(out) Vg lin 1 2.14e9 2.14e9" \
+        "let sid = onoise_spectrum^2" "wrdata noise.txt sid" ".endc" ".end" ""] \n]
+    naklin::ngspice::batch [list [dict create folder $work/sid deck $deck outputs noise.txt]]
+    set lines [split [string trim [naklin::text $work/sid/noise.txt "no noise file"]] \n]
+    set simulated [lindex [regexp -all -inline {\S+} [lindex $lines 1]] 1]
+    set table [naklin::size::curves $root/design/curves tt 27]
+    set listed [expr {[naklin::size::dc $table 0.6 sid_a2_hz_um] * 1.8}]
+    set ratio [expr {$listed / $simulated}]
+    expr {abs($ratio - 1) < 0.05 ? "ok" : "table / .noise = $ratio ($listed against $simulated A^2/Hz)"}
+} -result ok
+
 # vdsat, gds, gmb and the body-biased tables
 proc committed {name} {
     global root

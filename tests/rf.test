@@ -31,7 +31,7 @@ test rf-complex {product, quotient, sum, difference, magnitude and conjugate} -b
     set a {3 4}
     set b {1 -2}
     list [naklin::rf::mul $a $b] [naklin::rf::div [naklin::rf::mul $a $b] $b] [naklin::rf::add $a $b] \
-        [naklin::rf::sub $a $b] [naklin::rf::abs $a] [naklin::rf::conj $b]
+        [naklin::rf::sub $a $b] [naklin::rf::mag $a] [naklin::rf::conj $b]
 } -result {{11.0 -2.0} {3.0 4.0} {4.0 2.0} {2.0 6.0} 5.0 {1.0 2.0}}
 
 test rf-complex-zero {division by zero fails} -body {

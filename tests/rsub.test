@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 # Rsub must come to 5 kOhm (architecture, The circuit) with the kit's typical rppd model.
 proc rsub_ohm {} {
     global root env
-    source $root/design/sizes.tcl
+    set rsub [dict get [naklin::sizes::read $root/design/sizes.tcl] Rsub]
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set work [makeDirectory rsub_work]
     file copy -force $kit/.spiceinit $work/.spiceinit
@@ -11,7 +11,7 @@ proc rsub_ohm {} {
         "Rsub value at tt" \
         ".lib cornerRES.lib res_typ" \
         "V1 bcg 0 1" \
-        "XRsub bcg 0 0 rppd w=$size(Rsub.w)u l=$size(Rsub.l)u b=0" \
+        "XRsub bcg 0 0 rppd w=[dict get $rsub w]u l=[dict get $rsub l]u b=0" \
         ".control" \
         "set num_threads=1" \
         "op" \

@@ -8,14 +8,10 @@ proc compare_case {sizes spice} {
 
 proc design_instances {} {
     global root
-    set all [dict create]
-    foreach file [lsort [glob $root/design/*.spice]] {
-        set all [dict merge $all [naklin::spice::instances $file]]
-    }
-    return $all
+    naklin::size::design_instances $root/design
 }
 
-test sizes-design {the hand-written SPICE of every cell equals design/sizes.tcl} -body {
+test sizes-design {the hand-written SPICE of every cell and of the signal path equals design/sizes.tcl} -body {
     naklin::sizes::compare [naklin::sizes::read $root/design/sizes.tcl] [design_instances]
 } -result {}
 

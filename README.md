@@ -10,7 +10,7 @@ machine's `signoff` command.
 ## Fresh machine
 
 ```
-make          # builds every layout and the device curves, and runs signoff run signoff/lna.toml
+make          # builds every layout, the device curves and the sizes, and runs signoff run signoff/lna.toml
 make check    # the same, with the guard-ring check and the tcltest suite before signoff
 ```
 
@@ -42,12 +42,12 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | folder | contents |
 |---|---|
 | `bin/` | `naklin`, the command-line entry of the tool |
-| `design/` | `sizes.tcl`, the device sizes, the hand-written SPICE of each cell, and `curves/`, the device tables that `naklin characterise` generates |
+| `design/` | `targets.tcl`, the targets of the sizing, `sizes.tcl`, the device sizes that `naklin size` generates, the hand-written SPICE of each cell and of the signal path, and `curves/`, the device tables that `naklin characterise` generates |
 | `layout/` | the Magic Tcl of each cell, shared helpers, the batch entry, `extblock.py`, the guard-ring list `rings.tcl` and its check `check_guard.tcl` |
 | `naklin/` | the Tcl package |
 | `signoff/` | the locked specification `lna.limits.toml`, `lna.toml` and `pending` |
 | `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for inputs taken from elsewhere (none yet), `faults/` for planted faults |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the sizing report that `naklin size` generates |
 
 `signoff/lna.limits.toml` is an exact copy of the locked specification, made by
 `rsync -rl --exclude pending` from the shared lock folder, and `signoff lock` compares the two.
@@ -57,18 +57,93 @@ It is never edited here.
 
 | cell | contents | ports |
 |---|---|---|
-| lna_gm | Mm (56 fingers of 1.8 um) and Mex (24 fingers) in a mirror-symmetric row A14 B12 A28 B12 A14, a dummy group at each end, a ptap guard ring on VSS. Mm's source strips go down to the DEG bus, and Mex's to a metal2 bar under each Mex group that drops to the ring on metal1, under the DEG bus | gate, gex, DEG, mid, VSS |
-| lna_cg | Mcg (80 fingers of 1.8 um) in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, w = 0.5 um, l = 9.6 um, 5.0 kOhm in the ngspice run of `tests/rsub.test` at tt) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS |
+| lna_gm | Mm (48 fingers of 1.8 um) and Mex (24 fingers) in a mirror-symmetric row A12 B12 A24 B12 A12, a dummy group at each end, a ptap guard ring on VSS. Mm's source strips go down to the DEG bus, and Mex's to a metal2 bar under each Mex group that drops to the ring on metal1, under the DEG bus | gate, gex, DEG, mid, VSS |
+| lna_cg | Mcg (38 fingers of 1.8 um) in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, w = 0.5 um, l = 9.6 um, 5.0 kOhm in the ngspice run of `tests/rsub.test` at tt) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS |
 
-The sizes are trial sizes for the layout until `naklin size` writes `design/sizes.tcl`, and
-the cells are drawn from whatever that file holds. lna_gm takes Mm in multiples of 4 and Mex in
+The cells are drawn from `design/sizes.tcl`. lna_gm takes Mm in multiples of 4 and Mex in
 multiples of 2, and lna_cg an even Mcg, whose p-well and rings grow with it. A group of an odd
-count in the lna_gm row is mirrored by its partner, drain for drain. Both cells pass Magic's
-DRC and signoff's drc, lvs and pex with Mcg of 16, 48, 80 and 100 fingers and Mm of 48 to 64.
-At the trial sizes lna_gm is 51.6 um by 7.7 um and lna_cg 55.6 um by 15.9 um.
+count in the lna_gm row is mirrored by its partner, drain for drain. In trial builds both cells
+passed Magic's DRC and signoff's drc, lvs and pex with Mcg of 16, 48, 80 and 100 fingers and Mm
+of 48 to 64. At the sizes of `naklin size`, `make check` reports 364 um2 for lna_gm and
+542.8 um2 for lna_cg.
 
 Mm, Mex and Mcg carry `rfmode=1` in the cell SPICE. The kit's netgen setup deletes rfmode
 before comparing, so LVS does not see it.
+
+The rest of the signal path is in `design/signal_path.spice`, hand-written, for the sizing's
+checks and tests until the top cell exists: Cin, CGS, the mirror of Mm (Mb under a replica of
+Mcg, Mrc, and Rbias), one tap of the trim DAC (Mrep, Rtap, Rex and Cex), RL, Cout, the damped
+drain capacitor Cadd with Radd, and the damped decoupling of VDD (Cdec and Rdec). The gate of
+Mcg is VDD. `tests/sizes.test` holds every cell's SPICE and this file equal to
+`design/sizes.tcl`.
+
+## Sizing
+
+`naklin size` sizes the signal path in closed form from the device curves and
+`design/targets.tcl`, and writes `design/sizes.tcl` and the sizing report
+`doc/sizing_report.rst`, both marked as generated. It follows the rules of the architecture
+(Bias), in this order.
+
+1. The supply. Mm's current is the largest for which the predicted supply, with Mex at its bias
+   and the DAC counted, stays at most 1.9 mA at every process corner and temperature at 1.2
+   and 1.26 V.
+2. Mm is wide at that current, with VGS 110 mV below the g3 zero at tt, rounded to a multiple
+   of 4 fingers. Mex has 24 fingers on VSS, biased from a tap above the replica Mrep at the VGS
+   that gives a fifth of Mm's current at tt.
+3. Mcg is the smallest even count of fingers that leaves Mm 250 mV between VDS and VDSsat at
+   every sign-off corner. The step stops and names the corner where 100 fingers do not.
+4. CGS, LS and LG come from the real-part and resonance conditions at tt, with the inductor
+   losses and the Y-parameters of the devices at rfmode = 1. CGS is the value of lowest
+   predicted NF at ss_hot among those with 11.5 dB of S21 there.
+5. LL and Cout match the drain to 50 Ohm at tt. Gain above 11.5 dB at ss_hot goes into a damped
+   capacitor at the drain, which lowers LL.
+
+The model behind it is a small-signal network of the signal path (Mm, Mex and Mcg as their
+tabulated Y-parameters at the operating point, the passives of the kit at the corner, the
+inductors with their loss), solved by nodal analysis in `naklin/network.tcl`, and a DC
+operating point from the DC tables, with the VSB = 0.5 V tables for Mcg and gds for the VDS of
+Mm and Mb. Two things lie outside the curves, the narrow finger of Mb and its drain held well
+below `mid`, so the mirror's current is corrected once by an ngspice operating point of the
+mirror at tt. NF splits by source, each noise current taken to the output through the same
+network, with the kit's drain noise (`sid`) for the channels.
+
+The step then simulates the hand-written netlists at each sign-off corner: the operating point,
+the .ac and .noise at 2.14 GHz, the supply at all 30 process, temperature and supply points,
+and the S-parameters from 0.1 to 10 GHz with the VDD pin fed through 0, 1 and 2 nH of bond
+wire. It refuses to run them when the netlists do not hold the sizes it has just written.
+
+```
+make size            # writes build/size/sizes.tcl and build/size/sizing_report.rst
+make update-sizes    # copies them over design/sizes.tcl and doc/sizing_report.rst
+```
+
+From `make size` on the committed sources (predicted / simulated):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gm of Mm (mS) | 14.39 / 15.33 | 14.17 / 14.59 | 15.14 / 16.31 |
+| Cgs as Ct (pF) | 0.475 / 0.480 | 0.488 / 0.493 | 0.465 / 0.468 |
+| input real part (Ohm) | 50.0 / 50.0 | 48.8 / 49.2 | 51.6 / 50.3 |
+| headroom of Mm (mV) | 345 / 349 | 253 / 258 | 432 / 438 |
+| S21 (dB) | 12.36 / 12.03 | 11.50 / 11.07 | 12.72 / 12.55 |
+| NF (dB) | 2.35 / 2.29 | 2.74 / 2.67 | 1.89 / 1.85 |
+| supply (mA) | 1.709 / 1.729 | 1.695 / 1.717 | 1.758 / 1.745 |
+| lowest mu, 1 to 10 GHz (simulated) | 1.0195 at 1 GHz | 1.0253 at 1 GHz | 1.0148 at 1 GHz |
+
+The lowest mu falls at 1 GHz, where it is the inverse magnitude of S22 of the DC-blocked
+output (1.0199, 1.0257 and 1.0151), so the aim of 1.02 is missed at tt and ff_cold by that
+port loss alone. The report holds the rest: every size, S11 and S22 over the band, S11 with LS
+halved, the NF split, mu at 0.1 GHz, the supply at all 30 points, the sign of g3 of Mm at every
+corner (positive at all 15, since Mm sits below its g3 zero), and the CGS scan.
+
+`tests/size.test` reruns the sizing and compares it with ngspice on the hand-written netlists:
+gm, Cgs and the input real part at tt within 15%, the headroom at ss_hot within 30 mV, and S21
+at tt within 1 dB, which a doubled gain (3 dB) would break. It tests the comparisons (14.9%
+passes and 15.1% fails in both signs, 249 mV of headroom fails and 251 mV passes, the worst of
+two corners in both orders), a missing, truncated or garbled operating-point file, the stop
+on Mcg, the nodal solver on circuits with hand answers, and garbled targets and corners. The
+planted fault `tests/faults/s21_doubled.patch` doubles the predicted power gain, and signoff's
+rebuilt check catches the sizes that follow from it.
 
 ## Device curves
 
@@ -113,6 +188,7 @@ A DC table holds, every 10 mV from 0 to 1.2 V and per um of width:
 | `vdsat_v` | saturation voltage, the model's vdss (V, not per um) |
 | `gds_ms_um` | output conductance from the model's operating point |
 | `gmb_ms_um` | body transconductance from the model's operating point |
+| `sid_a2_hz_um` | drain current noise density from the model's operating point (A^2/Hz per um) |
 
 The sweep runs at 5 mV and the derivatives are five-point central differences. g3 is a third
 derivative, so the decks set reltol = 1e-7 and abstol = 1e-16. In scratch sweeps at the
@@ -162,8 +238,9 @@ The figures are VGS and gm/ID (1/V) at L = 0.13 um, VDS = 0.5 V.
 
 A full characterisation is 45 ngspice runs. `tests/characterise.test` runs a B-source of
 known polynomial I(V) through the same runner and derivative code (gm and g3 within 1% of the
-hand values at 0.6 V), compares ft with the kit's own fug and vdsat with an op run of the
-kit's device, and holds gm within 2% of the kit's in each committed table. It also puts a
+hand values at 0.6 V), compares ft with the kit's own fug, vdsat with an op run of the kit's
+device and the drain noise with a .noise run of it at 2.14 GHz (3.1% apart), and holds gm
+within 2% of the kit's in each committed table. It also puts a
 known two-port of resistors, capacitors and a transconductance through the RF deck, runner
 and reader (every Y-parameter within 0.5% of its closed form), and checks that the body bias
 lowers ID in every committed corner. signoff's rebuilt check holds the tables that
