@@ -504,21 +504,21 @@ proc naklin::size::choose_mcg {design targets curves corners} {
     set most [dict get $targets mcg_max]
     for {set nf 2} {$nf <= $most} {incr nf 2} {
         dict set design Mcg.nf $nf
-        set short ""
+        set pairs {}
         foreach corner $corners {
             set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
             # a Mcg so narrow that its current lies past the end of the curves has no headroom to give
             if {[catch {operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] \
                     [dict get $corner temp]} op]} {
                 if {![string match "id_ua_um = * lies outside the table" $op]} { error $op }
-                set short [list [dict get $corner name] -1.0]
-                break
+                lappend pairs [dict get $corner name] -1.0
+            } else {
+                lappend pairs [dict get $corner name] [dict get $op headroom]
             }
-            if {[dict get $op headroom] < $floor} { set short [list [dict get $corner name] [dict get $op headroom]]; break }
         }
-        if {$short eq ""} { return $nf }
+        if {![catch {least_headroom $pairs $floor}]} { return $nf }
     }
-    lassign $short name headroom
+    lassign [lsort -real -stride 2 -index 1 $pairs] name headroom
     error [format "no Mcg up to %d fingers of %g um gives Mm %.0f mV of headroom at %s (%.1f mV at %d fingers)" \
         $most [dict get $targets finger] [expr {$floor * 1e3}] $name [expr {$headroom * 1e3}] $most]
 }
