@@ -16,7 +16,8 @@ make check    # the same, with the guard-ring check and the tcltest suite before
 
 `make` runs on the default kit, `KIT=ihp-sg13g2`. CI runs `.ci/run`, which calls
 `make check` with an empty HOME, prints `signoff/pending` and ends with the line
-`N passed, N failed` of the tcltest suite.
+`N passed, N failed` of the tcltest suite. `tclsh tests/all.tcl size` runs only the test
+files whose names start with `size`, and exits with 1 when one of them fails.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason,
