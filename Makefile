@@ -1,5 +1,5 @@
-# Naklin LNA flow. `make` builds the layouts and the device curves and signs them off,
-# `make check` also runs the guard-ring check and the tcltest suite.
+# Naklin LNA flow. `make` builds the layouts, the device curves and the sizes and signs them
+# off, `make check` also runs the guard-ring check and the tcltest suite.
 
 KIT ?= ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
