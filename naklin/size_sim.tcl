@@ -1,0 +1,207 @@
+# The hand-written signal path at one corner as a circuit for a bench: the kit's corner
+# libraries, the netlists, the supply, the inductors as the lumped L and series R of the
+# plan, and the bias currents as ideal sources from the supply. The RF input is the node
+# src ahead of LG and the output is rfout. The VDD pin is fed through a bond wire of the
+# given inductance, or directly.
+proc naklin::size::circuit_text {design targets corner folder {bond 0.0}} {
+    set q [dict get $targets q]
+    set w0 [expr {2.0 * acos(-1) * [dict get $targets f0]}]
+    set lines [list ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".lib cornerRES.lib res_[dict get $corner res]" \
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".options reltol=1e-5 abstol=1e-15 vntol=1e-9"]
+    foreach cell {lna_gm lna_cg signal_path} {
+        lappend lines ".include [file normalize [file join $folder $cell.spice]]"
+    }
+    lappend lines "Xsp rfin deg load rfout vddpin 0 ibias is signal_path" \
+        "Vdd vdd 0 [dict get $corner vdd]"
+    if {$bond > 0} {
+        lappend lines "Lbond vdd vddpin $bond"
+    } else {
+        lappend lines "Vbond vdd vddpin 0"
+    }
+    foreach {name a b value} [list LG src rfin [dict get $design LG] LS deg 0 [dict get $design LS] \
+                                  LL vdd load [dict get $design LL]] {
+        lappend lines "L$name $a ${name}_r $value" \
+            [format "R$name ${name}_r $b %.6g" [expr {$w0 * $value / $q}]]
+    }
+    lappend lines "Ibias vdd ibias [dict get $targets ibias]" "Is vdd is [dict get $targets is]"
+    return [join $lines \n]
+}
+
+# A bench deck with noiseless 50 Ohm ports, src driven with 1 V. analysis is the list of
+# lines inside .control after the setup.
+proc naklin::size::deck {design targets corner folder analysis {bond 0.0}} {
+    set rs [dict get $targets rs]
+    set lines [list "* signal path at [dict get $corner name]" \
+        [circuit_text $design $targets $corner $folder $bond] ".temp [dict get $corner temp]" \
+        "Vp1 p1 0 dc 0 ac 1" "Rp1 p1 src $rs noisy=0" "Rp2 rfout 0 $rs noisy=0" \
+        ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" \
+        "set wr_singlescale" "option numdgt=15" {*}$analysis ".endc" ".end" ""]
+    return [join $lines \n]
+}
+
+# A file of wrdata with one row: every expected name must be there, once, as a number.
+# The first column is the scale that wrdata puts in front, and is not read.
+proc naklin::size::read_results {path names} {
+    set text [naklin::text $path "no results file"]
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] != 2} { error "$path: [llength $lines] lines where a header and one row were expected" }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[llength $header] != [llength $values]} { error "$path: [llength $values] values under [llength $header] names" }
+    set result [dict create]
+    foreach name [lrange $header 1 end] value [lrange $values 1 end] {
+        if {![string is double -strict $value]} { error "$path: $name = '$value' is not a number" }
+        if {[dict exists $result $name]} { error "$path: $name appears twice" }
+        dict set result $name $value
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} { error "$path: no $name" }
+    }
+    return $result
+}
+
+# Operating point and the small-signal figures at f0 of the hand-written signal path.
+proc naklin::size::probe_job {design targets corner folder run} {
+    variable boltzmann
+    set mm {@n.xsp.xgm.xmm.nsg13_lv_nmos}
+    set f0 [dict get $targets f0]
+    set rs [dict get $targets rs]
+    set analysis [list \
+        "save all ${mm}\[gm\] ${mm}\[vdss\] ${mm}\[ids\] @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" \
+        "op" \
+        "let gm_m = ${mm}\[gm\]" "let vdsat_m = ${mm}\[vdss\]" "let im = ${mm}\[ids\]" \
+        "let iex = @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" \
+        "let v_mid = v(xsp.mid)" "let v_deg = v(deg)" "let supply = -i(Vdd)" \
+        "wrdata op.txt gm_m vdsat_m im iex v_mid v_deg supply" \
+        "ac lin 1 $f0 $f0" \
+        "let iin = (v(p1) - v(src)) / $rs" \
+        "let zin = v(src) / iin" "let zgate = v(xsp.gate) / iin" "let s21 = 2 * v(rfout)" \
+        "let zin_re = real(zin)" "let zin_im = imag(zin)" \
+        "let zgate_re = real(zgate)" "let zgate_im = imag(zgate)" \
+        "let s21_re = real(s21)" "let s21_im = imag(s21)" \
+        "wrdata ac.txt zin_re zin_im zgate_re zgate_im s21_re s21_im" \
+        "noise v(rfout) Vp1 lin 1 $f0 $f0" \
+        [format "let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * %.7g * 290 * $rs))" $boltzmann] \
+        "wrdata noise.txt nf_db"]
+    return [dict create folder $run deck [deck $design $targets $corner $folder $analysis] outputs {op.txt ac.txt noise.txt}]
+}
+
+proc naklin::size::probe_results {run} {
+    set op [read_results [file join $run op.txt] {gm_m vdsat_m im iex v_mid v_deg supply}]
+    set ac [read_results [file join $run ac.txt] {zin_re zin_im zgate_re zgate_im s21_re s21_im}]
+    set noise [read_results [file join $run noise.txt] nf_db]
+    return [dict merge $op $ac $noise]
+}
+
+# Predicted against simulated: the relative difference, or an error past the limit.
+proc naklin::size::agree {name predicted measured limit} {
+    foreach value [list $predicted $measured] {
+        if {![string is double -strict $value]} { error "$name: '$value' is not a number" }
+    }
+    if {$measured == 0} { error "$name: the simulated value is zero" }
+    set ratio [expr {double($predicted) / $measured - 1.0}]
+    if {abs($ratio) > $limit} {
+        error [format "%s: predicted %.4g against %.4g simulated, %+.1f%% (limit %.0f%%)" \
+            $name $predicted $measured [expr {100.0 * $ratio}] [expr {100.0 * $limit}]]
+    }
+    return $ratio
+}
+
+# Predicted against simulated in the same unit: the difference, or an error past the limit.
+proc naklin::size::near {name predicted measured limit} {
+    foreach value [list $predicted $measured] {
+        if {![string is double -strict $value]} { error "$name: '$value' is not a number" }
+    }
+    set difference [expr {double($predicted) - $measured}]
+    if {abs($difference) > $limit} {
+        error [format "%s: predicted %.4g against %.4g simulated, %+.4g off (limit %g)" \
+            $name $predicted $measured $difference $limit]
+    }
+    return $difference
+}
+
+# The simulated checks of the sizing on the hand-written netlists: the operating point and
+# the small-signal figures at f0 at each sign-off corner, and the supply at every process
+# corner and temperature at 1.2 and 1.26 V.
+proc naklin::size::simulate {design targets corners folder run} {
+    variable processes
+    variable temperatures
+    variable supplies
+    set list {}
+    set runs [dict create]
+    foreach corner $corners {
+        set folder_run [file join [dict get $run work] probe_[dict get $corner name]]
+        lappend list [probe_job $design $targets $corner $folder $folder_run]
+        dict set runs probe,[dict get $corner name] $folder_run
+    }
+    foreach process $processes {
+        foreach temp $temperatures {
+            foreach vdd $supplies {
+                set name ${process}_[naklin::characterise::temperature_name $temp]_[string map {. p} $vdd]
+                set corner [dict create name $name process $process temp $temp vdd $vdd res typ cap typ]
+                set folder_run [file join [dict get $run work] supply_$name]
+                set analysis [list "op" "let supply = -i(Vdd)" "let im = @n.xsp.xgm.xmm.nsg13_lv_nmos\[ids\]" \
+                    "let iex = @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" "let v_mid = v(xsp.mid)" \
+                    "wrdata op.txt supply im iex v_mid"]
+                lappend list [dict create folder $folder_run deck [deck $design $targets $corner $folder $analysis] outputs op.txt]
+                dict set runs supply,$process,$temp,$vdd $folder_run
+            }
+        }
+    }
+    naklin::ngspice::batch $list [dict get $run jobs] [dict get $run kit]
+
+    # S-parameters and mu with the VDD pin fed through each bond wire
+    set rf_jobs {}
+    set rf_keys {}
+    foreach corner $corners {
+        foreach bond [dict get $targets bond_wire] {
+            set name [dict get $corner name]_[format %.0f [expr {$bond * 1e9}]]nh
+            lappend rf_jobs [naklin::rf::job [file join [dict get $run work] sparam_$name] "signal path at $name" \
+                [circuit_text $design $targets $corner $folder $bond] {src rfout} \
+                "dec 40 0.1g 10g [dict get $targets f0]" [dict get $corner temp]]
+            lappend rf_keys sparam,[dict get $corner name],$bond
+        }
+    }
+    set measured [naklin::rf::measure $rf_jobs [dict get $run jobs] [dict get $run kit]]
+
+    set results [dict create]
+    foreach key $rf_keys result $measured {
+        lassign [naklin::rf::mu_min $result {*}[dict get $targets mu_band]] lowest at
+        set s21 [naklin::rf::mu_at $result [dict get $targets f0] s21_db]
+        set s22 [naklin::rf::mu_at $result $at s22_db]
+        dict set results $key [dict create mu_min $lowest mu_frequency $at \
+            mu_low [naklin::rf::mu_at $result 0.1e9] s21_db $s21 port [expr {10.0 ** (-$s22 / 20.0)}]]
+    }
+    dict for {key folder_run} $runs {
+        if {[string match probe,* $key]} {
+            dict set results $key [probe_results $folder_run]
+        } else {
+            dict set results $key [read_results [file join $folder_run op.txt] {supply im iex v_mid}]
+        }
+    }
+    return $results
+}
+
+# The ratio of Mm's current in an ngspice operating point of the mirror at tt to the closed
+# form. Mb is one narrow finger and its replica holds its drain well below `mid`, and
+# neither lies in the curves, which hold 1.8 um fingers at VDS = 0.5 V.
+proc naklin::size::calibrate_mirror {design targets curves corner run} {
+    set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
+    set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
+    set l [dict get $targets length]
+    set lines [list "* mirror of Mm at [dict get $corner name]" \
+        ".lib cornerMOSlv.lib mos_[dict get $corner process]" ".temp [dict get $corner temp]" \
+        "Vdd vdd 0 [dict get $corner vdd]" "Ibias vdd nin [dict get $targets ibias]" \
+        "XMrc nin vdd nrep 0 sg13_lv_nmos w=[dict get $design Mrc.w]u l=${l}u" \
+        "XMb nrep nin 0 0 sg13_lv_nmos w=[dict get $design Mb.w]u l=${l}u" \
+        [format "Vmid mid 0 %.6f" [dict get $op mid]] [format "Vdeg deg 0 %.6f" [dict get $op deg]] \
+        "XMm mid nin deg 0 sg13_lv_nmos w=[dict get $targets finger]u l=${l}u m=[dict get $design Mm.nf]" \
+        ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" "set wr_singlescale" \
+        "option numdgt=15" "op" "let im = -i(Vmid)" "wrdata mirror.txt im" ".endc" ".end" ""]
+    set folder [file join [dict get $run work] mirror]
+    naklin::ngspice::batch [list [dict create folder $folder deck [join $lines \n] outputs mirror.txt]] 1 [dict get $run kit]
+    set simulated [dict get [read_results [file join $folder mirror.txt] im] im]
+    return [expr {[dict get $design mirror] * $simulated / [dict get $op im]}]
+}
