@@ -9,7 +9,7 @@ CELLS := lna_cg lna_gm
 GDS := $(CELLS:%=build/gds/%.gds)
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout curves update-curves size update-sizes check-guard test signoff check clean kit
+.PHONY: all layout extract curves update-curves size update-sizes check-guard test signoff check clean kit
 
 all: layout curves size signoff
 
@@ -24,6 +24,12 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl layout/extblock.py
 	    || { tail -n 20 build/gds/$*.log >&2; exit 1; }
 	@test -f $@ || { echo "make: Magic wrote no $@" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The stale netlist goes first, so that only this run of signoff can leave one.
+extract: layout
+	rm -f build/extracted/lna_gm.spice
+	signoff extract signoff/lna.toml lna_gm
+	@test -f build/extracted/lna_gm.spice || { echo "make: signoff extract wrote no build/extracted/lna_gm.spice" >&2; exit 1; }
 
 # The device curves are rebuilt on every call, and signoff's rebuilt check holds them equal
 # to the committed ones in design/curves.

@@ -1,10 +1,12 @@
 # Targets of `naklin size`, hand-written. Frequencies in Hz, currents in A, voltages in V.
 # The corners come from the specification, not from here.
 
-# band and ports
+# band, two-tone test and ports
 set target(f_low)  2.11e9
 set target(f_high) 2.17e9
 set target(f0)     2.14e9
+set target(tone1)  2.135e9
+set target(tone2)  2.145e9
 set target(rs)     50.0
 
 # External inductors: a lumped L with a series R of Q = 10 at f0, fixed over frequency.
@@ -27,13 +29,26 @@ set target(mm_below_zero) 0.110
 set target(mex_fingers) 24
 set target(mex_share)  0.2
 
+# Mm's width is searched at the fixed current over these finger counts, and Mex's over these.
+# Trimmed IIP3 within mex_tie (dB) of the best counts as equal when the narrowest Mex is taken.
+set target(mm_nf_min)  32
+set target(mm_nf_max)  96
+set target(mm_nf_step) 8
+set target(mex_candidates) {8 12 16 24 32}
+set target(mex_tie)    0.5
+
 # bias
 set target(ibias)  20e-6
 set target(is)     10e-6
 set target(dac)    30e-6
 set target(rbias)  10e3
+set target(cb)     2e-12
 set target(rex)    20e3
 set target(mrc_w)  0.5
+
+# DAC string segments, and the mean segment on which the rppd's corner and temperature are taken
+set target(dac_w)  1.0
+set target(dac_l)  2.0
 
 # Cex passes this share of the gate signal to Mex.
 set target(cex_share) 0.7

@@ -42,8 +42,16 @@ source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] network.tcl]
 source [file join [file dirname [info script]] rf.tcl]
+source [file join [file dirname [info script]] im3.tcl]
+source [file join [file dirname [info script]] twotone.tcl]
+source [file join [file dirname [info script]] gate.tcl]
+source [file join [file dirname [info script]] dac.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
 source [file join [file dirname [info script]] size.tcl]
+source [file join [file dirname [info script]] size_model.tcl]
+source [file join [file dirname [info script]] size_sim.tcl]
+source [file join [file dirname [info script]] size_mex.tcl]
+source [file join [file dirname [info script]] size_report.tcl]
 
 # The command line: naklin STEP ?-option value ...?
 proc naklin::main {arguments} {

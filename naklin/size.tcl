@@ -23,7 +23,8 @@ proc naklin::size::read_targets {path} {
     }
     set needed {f_low f_high f0 rs q supply headroom nf_db s21_db mu mu_band bond_wire finger length
         mcg_max mm_below_zero mex_fingers mex_share ibias is dac rbias rex mrc_w cex_share cin cdec
-        rdec rl radd s21_reserve}
+        rdec rl radd s21_reserve cb tone1 tone2 dac_w dac_l mm_nf_min mm_nf_max mm_nf_step
+        mex_candidates mex_tie}
     foreach key $needed {
         if {![dict exists $targets $key]} { error "$path: no target($key)" }
     }
@@ -145,14 +146,29 @@ proc naklin::size::choose {targets corners curves folder run} {
     set overhead [expr {[dict get $targets ibias] + [dict get $targets dac]}]
     set current [expr {([dict get $targets supply] - $overhead) / (1.0 + [dict get $targets mex_share])}]
     set aim [dict get $targets supply]
+    set found 0
     for {set pass 1} {$pass <= 6} {incr pass} {
         set chosen [choose_at $targets $corners $curves $folder $run $current]
         set worst [lindex [lsort -real -index 3 [supply_table [dict get $chosen design] $targets $curves]] end]
-        if {[lindex $worst 3] <= $aim} { return [dict merge $chosen [dict create worst $worst passes $pass]] }
+        if {[lindex $worst 3] <= $aim} { set found 1; break }
         set current [expr {$current * (1.0 - ([lindex $worst 3] - $aim) / [lindex $worst 3]) - 1e-6}]
     }
-    error [format "the supply stays above %.3f mA: %.3f mA at %s, %s C, %s V" [expr {$aim * 1e3}] \
-        [expr {[lindex $worst 3] * 1e3}] {*}[lrange $worst 0 2]]
+    if {!$found} {
+        error [format "the supply stays above %.3f mA: %.3f mA at %s, %s C, %s V" [expr {$aim * 1e3}] \
+            [expr {[lindex $worst 3] * 1e3}] {*}[lrange $worst 0 2]]
+    }
+
+    # Mm's width from the residual, then Mex's width, each followed by the whole sizing again
+    set mm [choose_mm [dict get $chosen design] $targets $curves $corners $current]
+    set chosen [choose_at $targets $corners $curves $folder $run $current [dict get $mm nf]]
+    set mex [choose_mex [dict get $chosen design] $targets $curves $corners]
+    set chosen [choose_at $targets $corners $curves $folder $run $current [dict get $mm nf] [dict get $mex nf]]
+    set worst [lindex [lsort -real -index 3 [supply_table [dict get $chosen design] $targets $curves]] end]
+
+    # the trim over the corner points, and the DAC string
+    set trim [trim [dict get $chosen design] $targets $curves $corners]
+    dict set chosen design [dict get $trim design]
+    return [dict merge $chosen [dict create worst $worst passes $pass mm $mm mex $mex trim $trim]]
 }
 
 # Predicted supply at every process corner and temperature at 1.2 and 1.26 V, with the
@@ -173,7 +189,7 @@ proc naklin::size::supply_table {design targets curves} {
     return $rows
 }
 
-proc naklin::size::choose_at {targets corners curves folder run current} {
+proc naklin::size::choose_at {targets corners curves folder run current {mm_nf ""} {mex_nf ""}} {
     set finger [dict get $targets finger]
     set length [dict get $targets length]
     set nominal [corner_named $corners tt]
@@ -188,20 +204,21 @@ proc naklin::size::choose_at {targets corners curves folder run current} {
     set vgs [expr {$zero - [dict get $targets mm_below_zero]}]
     set density [expr {[dc $tt $vgs id_ua_um] * 1e-6}]
     set nf [expr {4 * max(1, round($current / ($density * $finger) / 4.0))}]
+    if {$mm_nf ne ""} { set nf $mm_nf }
     dict set design Mm.w $finger
     dict set design Mm.nf $nf
 
     # Mex at a fifth of Mm's current, its bias a tap above the replica Mrep
-    set nex [dict get $targets mex_fingers]
+    set nex [expr {$mex_nf eq "" ? [dict get $targets mex_fingers] : $mex_nf}]
     set wex [expr {$nex * $finger}]
     dict set design Mex.w $finger
     dict set design Mex.nf $nex
     set vgs_ex [vgs_at $tt [expr {[dict get $targets mex_share] * $current / $wex}]]
-    set rep [vgs_at $tt [expr {[dict get $targets is] / $finger}]]
+    set rep [vgs_at $tt [expr {[dict get $targets is] / $wex}]]
     if {$vgs_ex <= $rep} { error "Mex's bias ([format %.3f $vgs_ex] V) lies below VGS of Mrep ([format %.3f $rep] V)" }
     dict set design Mrep.w $finger
-    dict set design Mrep.nf 1
-    set design [set_res $design Rtap [expr {($vgs_ex - $rep) / [dict get $targets is]}] 0.5]
+    dict set design Mrep.nf $nex
+    dict set design Mex.offset [expr {$vgs_ex - $rep}]
     set cgg_ex [expr {[lindex [ymatrix $tt [expr {[dict get $targets mex_share] * $current / $wex}] $wex $f0 $f0] 0 1] / $w0}]
     set share [dict get $targets cex_share]
     set design [set_cap $design Cex [expr {$share / (1.0 - $share) * $cgg_ex}]]
@@ -212,6 +229,7 @@ proc naklin::size::choose_at {targets corners curves folder run current} {
     set design [set_res $design Rdec [dict get $targets rdec] 10.0]
     set design [set_res $design RL [dict get $targets rl] 40.0]
     set design [set_res $design Rbias [dict get $targets rbias] 0.5]
+    set design [set_cap $design Cb [dict get $targets cb]]
     set design [set_res $design Rex [dict get $targets rex] 0.5]
     set design [set_cap $design CGS 200e-15]
     set design [set_cap $design Cout 350e-15]

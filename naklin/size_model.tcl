@@ -14,7 +14,59 @@ proc naklin::size::curves {folder process temp} {
         dict set table path [file join $folder $file]
         dict set tables $key $table
     }
+    dict set tables vds [grid_table [file join $folder nmos_l130_${process}_${name}_vds.csv]]
     return $tables
+}
+
+# A table on a grid of VGS and VDS, read back with its grid checked: every VDS row holds the
+# same rising VGS points.
+proc naklin::size::grid_table {path} {
+    set table [naklin::characterise::read_table $path]
+    set columns [dict get $table columns]
+    foreach name {vgs_v vds_v} {
+        if {$name ni $columns} { error "$path has no column $name" }
+    }
+    set at_vgs [lsearch -exact $columns vgs_v]
+    set at_vds [lsearch -exact $columns vds_v]
+    set rows [lsort -real -index $at_vgs [lsort -real -index $at_vds [dict get $table rows]]]
+    set vgs [lsort -real -unique [lmap row $rows { lindex $row $at_vgs }]]
+    set vds [lsort -real -unique [lmap row $rows { lindex $row $at_vds }]]
+    if {[llength $vgs] * [llength $vds] != [llength $rows] || [llength $vgs] < 2 || [llength $vds] < 2} {
+        error "$path: [llength $rows] rows do not fill a grid of [llength $vgs] VGS by [llength $vds] VDS points"
+    }
+    set cells [dict create]
+    foreach row $rows {
+        dict set cells [format %.4f [lindex $row $at_vgs]],[format %.4f [lindex $row $at_vds]] $row
+    }
+    if {[dict size $cells] != [llength $rows]} { error "$path: a grid point appears twice" }
+    return [dict create path $path columns $columns vgs $vgs vds $vds cells $cells]
+}
+
+# Columns of a grid table at a VGS and VDS, by bilinear interpolation, held inside the grid.
+proc naklin::size::grid_at {table vgs vds names} {
+    set xs [dict get $table vgs]
+    set ys [dict get $table vds]
+    set vgs [expr {min(max($vgs, [lindex $xs 0]), [lindex $xs end])}]
+    set vds [expr {min(max($vds, [lindex $ys 0]), [lindex $ys end])}]
+    set i [expr {min([bracket $xs $vgs], [llength $xs] - 2)}]
+    set j [expr {min([bracket $ys $vds], [llength $ys] - 2)}]
+    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
+    set y0 [lindex $ys $j]; set y1 [lindex $ys $j+1]
+    set u [expr {($vgs - $x0) / ($x1 - $x0)}]
+    set v [expr {($vds - $y0) / ($y1 - $y0)}]
+    set result {}
+    foreach name $names {
+        set k [lsearch -exact [dict get $table columns] $name]
+        if {$k < 0} { error "[dict get $table path] has no column $name" }
+        set sum 0.0
+        foreach {x y weight} [list $x0 $y0 [expr {(1 - $u) * (1 - $v)}] $x1 $y0 [expr {$u * (1 - $v)}] \
+                                   $x0 $y1 [expr {(1 - $u) * $v}] $x1 $y1 [expr {$u * $v}]] {
+            set row [dict get [dict get $table cells] [format %.4f $x],[format %.4f $y]]
+            set sum [expr {$sum + $weight * [lindex $row $k]}]
+        }
+        lappend result $sum
+    }
+    return $result
 }
 
 proc naklin::size::column {table name} {
@@ -60,15 +112,38 @@ proc naklin::size::dc {tables vgs name} {
 }
 
 # The common-source Y-matrix of a device of the given width at the current density of its
-# operating point, scaled from f0 to f (imaginary parts in proportion to f).
+# operating point, scaled from f0 to f. The imaginary parts go in proportion to f, and the
+# real parts of y11 and y12, which come from the gate network, with f squared.
 proc naklin::size::ymatrix {tables density width f f0} {
-    set vgs [vgs_at $tables $density]
+    return [ymatrix_at $tables [vgs_at $tables $density] $width $f $f0]
+}
+
+# The same at a VGS, held inside the RF table, whose lowest row stands in for a device that is off.
+proc naklin::size::ymatrix_at {tables vgs width f f0} {
     set rf [dict get $tables rf]
+    set rows [column $rf vgs_v]
+    set vgs [expr {min(max($vgs, [lindex $rows 0]), [lindex $rows end])}]
     set result {}
     foreach port {y11 y12 y21 y22} {
         set re [expr {[lookup $rf vgs_v $vgs ${port}_re_ms_um] * $width * 1e-3}]
+        if {$port in {y11 y12}} { set re [expr {$re * ($f / $f0) ** 2}] }
         set im [expr {[lookup $rf vgs_v $vgs ${port}_im_ms_um] * $width * 1e-3 * $f / $f0}]
         lappend result [list $re $im]
+    }
+    return $result
+}
+
+# g1, g2 and g3 of a device of the given width at a VGS, from the DC tables at VSB = 0 and,
+# for a body bias, interpolated toward the table at 0.5 V.
+proc naklin::size::coefficients {tables vgs width {vsb 0.0}} {
+    set result {}
+    foreach name {gm_ms_um g2_ma_v2_um g3_ma_v3_um} {
+        set at0 [lookup [dict get $tables dc] vgs_v $vgs $name]
+        if {$vsb != 0.0} {
+            set at5 [lookup [dict get $tables vsb] vgs_v $vgs $name]
+            set at0 [expr {$at0 + ($at5 - $at0) * $vsb / 0.5}]
+        }
+        lappend result [expr {$at0 * $width * 1e-3}]
     }
     return $result
 }
@@ -105,8 +180,12 @@ proc naklin::size::rppd_length {r w} {
     return [expr {round($l / 0.005) * 0.005}]
 }
 
-# DC operating point at one process, temperature, supply and resistor corner.
-proc naklin::size::operating_point {design targets tables vdd res temp} {
+# DC operating point at one process, temperature, supply and resistor corner. The gate of Mex
+# sits on a tap of the DAC string above the replica Mrep, which carries Is: by default the
+# design's own bias, Mex.offset above VGS(Mrep), or as mex says, off, {code K} for tap K of
+# the drawn string, {offset V} above VGS(Mrep) at typical resistors, or {vgs V}. An offset
+# follows the rppd of the string with the corner and the temperature.
+proc naklin::size::operating_point {design targets tables vdd res temp {mex ""}} {
     set finger [dict get $targets finger]
     set wm [expr {[dict get $design Mm.nf] * $finger}]
     set wex [expr {[dict get $design Mex.nf] * $finger}]
@@ -115,10 +194,17 @@ proc naklin::size::operating_point {design targets tables vdd res temp} {
     set rl [rppd_value [dict get $design RL.w] [dict get $design RL.l] $res $temp]
     set rls [expr {2.0 * acos(-1) * [dict get $targets f0] * [dict get $design LS] / [dict get $targets q]}]
 
-    # Mex at the tap of the replica: VGS of Mrep at Is plus Is across the tap resistor
+    # Mex on its tap
     set is [dict get $targets is]
-    set rep [vgs_at $tables [expr {$is / $finger}]]
-    set tap [expr {$rep + $is * [rppd_value [dict get $design Rtap.w] [dict get $design Rtap.l] $res $temp]}]
+    set rep [vgs_at $tables [expr {$is / ([dict get $design Mrep.nf] * $finger)}]]
+    if {$mex eq ""} { set mex [list offset [dict get $design Mex.offset]] }
+    switch -- [lindex $mex 0] {
+        off { set tap "" }
+        code { set tap [expr {$rep + $is * [string_below $design [lindex $mex 1] $res $temp]}] }
+        offset { set tap [expr {$rep + [lindex $mex 1] * [string_factor $targets $res $temp]}] }
+        vgs { set tap [lindex $mex 1] }
+        default { error "unknown bias of Mex '$mex'" }
+    }
 
     # mirror: Mb and Mm at one VGS, each corrected by gds / ID for its own VDS
     set mid [expr {$vdd - 0.6}]
@@ -126,7 +212,7 @@ proc naklin::size::operating_point {design targets tables vdd res temp} {
     for {set pass 0} {$pass < 30} {incr pass} {
         set vgs [mirror_vgs $tables [dict get $targets ibias] [dict get $design Mb.w] $nrep]
         set im [expr {[dc $tables $vgs id_ua_um] * 1e-6 * $wm * [vds_factor $tables $vgs $mid] * [dict get $design mirror]}]
-        set iex [expr {[dc $tables $tap id_ua_um] * 1e-6 * $wex * [vds_factor $tables $tap $mid]}]
+        set iex [expr {$tap eq "" ? 0.0 : [dc $tables $tap id_ua_um] * 1e-6 * $wex * [vds_factor $tables $tap $mid]}]
         set icg [expr {$im + $iex}]
         set drain [expr {$vdd - $icg * ($rll + $rl)}]
         set vgs_cg [vgs_at $tables [expr {$icg / $wcg}] [expr {max($mid, 0.0)}]]
@@ -138,9 +224,28 @@ proc naklin::size::operating_point {design targets tables vdd res temp} {
     }
     set deg [expr {$im * $rls}]
     set vdsat [dc $tables $vgs vdsat_v]
-    return [dict create vgs_m $vgs im $im iex $iex vgs_ex $tap vgs_rep $rep mid $mid drain $drain \
-        deg $deg vdsat_m $vdsat headroom [expr {$mid - $deg - $vdsat}] vgs_cg $vgs_cg nrep $nrep \
-        supply [expr {$im + $iex + [dict get $targets ibias] + [dict get $targets dac]}]]
+    return [dict create vgs_m $vgs im $im iex $iex vgs_ex [expr {$tap eq "" ? 0.0 : $tap}] mex_on [expr {$tap ne ""}] \
+        vgs_rep $rep mid $mid drain $drain deg $deg vdsat_m $vdsat headroom [expr {$mid - $deg - $vdsat}] \
+        vgs_cg $vgs_cg nrep $nrep supply [expr {$im + $iex + [dict get $targets ibias] + [dict get $targets dac]}]]
+}
+
+# The resistance of the DAC string below tap k at a corner, segments 0 to k.
+proc naklin::size::string_below {design code res temp} {
+    if {![string is integer -strict $code] || $code < 0 || ![dict exists $design Rdac$code.w]} {
+        error "the DAC string has no tap $code"
+    }
+    set total 0.0
+    for {set k 0} {$k <= $code} {incr k} {
+        set total [expr {$total + [res_of $design Rdac$k $res $temp]}]
+    }
+    return $total
+}
+
+# How far the string's rppd moves from typical at 27 C, taken on a segment of the mean length.
+proc naklin::size::string_factor {targets res temp} {
+    set w [dict get $targets dac_w]
+    set l [dict get $targets dac_l]
+    return [expr {[rppd_value $w $l $res $temp] / [rppd_value $w $l typ 27.0]}]
 }
 
 proc naklin::size::vds_factor {tables vgs vds} {
@@ -193,15 +298,37 @@ proc naklin::size::circuit {design targets tables op corner f {port1 1} {port2 1
     if {$input ne "gate"} {
         lappend stamps [list y rfin gate [series_rc $w $cap_series [cap_of $design Cin $cap]]]
     }
+    set nodes {rfin gate deg gex mid drain bias nrep}
+
+    # Mm, and the stand-in for what the drawn gate adds, a series resistance and a capacitance
+    # to VSS at the inner gate
+    set inner gate
+    if {[dict exists $design gate_extra]} {
+        lassign [dict get $design gate_extra] extra_c extra_r
+        set inner gi
+        lappend nodes gi
+        lappend stamps [list y gate gi [c [expr {1.0 / $extra_r}]]] [list y gi 0 [capacitor $w $extra_c]]
+    }
     lappend stamps \
         [list y gate deg [capacitor $w [cap_of $design CGS $cap]]] \
-        [list y gate 0 [c [expr {1.0 / [res_of $design Rbias $res $temp]}]]] \
-        [list device gate mid deg [ymatrix $tables [expr {[dict get $op im] / ([dict get $design Mm.nf] * $finger)}] \
-            [expr {[dict get $design Mm.nf] * $finger}] $f $f0]] \
+        [list device $inner mid deg [ymatrix $tables [expr {[dict get $op im] / ([dict get $design Mm.nf] * $finger)}] \
+            [expr {[dict get $design Mm.nf] * $finger}] $f $f0]]
+
+    # mirror: Rbias to the diode Mb under its replica Mrc, the gate of Mb decoupled by Cb
+    lappend stamps \
+        [list y gate bias [c [expr {1.0 / [res_of $design Rbias $res $temp]}]]] \
+        [list device bias nrep 0 [ymatrix_at $tables [dict get $op vgs_m] [dict get $design Mb.w] $f $f0]] \
+        [list device 0 bias nrep [ymatrix $tables [expr {[dict get $targets ibias] / [dict get $design Mrc.w]}] \
+            [dict get $design Mrc.w] $f $f0]]
+    if {[dict exists $design Cb.w]} {
+        lappend stamps [list y bias 0 [series_rc $w $cap_series [cap_of $design Cb $cap]]]
+    }
+
+    # Mex, whose gate follows the gate of Mm through Cex and sits on the DAC through Rex
+    lappend stamps \
         [list y gate gex [series_rc $w $cap_series [cap_of $design Cex $cap]]] \
         [list y gex 0 [c [expr {1.0 / [res_of $design Rex $res $temp]}]]] \
-        [list device gex mid 0 [ymatrix $tables [expr {[dict get $op iex] / ([dict get $design Mex.nf] * $finger)}] \
-            [expr {[dict get $design Mex.nf] * $finger}] $f $f0]] \
+        [list device gex mid 0 [ymatrix_at $tables [dict get $op vgs_ex] [expr {[dict get $design Mex.nf] * $finger}] $f $f0]] \
         [list y deg 0 [series_rl $w [expr {$w0 * $ls / $q}] $ls]] \
         [list device 0 drain mid [ymatrix $tables [expr {([dict get $op im] + [dict get $op iex]) / ([dict get $design Mcg.nf] * $finger)}] \
             [expr {[dict get $design Mcg.nf] * $finger}] $f $f0]] \
@@ -209,7 +336,6 @@ proc naklin::size::circuit {design targets tables op corner f {port1 1} {port2 1
     if {[dict exists $design Cadd.w]} {
         lappend stamps [list y drain 0 [series_rc $w [expr {$cap_series + [res_of $design Radd $res $temp]}] [cap_of $design Cadd $cap]]]
     }
-    set nodes {rfin gate deg gex mid drain}
     if {$output eq "full"} {
         lappend stamps [list y drain out [series_rc $w $cap_series [cap_of $design Cout $cap]]]
         if {$port2} { lappend stamps [list y out 0 [c [expr {1.0 / $rs}]]] }
@@ -217,6 +343,7 @@ proc naklin::size::circuit {design targets tables op corner f {port1 1} {port2 1
     }
     if {$input eq "full"} { set nodes [linsert $nodes 0 in] }
     if {$input eq "gate"} { set nodes [lrange $nodes 1 end] }
+    if {![dict exists $design Mb.w]} { error "the design has no mirror (Mb)" }
     return [naklin::network::circuit $nodes $stamps]
 }
 
@@ -272,8 +399,6 @@ proc naklin::size::noise {design targets tables op corner} {
     set wm [expr {[dict get $design Mm.nf] * $finger}]
     set wex [expr {[dict get $design Mex.nf] * $finger}]
     set wcg [expr {[dict get $design Mcg.nf] * $finger}]
-    set dm [expr {[dict get $op im] / $wm}]
-    set dex [expr {[dict get $op iex] / $wex}]
     set dcg [expr {([dict get $op im] + [dict get $op iex]) / $wcg}]
 
     set sources {}
@@ -287,15 +412,21 @@ proc naklin::size::noise {design targets tables op corner} {
             lappend sources rest $a $b [expr {$kt * [res_of $design RL $res $ctemp] * [mag2 $y]}]
         }
     }
-    foreach {name g d s density width} [list Mm gate mid deg $dm $wm Mex gex mid 0 $dex $wex Mcg 0 drain mid $dcg $wcg] {
-        set vgs [vgs_at $tables $density]
-        lappend sources $name $d $s [expr {[dc $tables $vgs sid_a2_hz_um] * $width}]
-        if {$g ne "0"} {
-            set y11 [lindex [ymatrix $tables $density $width $f $f] 0]
+    set inner [expr {[dict exists $design gate_extra] ? "gi" : "gate"}]
+    set devices [list Mm $inner mid deg [dict get $op vgs_m] $wm Mcg 0 drain mid [vgs_at $tables $dcg] $wcg \
+        Mb bias nrep 0 [dict get $op vgs_m] [dict get $design Mb.w]]
+    if {[dict get $op mex_on]} { lappend devices Mex gex mid 0 [dict get $op vgs_ex] $wex }
+    foreach {name g d s vgs width} $devices {
+        lappend sources [expr {$name eq "Mb" ? "rest" : $name}] $d $s [expr {[dc $tables $vgs sid_a2_hz_um] * $width}]
+        if {$g ni {0 bias}} {
+            set y11 [lindex [ymatrix_at $tables $vgs $width $f $f] 0]
             lappend sources $name $g $s [expr {$kt * [lindex $y11 0]}]
         }
     }
-    lappend sources rest gate 0 [expr {$kt / [res_of $design Rbias $res $ctemp]}]
+    if {[dict exists $design gate_extra] && [lindex [dict get $design gate_extra] 1] > 0} {
+        lappend sources Mm gate gi [expr {$kt / [lindex [dict get $design gate_extra] 1]}]
+    }
+    lappend sources rest gate bias [expr {$kt / [res_of $design Rbias $res $ctemp]}]
     lappend sources rest gex 0 [expr {$kt / [res_of $design Rex $res $ctemp]}]
 
     set split [dict create]

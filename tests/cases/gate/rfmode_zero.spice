@@ -1,0 +1,5 @@
+* lna_gm with Mm at rfmode = 0
+.subckt lna_gm gate gex DEG mid VSS
+XMm mid gate DEG VSS sg13_lv_nmos w=1.8u l=0.13u m=48 rfmode=0
+XMex mid gex VSS VSS sg13_lv_nmos w=1.8u l=0.13u m=24 rfmode=1
+.ends lna_gm
