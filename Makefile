@@ -43,7 +43,7 @@ update-curves: curves
 # The sizing reads the curves just built, and its checks simulate the hand-written netlists
 # in design/, which must hold the sizes it writes. signoff's rebuilt check holds the sizes
 # and the report equal to the committed ones.
-size: curves
+size: curves extract
 	tclsh bin/naklin size -curves build/curves -out build/size/sizes.tcl -report build/size/sizing_report.rst \
 	    -work build/size/runs -jobs $(JOBS) -kit $(KIT)
 

@@ -37,6 +37,12 @@ set target(mm_nf_step) 8
 set target(mex_candidates) {8 12 16 24 32}
 set target(mex_tie)    0.5
 
+# The IM3 model is held to two-tone runs at tt with Mex off and at the predicted best bias and
+# this far (V) either side of it.
+set target(im3_check_spread) 0.020
+set target(im3_angle) 30
+set target(im3_bias)  0.020
+
 # bias
 set target(ibias)  20e-6
 set target(is)     10e-6

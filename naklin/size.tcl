@@ -24,7 +24,7 @@ proc naklin::size::read_targets {path} {
     set needed {f_low f_high f0 rs q supply headroom nf_db s21_db mu mu_band bond_wire finger length
         mcg_max mm_below_zero mex_fingers mex_share ibias is dac rbias rex mrc_w cex_share cin cdec
         rdec rl radd s21_reserve cb tone1 tone2 dac_w dac_l mm_nf_min mm_nf_max mm_nf_step
-        mex_candidates mex_tie}
+        mex_candidates mex_tie im3_check_spread im3_angle im3_bias}
     foreach key $needed {
         if {![dict exists $targets $key]} { error "$path: no target($key)" }
     }
@@ -173,7 +173,7 @@ proc naklin::size::choose {targets corners curves folder run} {
 
 # Predicted supply at every process corner and temperature at 1.2 and 1.26 V, with the
 # resistors typical, as rows of process, temperature, supply voltage and current.
-proc naklin::size::supply_table {design targets curves} {
+proc naklin::size::supply_table {design targets curves {mex ""}} {
     variable processes
     variable temperatures
     variable supplies
@@ -181,7 +181,7 @@ proc naklin::size::supply_table {design targets curves} {
     foreach process $processes {
         foreach temp $temperatures {
             foreach vdd $supplies {
-                set op [operating_point $design $targets [dict get $curves $process,$temp] $vdd typ $temp]
+                set op [operating_point $design $targets [dict get $curves $process,$temp] $vdd typ $temp $mex]
                 lappend rows [list $process $temp $vdd [dict get $op supply] [dict get $op im] [dict get $op iex]]
             }
         }
@@ -340,7 +340,8 @@ proc naklin::size::main {arguments} {
     variable supplies
     set options [naklin::options size [dict create -curves design/curves -targets design/targets.tcl \
         -spec signoff/lna.limits.toml -design design -out design/sizes.tcl \
-        -report doc/sizing_report.rst -work build/size -jobs 1 -kit $naklin::ngspice::kit] $arguments]
+        -report doc/sizing_report.rst -work build/size -jobs 1 -kit $naklin::ngspice::kit \
+        -extracted build/extracted/lna_gm.spice] $arguments]
     set folder [dict get $options -curves]
     set targets [read_targets [dict get $options -targets]]
     set corners [read_corners [dict get $options -spec]]
@@ -364,7 +365,24 @@ proc naklin::size::main {arguments} {
         error "the hand-written netlists in [dict get $options -design] differ from the new sizes in\
             [dict get $options -out]:\n  [join $differences "\n  "]"
     }
-    set checks [simulate $design $targets $corners [dict get $options -design] $run]
+    set trim [dict get $chosen trim]
+    set codes [dict create]
+    foreach corner $corners {
+        dict set codes [dict get $corner name] [code_of $trim [dict get $corner name]]
+    }
+    set checks [simulate $design $targets $corners [dict get $options -design] $run $codes]
+    dict set checks codes $codes
+
+    # the IM3 model against two-tone runs at tt, around the predicted best bias
+    set nominal [corner_named $corners tt]
+    set best [dict get $trim results tt offset]
+    set spread [dict get $targets im3_check_spread]
+    dict set checks im3 [im3_check $design $targets $curves $nominal [dict get $options -design] $run \
+        [list [expr {$best - $spread}] $best [expr {$best + $spread}]]]
+
+    # the drawn gate of Mm against the schematic, at tt and ss_hot
+    dict set checks gate [gate_study $design $targets $curves $corners [dict get $options -design] \
+        [dict get $options -extracted] $run]
     write_report [dict get $options -report] $chosen $targets $corners $curves $checks
     puts "size: [dict get $options -out] and [dict get $options -report] written"
     return 0

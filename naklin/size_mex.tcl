@@ -290,6 +290,9 @@ proc naklin::size::trim {design targets curves corners} {
         set design [set_res $design Rdac$k $ohm [dict get $targets dac_w]]
         incr k
     }
+    set taps {}
+    for {set k 0} {$k < 16} {incr k} { lappend taps [expr {$is * [string_below $design $k typ 27.0]}] }
+    dict set design taps $taps
     return [dict create design $design ceiling $ceiling floor $floor points $points results $results \
         window $window placed $placed]
 }
@@ -300,4 +303,65 @@ proc naklin::size::code_of {trim name} {
         if {[dict get $entry name] eq $name} { return [dict get $entry code] }
     }
     error "the trim has no point $name"
+}
+
+# How far apart two phasors point, in degrees from 0 to 180.
+proc naklin::size::angle_apart {a b} {
+    set difference [expr {[naklin::im3::degrees $a] - [naklin::im3::degrees $b]}]
+    set difference [expr {fmod($difference + 540.0, 360.0) - 180.0}]
+    return [expr {abs($difference)}]
+}
+
+# Angles of predicted and simulated phasors against the limit, or an error naming the first
+# bias past it. Each row is a bias and its two phasors.
+proc naklin::size::angles_agree {rows limit} {
+    if {![llength $rows]} { error "no bias to compare" }
+    set worst ""
+    foreach row $rows {
+        lassign $row bias predicted simulated
+        foreach z [list $predicted $simulated] {
+            if {[llength $z] != 2 || ![string is double -strict [lindex $z 0]] || ![string is double -strict [lindex $z 1]]} {
+                error "the phasor at $bias is '$z', not a complex number"
+            }
+        }
+        set apart [angle_apart $predicted $simulated]
+        if {$worst eq "" || $apart > [lindex $worst 1]} { set worst [list $bias $apart] }
+    }
+    if {[lindex $worst 1] > $limit} {
+        error [format "the IM3 phasor at %s is %.1f degrees off the simulation (limit %g)" {*}$worst $limit]
+    }
+    return $worst
+}
+
+# The bias between the first and last of three where the larger IM3 product is least, from a
+# quadratic through the three complex phasors of each product. Each row is a bias and its
+# low and high phasors, the biases rising. Returns the bias and whether it lies on an end.
+proc naklin::size::fitted_best {rows} {
+    if {[llength $rows] != 3} { error "the fit needs three biases, not [llength $rows]" }
+    set biases [lmap row $rows { lindex $row 0 }]
+    foreach b $biases {
+        if {![string is double -strict $b]} { error "bias '$b' is not a number" }
+    }
+    if {!([lindex $biases 0] < [lindex $biases 1] && [lindex $biases 1] < [lindex $biases 2])} {
+        error "the biases do not rise: $biases"
+    }
+    lassign $biases x0 x1 x2
+    set best ""
+    for {set k 0} {$k <= 400} {incr k} {
+        set x [expr {$x0 + ($x2 - $x0) * $k / 400.0}]
+        set l0 [expr {($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))}]
+        set l1 [expr {($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))}]
+        set l2 [expr {($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+        set larger 0.0
+        foreach index {1 2} {
+            set z {0.0 0.0}
+            foreach row $rows weight [list $l0 $l1 $l2] {
+                set z [naklin::network::add $z [naklin::network::scale [lindex $row $index] $weight]]
+            }
+            set larger [expr {max($larger, [naklin::network::mag $z])}]
+        }
+        if {$best eq "" || $larger < [lindex $best 1]} { set best [list $x $larger] }
+    }
+    set at [lindex $best 0]
+    return [list $at [expr {$at == $x0 || $at == $x2}]]
 }

@@ -508,9 +508,9 @@ proc naklin::size::output_match {design targets tables op corner} {
 }
 
 # Figures of one sign-off corner for a design.
-proc naklin::size::evaluate {design targets curves corner {noise 1}} {
+proc naklin::size::evaluate {design targets curves corner {noise 1} {mex ""}} {
     set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
-    set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
+    set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp] $mex]
     set f0 [dict get $targets f0]
     set at [sparameters $design $targets $tables $op $corner $f0]
     set figures [dict create op $op s21_db [db [mag [dict get $at s21]]] zin [dict get $at zin] \
@@ -522,9 +522,9 @@ proc naklin::size::evaluate {design targets curves corner {noise 1}} {
 }
 
 # Highest |S11| and |S22| over the band, in dB, with LS as in the design or halved.
-proc naklin::size::band {design targets curves corner {ls_factor 1.0}} {
+proc naklin::size::band {design targets curves corner {ls_factor 1.0} {mex ""}} {
     set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
-    set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
+    set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp] $mex]
     dict set design LS [expr {[dict get $design LS] * $ls_factor}]
     set s11 -1e9
     set s22 -1e9

@@ -4,8 +4,9 @@ proc naklin::size::write_sizes {path design targets} {
         lna_gm {Mm Mex}
         lna_cg {Mcg Rsub}
         input {Cin CGS Rbias}
-        "Mex bias, the DAC stand-in" {Cex Rex Rtap Mrep}
-        "mirror of Mm" {Mb Mrc}
+        "mirror of Mm" {Mb Mrc Cb}
+        "Mex bias and the trim DAC string above Mrep" {Cex Rex Mrep Rdac0 Rdac1 Rdac2 Rdac3 Rdac4 Rdac5 Rdac6
+            Rdac7 Rdac8 Rdac9 Rdac10 Rdac11 Rdac12 Rdac13 Rdac14 Rdac15}
         output {RL Cout Cadd Radd}
         "supply and Mcg gate decoupling" {Cdec Rdec}
     }
@@ -30,6 +31,14 @@ proc naklin::size::write_sizes {path design targets} {
     }
     lappend lines [format "set value(%-6s %.4g" IBIAS) [dict get $targets ibias]]
     lappend lines [format "set value(%-6s %.4g" IS) [dict get $targets is]]
+    if {[dict exists $design taps]} {
+        lappend lines "" "# taps of the DAC string in V above VGS(Mrep), typical resistors at 27 C"
+        set k 0
+        foreach tap [dict get $design taps] {
+            lappend lines [format "set value(%-6s %.4f" TAP$k) $tap]
+            incr k
+        }
+    }
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -45,13 +54,14 @@ proc naklin::size::corner_figures {design targets curves corner checks} {
     set name [dict get $corner name]
     set finger [dict get $targets finger]
     set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
-    set figures [evaluate $design $targets $curves $corner]
+    set mex [list code [dict get $checks codes $name]]
+    set figures [evaluate $design $targets $curves $corner 1 $mex]
     set op [dict get $figures op]
     set wm [expr {[dict get $design Mm.nf] * $finger}]
     set probe [dict get $checks probe,$name]
     set zgate [list [dict get $probe zgate_re] [dict get $probe zgate_im]]
-    set band [band $design $targets $curves $corner]
-    set halved [band $design $targets $curves $corner 0.5]
+    set band [band $design $targets $curves $corner 1.0 $mex]
+    set halved [band $design $targets $curves $corner 0.5 $mex]
     set result [dict create \
         gm [list [expr {[dc $tables [dict get $op vgs_m] gm_kit_ms_um] * $wm}] [expr {[dict get $probe gm_m] * 1e3}]] \
         ct [list [expr {[dict get $figures ct] * 1e12}] [expr {[gate_capacitance $zgate [dict get $design LS] [dict get $targets f0]] * 1e12}]] \
@@ -126,33 +136,39 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
 
     # the design
     set zero [dict get $chosen zero]
+    set trim [dict get $chosen trim]
+    set window [dict get $trim window]
     lappend lines "The design" "----------" "" \
         [format "Mm has %d fingers of %g um and carries %.3f mA at tt, where its VGS of %.3f V lies %.0f mV below" \
             [dict get $design Mm.nf] $finger [dict get $tt im] [dict get $tt vgs_m] [expr {($zero - [dict get $tt vgs_m]) * 1e3}]] \
-        [format "the g3 zero of the curves (%.4f V). Mex has %d fingers with its source on VSS, and its gate sits" $zero [dict get $design Mex.nf]] \
-        [format "on a tap %.1f mV above the replica Mrep, which gives it %.3f mA at tt, a fifth of Mm's current." \
-            [expr {([dict get $tt vgs_ex] - [dict get $chosen rep]) * 1e3}] [dict get $tt iex]] \
-        [format "Mcg has %d fingers, the smallest count that leaves Mm %.0f mV of headroom at every sign-off corner." \
-            [dict get $design Mcg.nf] [expr {[dict get $targets headroom] * 1e3}]] \
-        [format "The current of Mm was lowered in %d passes until the predicted supply held %.2f mA at every" \
-            [dict get $chosen passes] [expr {[dict get $targets supply] * 1e3}]] \
-        [format "process corner and temperature at 1.2 and 1.26 V (worst %s, %s C, %s V: %.3f mA)." {*}[lrange [dict get $chosen worst] 0 2] \
-            [expr {[lindex [dict get $chosen worst] 3] * 1e3}]] \
-        "CGS was chosen for the lowest predicted NF at ss_hot among values that reach" \
-        [format "%.1f dB of S21 there, and the gain above that went into Cadd, which lowers LL." \
-            [expr {[dict get $targets s21_db] + [dict get $targets s21_reserve]}]] ""
+        [format "the g3 zero of the curves (%.4f V). Its current is the largest that holds the supply aim of %.2f mA at" \
+            $zero [expr {[dict get $targets supply] * 1e3}]] \
+        [format "every process corner and temperature at 1.2 and 1.26 V with Mex at a fifth of it (%d passes, worst" [dict get $chosen passes]] \
+        [format "%s, %s C, %s V: %.3f mA), and its width at that current is the one of highest trimmed IIP3 (below)." \
+            {*}[lrange [dict get $chosen worst] 0 2] [expr {[lindex [dict get $chosen worst] 3] * 1e3}]] \
+        [format "Mex has %d fingers with its source on VSS, chosen on noise and linearity together (below). Its gate" \
+            [dict get $design Mex.nf]] \
+        [format "sits on one of sixteen taps of an rppd string on the replica Mrep (%d fingers, as Mex), from %.1f to" \
+            [dict get $design Mrep.nf] [expr {[lindex [dict get $design taps] 0] * 1e3}]] \
+        [format "%.1f mV above VGS(Mrep). Mcg has %d fingers, the smallest count that leaves Mm %.0f mV of headroom at" \
+            [expr {[lindex [dict get $design taps] end] * 1e3}] [dict get $design Mcg.nf] [expr {[dict get $targets headroom] * 1e3}]] \
+        "every sign-off corner. CGS was chosen for the lowest predicted NF at ss_hot among values that reach" \
+        [format "%.1f dB of S21 there with Mex at a fifth of Mm's current, and the gain above that went into Cadd," \
+            [expr {[dict get $targets s21_db] + [dict get $targets s21_reserve]}]] \
+        [format "which lowers LL. The gate of Mb is decoupled by Cb (%.1f pF) against the RF that leaks through Rbias." \
+            [expr {[cap_of $design Cb typ] * 1e12}]] ""
 
     set rows {}
     foreach {device kind} {Mm sg13_lv_nmos Mex sg13_lv_nmos Mcg sg13_lv_nmos Mb sg13_lv_nmos Mrc sg13_lv_nmos Mrep sg13_lv_nmos} {
         set nf [expr {[dict exists $design $device.nf] ? [dict get $design $device.nf] : 1}]
         lappend rows [list $device $kind [format "%d x %g / %g um" $nf [dict get $design $device.w] [dict get $design $device.l]] ""]
     }
-    foreach device {Cin CGS Cex Cout Cadd Cdec} {
+    foreach device {Cin CGS Cex Cb Cout Cadd Cdec} {
         if {![dict exists $design $device.w]} continue
         lappend rows [list $device cap_cmim [format "%g x %g um" [dict get $design $device.w] [dict get $design $device.l]] \
             [format "%.3f pF" [expr {[cap_of $design $device typ] * 1e12}]]]
     }
-    foreach device {Rbias Rex Rtap RL Radd Rdec Rsub} {
+    foreach device {Rbias Rex RL Radd Rdec Rsub} {
         if {![dict exists $design $device.w]} continue
         set ohm [res_of $design $device typ 27]
         lappend rows [list $device rppd [format "%g x %g um" [dict get $design $device.w] [dict get $design $device.l]] \
@@ -245,12 +261,15 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
     }
     lappend lines {*}[table_rst [list "part of F - 1" {*}$names] $rows]
 
+    lappend lines {*}[mex_lines $chosen $targets $corners $curves $checks]
+
     # the supply at every process corner
     lappend lines "Supply" "------" "" \
-        "Supply current in mA with Mex at its tap and the DAC counted, resistors typical, predicted and" \
-        "simulated. Mm's current in mA follows in the last columns, which shows how far the mirror holds it." ""
+        "Supply current in mA with Mex at the top code of the DAC and the DAC counted, resistors typical," \
+        "predicted and simulated. Mm's current in mA follows in the last columns, which shows how far the" \
+        "mirror holds it." ""
     set rows {}
-    foreach row [supply_table $design $targets $curves] {
+    foreach row [supply_table $design $targets $curves {code 15}] {
         lassign $row process temp vdd supply im
         set run [dict get $checks supply,$process,$temp,$vdd]
         lappend rows [list $process $temp $vdd [format %.3f [expr {$supply * 1e3}]] \
@@ -288,4 +307,228 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
+}
+
+# The report's part on Mm's width, Mex, the trim, the DAC and the checks of the IM3 model and
+# of the drawn gate.
+proc naklin::size::mex_lines {chosen targets corners curves checks} {
+    set design [dict get $chosen design]
+    set trim [dict get $chosen trim]
+    set lines {}
+
+    # width of Mm
+    lappend lines "Width of Mm" "-----------" "" \
+        "The IM3 of the signal path comes from a Volterra analysis (method of nonlinear currents) of the" \
+        "small-signal circuit at the tones, at their difference (10 MHz) and at twice each tone. Mm, Mex," \
+        "Mcg and the mirror's diode Mb each carry every Taylor coefficient of their drain current in VGS" \
+        "and VDS to third order, from the tables with a VDS axis, at their own operating point. The" \
+        "residual is the IM3 with Mex off. At the fixed current, each width of Mm turns the residual" \
+        "differently against the term that Mex adds, and the width of highest trimmed IIP3 at the worse" \
+        "of tt and ss_hot is taken among those that keep the headroom floor. Each candidate keeps the" \
+        "total gate capacitance (CGS gives way) and is matched again. IIP3 in dBm, predicted, with the" \
+        "larger of the two IM3 products." ""
+    set rows {}
+    foreach row [dict get $chosen mm rows] {
+        lassign $row nf vgs off_tt tt off_hot hot nf_hot note
+        if {$vgs eq ""} {
+            lappend rows [list $nf "" "" "" "" "" "" $note]
+            continue
+        }
+        lappend rows [list $nf [format %.3f $vgs] [format %.2f $off_tt] [format %.2f $tt] [format %.2f $off_hot] \
+            [format %.2f $hot] [format %.2f $nf_hot] [expr {$nf == [dict get $design Mm.nf] ? "chosen" : $note}]]
+    }
+    lappend lines {*}[table_rst {"Mm fingers" "VGS at tt (V)" "IIP3, Mex off, tt" "trimmed, tt" \
+        "Mex off, ss_hot" "trimmed, ss_hot" "NF at ss_hot (dB)" ""} $rows]
+
+    # width of Mex
+    lappend lines "Width of Mex" "------------" "" \
+        "Mex is judged on noise and linearity together, each width at its best bias at tt and at ss_hot." \
+        [format "The narrowest width within %.1f dB of the best trimmed IIP3 (at the worse corner) that holds the" \
+            [dict get $targets mex_tie]] \
+        [format "NF aim of %.1f dB at ss_hot is taken. Mrep follows Mex, and Cex keeps its share of the gate signal." \
+            [dict get $targets nf_db]] ""
+    set rows {}
+    foreach row [dict get $chosen mex rows] {
+        lassign $row nf worse nf_hot iex_tt iex_hot tt hot
+        lappend rows [list $nf [format %.2f $tt] [format %.2f $hot] [format %.3f [expr {$iex_tt * 1e3}]] \
+            [format %.3f [expr {$iex_hot * 1e3}]] [format %.2f $nf_hot] \
+            [expr {$nf == [dict get $design Mex.nf] ? "chosen" : ""}]]
+    }
+    lappend lines {*}[table_rst {"Mex fingers" "trimmed IIP3, tt" "trimmed IIP3, ss_hot" "Mex at tt (mA)" \
+        "Mex at ss_hot (mA)" "NF at ss_hot (dB)" ""} $rows]
+
+    # the trim points
+    lassign [dict get $trim ceiling] top process temp vdd
+    lappend lines "Trim points" "-----------" "" \
+        "For each process corner at -40, 27 and 85 C at 1.2 V, resistors typical, and each sign-off corner" \
+        "at its own supply, the bias of Mex of highest predicted IIP3, searched from the shortest segment" \
+        [format "0 that can be drawn (%.1f mV above VGS(Mrep)) to the highest bias whose supply holds %.2f mA at" \
+            [expr {[dict get $trim floor] * 1e3}] [expr {[dict get $targets supply] * 1e3}]] \
+        [format "every process corner and temperature at 1.2 and 1.26 V (%.1f mV, set at %s, %s C, %s V)." \
+            [expr {$top * 1e3}] $process $temp $vdd] \
+        "The residual is the IM3 phasor of the lower product with Mex off, referred to the fundamentals" \
+        "(1/V^2, with its angle), and the Mex term is what Mex adds to it at the best bias. The code is the" \
+        "nearest tap of the DAC, and the last column the IIP3 lost there against the best bias." ""
+    set rows {}
+    foreach entry [dict get $trim placed points] {
+        set name [dict get $entry name]
+        set result [dict get $trim results $name]
+        set at [dict get $result at]
+        set off [dict get $result off]
+        set op [dict get $at op]
+        set residual [dict get $off phasor_low]
+        set term [naklin::network::sub [dict get $at phasor_low] $residual]
+        lappend rows [list $name [format %.3f [dict get $op vgs_rep]] [format %.3f [dict get $op vgs_ex]] \
+            [format %.1f [expr {[dict get $result offset] * 1e3}]] [format %.3f [expr {[dict get $op iex] * 1e3}]] \
+            [format %.3f [expr {[dict get $op supply] * 1e3}]] [format %.2f [dict get $at iip3_dbm]] \
+            [format %.2f [dict get $off iip3_dbm]] \
+            [format "%.3f at %+.0f" [naklin::network::mag $residual] [naklin::im3::degrees $residual]] \
+            [format "%.3f at %+.0f" [naklin::network::mag $term] [naklin::im3::degrees $term]] \
+            [dict get $entry code] [format %.1f [expr {[dict get $entry tap] * 1e3}]] [format %.2f [dict get $entry loss]]]
+    }
+    lappend lines {*}[table_rst {point "VGS(Mrep) (V)" "best VGS of Mex (V)" "above Mrep (mV)" "Mex (mA)" \
+        "supply (mA)" "IIP3 (dBm)" "IIP3, Mex off" "residual" "Mex term" code "tap (mV)" "lost (dB)"} $rows]
+    lappend lines {*}[cold_lines $trim $design $targets $curves]
+
+    # the DAC
+    set window [dict get $trim window]
+    lappend lines "DAC window and string" "---------------------" "" \
+        [format "The window runs from %.1f to %.1f mV above VGS(Mrep): the spread of the best biases (%s lowest," \
+            [expr {[dict get $window low] * 1e3}] [expr {[dict get $window high] * 1e3}] [dict get $window lowest]] \
+        [format "%s highest) with a fifth of it on each side, held by the %s at the low end and the %s at the" \
+            [dict get $window highest] [dict get $window low_set_by] [dict get $window high_set_by]] \
+        "high end. The sixteen taps are placed for the least worst IIP3 lost over the points, and each" \
+        [format "segment is an rppd of %g um. The worst loss is %.2f dB, at %s." [dict get $targets dac_w] \
+            [lindex [dict get $trim placed worst] 0] [lindex [dict get $trim placed worst] 1]] ""
+    set rows {}
+    set previous ""
+    for {set k 0} {$k < 16} {incr k} {
+        set tap [lindex [dict get $design taps] $k]
+        set ohm [res_of $design Rdac$k typ 27]
+        set users [lmap entry [dict get $trim placed points] { expr {[dict get $entry code] == $k ? [dict get $entry name] : [continue]} }]
+        lappend rows [list $k [format %.1f [expr {$tap * 1e3}]] \
+            [expr {$previous eq "" ? "" : [format %.1f [expr {($tap - $previous) * 1e3}]]}] \
+            [format "%g x %g um" [dict get $design Rdac$k.w] [dict get $design Rdac$k.l]] [format %.0f $ohm] [join $users {, }]]
+        set previous $tap
+    }
+    lappend lines {*}[table_rst {code "tap (mV)" "step (mV)" "segment below" "Ohm" points} $rows]
+
+    # the IM3 model against two-tone runs
+    lappend lines {*}[im3_check_lines [dict get $checks im3] $targets]
+
+    # the drawn gate
+    lappend lines {*}[gate_lines [dict get $checks gate] $targets]
+    return $lines
+}
+
+# Why ff_cold sits low, from the curves: the residual that Mex must cancel there, and Mex's g3
+# per unit current at its bias, against tt.
+proc naklin::size::cold_lines {trim design targets curves} {
+    set finger [dict get $targets finger]
+    set figures [dict create]
+    foreach name {tt ss_hot ff_cold} {
+        set result [dict get $trim results $name]
+        set point [dict get $result point]
+        set tables [dict get $curves [dict get $point process],[dict get $point temp]]
+        set op [dict get $result at op]
+        set vgs [dict get $op vgs_ex]
+        set per_current [expr {[dc $tables $vgs g3_ma_v3_um] / [dc $tables $vgs id_ua_um] * 1e3}]
+        set zero [dict get [zero_of $tables] vgs]
+        dict set figures $name [dict create residual [naklin::network::mag [dict get $result off phasor_low]] \
+            iex [dict get $op iex] offset [dict get $result offset] per_current $per_current \
+            vgs_m [dict get $op vgs_m] zero $zero]
+    }
+    set cold [dict get $figures ff_cold]
+    set tt [dict get $figures tt]
+    return [list "Why the ff_cold point sits low. From the curves at each point's operating point:" "" \
+        {*}[table_rst {figure tt ss_hot ff_cold} [list \
+            [concat [list "best bias above VGS(Mrep) (mV)"] [lmap n {tt ss_hot ff_cold} { format %.1f [expr {[dict get $figures $n offset] * 1e3}] }]] \
+            [concat [list "Mex current there (uA)"] [lmap n {tt ss_hot ff_cold} { format %.1f [expr {[dict get $figures $n iex] * 1e6}] }]] \
+            [concat [list "residual with Mex off (1/V^2)"] [lmap n {tt ss_hot ff_cold} { format %.3f [dict get $figures $n residual] }]] \
+            [concat [list "g3 / ID of Mex at its bias (1/V^3)"] [lmap n {tt ss_hot ff_cold} { format %.1f [dict get $figures $n per_current] }]] \
+            [concat [list "Mm's VGS below its g3 zero (mV)"] [lmap n {tt ss_hot ff_cold} { format %.0f [expr {([dict get $figures $n zero] - [dict get $figures $n vgs_m]) * 1e3}] }]]]] \
+        [format "Mex's g3 per unit of current in weak inversion goes as 1/(n VT)^3, and VT is 20 mV at -40 C" ] \
+        [format "against 26 mV at 27 C, so at ff_cold each microampere of Mex cancels %.1f times what it" \
+            [expr {[dict get $cold per_current] / [dict get $tt per_current]}]] \
+        [format "cancels at tt, while the residual there is %.2f times that at tt. Together they leave Mex" \
+            [expr {[dict get $cold residual] / [dict get $tt residual]}]] \
+        [format "needing %.2f times the current of tt at ff_cold, which puts its best bias %.1f mV above VGS(Mrep)." \
+            [expr {[dict get $cold iex] / [dict get $tt iex]}] [expr {[dict get $cold offset] * 1e3}]] ""]
+}
+
+# The g3 zero of a table at VSB = 0, where g3 falls through zero, steepest fall first.
+proc naklin::size::zero_of {tables} {
+    set table [dict get $tables dc]
+    set vgs [column $table vgs_v]
+    set g3 [column $table g3_ma_v3_um]
+    set gm_id [column $table gm_id_v]
+    set zero [naklin::characterise::zero_crossing $vgs $g3 $gm_id]
+    if {![dict get $zero found]} { error "[dict get $table path]: g3 never falls through zero" }
+    return $zero
+}
+
+proc naklin::size::im3_check_lines {rows targets} {
+    set lines [list "IM3 model against two-tone runs" "--------------------------------" "" \
+        "At tt, two-tone runs of the signal path (tones at 2.135 and 2.145 GHz, -35 dBm each, 150 ns of" \
+        "settling, 16384 samples over one 200 ns period with the maximum step at an eighth of the sample" \
+        "step, a direct DFT) with Mex off and at biases around the predicted best give the IM3 phasor of" \
+        "the lower product referred to the fundamentals. Beside each, the model's phasor at the same bias." ""]
+    set table {}
+    set pairs {}
+    set fit {}
+    foreach row $rows {
+        set bias [dict get $row bias]
+        set simulated [dict get $row simulated]
+        set predicted [dict get $row predicted]
+        set label [expr {$bias eq "off" ? "Mex off" : [format "%.1f mV above VGS(Mrep), %.3f V" [expr {$bias * 1e3}] [dict get $row vgs_ex]]}]
+        lappend table [list $label \
+            [format "%.3f at %+.0f" [naklin::network::mag [dict get $predicted phasor_low]] [naklin::im3::degrees [dict get $predicted phasor_low]]] \
+            [format "%.3f at %+.0f" [naklin::network::mag [dict get $simulated phasor_low]] [naklin::im3::degrees [dict get $simulated phasor_low]]] \
+            [format %.0f [angle_apart [dict get $predicted phasor_low] [dict get $simulated phasor_low]]] \
+            [format %.2f [dict get $predicted iip3_dbm]] [format %.2f [dict get $simulated iip3_dbm]]]
+        lappend pairs [list $label [dict get $predicted phasor_low] [dict get $simulated phasor_low]]
+        if {$bias ne "off"} {
+            lappend fit [list $bias [dict get $simulated phasor_low] [dict get $simulated phasor_high]]
+        }
+    }
+    lappend lines {*}[table_rst {bias "predicted (1/V^2 at deg)" "simulated" "apart (deg)" "IIP3 predicted (dBm)" "IIP3 simulated"} $table]
+    set limit [dict get $targets im3_angle]
+    if {[catch {angles_agree $pairs $limit} worst]} {
+        lappend lines "The angles do not agree within $limit degrees: $worst."
+    } else {
+        lappend lines [format "The angles agree within %g degrees (at most %.0f, at %s)." $limit [lindex $worst 1] [lindex $worst 0]]
+    }
+    set predicted_best [lindex [lindex $fit 1] 0]
+    lassign [fitted_best $fit] simulated_best edge
+    set apart [expr {abs($simulated_best - $predicted_best) * 1e3}]
+    lappend lines [format "A quadratic through the three simulated phasors of each product puts the best bias at %.1f mV%s," \
+            [expr {$simulated_best * 1e3}] [expr {$edge ? " (an end of the span, so the best may lie beyond it)" : ""}]] \
+        [format "against %.1f mV predicted, %.1f mV apart (limit %.0f mV)." [expr {$predicted_best * 1e3}] $apart \
+            [expr {[dict get $targets im3_bias] * 1e3}]] ""
+    return $lines
+}
+
+proc naklin::size::gate_lines {gate targets} {
+    set lines [list "Drawn gate of Mm" "----------------" "" \
+        "The impedance into the gate of lna_gm at 2.14 GHz, Zg = R + 1 / (j w C), with DEG, mid and gex" \
+        "held at the model's operating point, for the schematic at rfmode = 1 and 0 and for the netlist" \
+        "that ``signoff extract`` writes from the layout (build/extracted/lna_gm.spice)." ""]
+    set rows {}
+    foreach name {tt ss_hot} {
+        foreach variant {rfmode1 rfmode0 extracted} label {"schematic, rfmode = 1" "schematic, rfmode = 0" extracted} {
+            set m [dict get $gate $name measured $variant]
+            lappend rows [list $name $label [format %.3f [dict get $m r_ohm]] [format %.2f [dict get $m c_ff]]]
+        }
+        foreach key {extracted_minus_rfmode1 rfmode1_minus_rfmode0} label {"extracted minus rfmode = 1" "rfmode = 1 minus 0"} {
+            set d [dict get $gate $name differences $key]
+            lappend rows [list $name $label [format %+.3f [dict get $d r_ohm]] [format %+.2f [dict get $d c_ff]]]
+        }
+    }
+    lappend lines {*}[table_rst {corner variant "R (Ohm)" "C (fF)"} $rows]
+    set shift [dict get $gate ss_hot differences extracted_minus_rfmode1]
+    lappend lines [format "With that difference at ss_hot put into the model at the gate of Mm (%+.2f fF to VSS, %+.3f Ohm in" \
+            [dict get $shift c_ff] [dict get $shift r_ohm]] \
+        [format "series), NF at ss_hot moves from %.3f to %.3f dB against the aim of %.1f dB." \
+            [dict get $gate nf_schematic] [dict get $gate nf_extracted] [dict get $targets nf_db]] ""
+    return $lines
 }

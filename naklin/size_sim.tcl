@@ -1,9 +1,10 @@
-# The hand-written signal path at one corner as a circuit for a bench: the kit's corner
-# libraries, the netlists, the supply, the inductors as the lumped L and series R of the
-# plan, and the bias currents as ideal sources from the supply. The RF input is the node
-# src ahead of LG and the output is rfout. The VDD pin is fed through a bond wire of the
-# given inductance, or directly.
-proc naklin::size::circuit_text {design targets corner folder {bond 0.0}} {
+# The signal path at one corner as a circuit for a bench: the kit's corner libraries, the
+# netlists, the supply, the inductors as the lumped L and series R of the plan, and the bias
+# currents as ideal sources from the supply. The RF input is the node src ahead of LG and the
+# output is rfout. The VDD pin is fed through a bond wire of the given inductance, or directly.
+# VDAC, where the switch tree of lna_dac will put a tap, is tied to the tap of mex = {code K}
+# (nodes t0 to t14 of the string and IS for tap 15), or driven to {vgs V}, or to VSS for off.
+proc naklin::size::circuit_text {design targets corner folder {bond 0.0} {mex ""}} {
     set q [dict get $targets q]
     set w0 [expr {2.0 * acos(-1) * [dict get $targets f0]}]
     set lines [list ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
@@ -13,7 +14,7 @@ proc naklin::size::circuit_text {design targets corner folder {bond 0.0}} {
     foreach cell {lna_gm lna_cg signal_path} {
         lappend lines ".include [file normalize [file join $folder $cell.spice]]"
     }
-    lappend lines "Xsp rfin deg load rfout vddpin 0 ibias is signal_path" \
+    lappend lines "Xsp rfin deg load rfout vddpin 0 ibias is vdac signal_path" \
         "Vdd vdd 0 [dict get $corner vdd]"
     if {$bond > 0} {
         lappend lines "Lbond vdd vddpin $bond"
@@ -26,15 +27,25 @@ proc naklin::size::circuit_text {design targets corner folder {bond 0.0}} {
             [format "R$name ${name}_r $b %.6g" [expr {$w0 * $value / $q}]]
     }
     lappend lines "Ibias vdd ibias [dict get $targets ibias]" "Is vdd is [dict get $targets is]"
+    switch -- [lindex $mex 0] {
+        code {
+            set code [lindex $mex 1]
+            if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "no tap $code on the DAC string" }
+            lappend lines "Vcode vdac [expr {$code == 15 ? "is" : "xsp.t$code"}] 0"
+        }
+        vgs { lappend lines [format "Vcode vdac 0 %.6f" [lindex $mex 1]] }
+        off { lappend lines "Vcode vdac 0 0" }
+        default { error "no bias of Mex given for the bench ('$mex')" }
+    }
     return [join $lines \n]
 }
 
 # A bench deck with noiseless 50 Ohm ports, src driven with 1 V. analysis is the list of
 # lines inside .control after the setup.
-proc naklin::size::deck {design targets corner folder analysis {bond 0.0}} {
+proc naklin::size::deck {design targets corner folder analysis {bond 0.0} {mex ""}} {
     set rs [dict get $targets rs]
     set lines [list "* signal path at [dict get $corner name]" \
-        [circuit_text $design $targets $corner $folder $bond] ".temp [dict get $corner temp]" \
+        [circuit_text $design $targets $corner $folder $bond $mex] ".temp [dict get $corner temp]" \
         "Vp1 p1 0 dc 0 ac 1" "Rp1 p1 src $rs noisy=0" "Rp2 rfout 0 $rs noisy=0" \
         ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" \
         "set wr_singlescale" "option numdgt=15" {*}$analysis ".endc" ".end" ""]
@@ -62,8 +73,8 @@ proc naklin::size::read_results {path names} {
     return $result
 }
 
-# Operating point and the small-signal figures at f0 of the hand-written signal path.
-proc naklin::size::probe_job {design targets corner folder run} {
+# Operating point and the small-signal figures at f0 of the signal path, with Mex as mex says.
+proc naklin::size::probe_job {design targets corner folder run mex} {
     variable boltzmann
     set mm {@n.xsp.xgm.xmm.nsg13_lv_nmos}
     set f0 [dict get $targets f0]
@@ -85,7 +96,7 @@ proc naklin::size::probe_job {design targets corner folder run} {
         "noise v(rfout) Vp1 lin 1 $f0 $f0" \
         [format "let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * %.7g * 290 * $rs))" $boltzmann] \
         "wrdata noise.txt nf_db"]
-    return [dict create folder $run deck [deck $design $targets $corner $folder $analysis] outputs {op.txt ac.txt noise.txt}]
+    return [dict create folder $run deck [deck $design $targets $corner $folder $analysis 0.0 $mex] outputs {op.txt ac.txt noise.txt}]
 }
 
 proc naklin::size::probe_results {run} {
@@ -123,9 +134,9 @@ proc naklin::size::near {name predicted measured limit} {
 }
 
 # The simulated checks of the sizing on the hand-written netlists: the operating point and
-# the small-signal figures at f0 at each sign-off corner, and the supply at every process
-# corner and temperature at 1.2 and 1.26 V.
-proc naklin::size::simulate {design targets corners folder run} {
+# the small-signal figures at f0 at each sign-off corner at its predicted code, and the supply
+# at every process corner and temperature at 1.2 and 1.26 V at the top code.
+proc naklin::size::simulate {design targets corners folder run codes} {
     variable processes
     variable temperatures
     variable supplies
@@ -133,7 +144,7 @@ proc naklin::size::simulate {design targets corners folder run} {
     set runs [dict create]
     foreach corner $corners {
         set folder_run [file join [dict get $run work] probe_[dict get $corner name]]
-        lappend list [probe_job $design $targets $corner $folder $folder_run]
+        lappend list [probe_job $design $targets $corner $folder $folder_run [list code [dict get $codes [dict get $corner name]]]]
         dict set runs probe,[dict get $corner name] $folder_run
     }
     foreach process $processes {
@@ -145,7 +156,8 @@ proc naklin::size::simulate {design targets corners folder run} {
                 set analysis [list "op" "let supply = -i(Vdd)" "let im = @n.xsp.xgm.xmm.nsg13_lv_nmos\[ids\]" \
                     "let iex = @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" "let v_mid = v(xsp.mid)" \
                     "wrdata op.txt supply im iex v_mid"]
-                lappend list [dict create folder $folder_run deck [deck $design $targets $corner $folder $analysis] outputs op.txt]
+                lappend list [dict create folder $folder_run deck [deck $design $targets $corner $folder $analysis 0.0 {code 15}] \
+                    outputs op.txt]
                 dict set runs supply,$process,$temp,$vdd $folder_run
             }
         }
@@ -159,7 +171,7 @@ proc naklin::size::simulate {design targets corners folder run} {
         foreach bond [dict get $targets bond_wire] {
             set name [dict get $corner name]_[format %.0f [expr {$bond * 1e9}]]nh
             lappend rf_jobs [naklin::rf::job [file join [dict get $run work] sparam_$name] "signal path at $name" \
-                [circuit_text $design $targets $corner $folder $bond] {src rfout} \
+                [circuit_text $design $targets $corner $folder $bond [list code [dict get $codes [dict get $corner name]]]] {src rfout} \
                 "dec 40 0.1g 10g [dict get $targets f0]" [dict get $corner temp]]
             lappend rf_keys sparam,[dict get $corner name],$bond
         }
@@ -204,4 +216,64 @@ proc naklin::size::calibrate_mirror {design targets curves corner run} {
     naklin::ngspice::batch [list [dict create folder $folder deck [join $lines \n] outputs mirror.txt]] 1 [dict get $run kit]
     set simulated [dict get [read_results [file join $folder mirror.txt] im] im]
     return [expr {[dict get $design mirror] * $simulated / [dict get $op im]}]
+}
+
+# The second simulation of the IM3 model: two-tone runs of the signal path at tt with Mex off
+# and at biases spread around the predicted best, each giving the IM3 phasors referred to the
+# fundamentals by the direct DFT, beside the model's phasors at the same bias.
+proc naklin::size::im3_check {design targets curves corner folder run offsets} {
+    set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
+    set options [dict create f1 [dict get $targets tone1] f2 [dict get $targets tone2]]
+    set jobs {}
+    set biases [linsert $offsets 0 off]
+    foreach bias $biases {
+        if {$bias eq "off"} {
+            set mex off
+        } else {
+            set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] \
+                [dict get $corner temp] [list offset $bias]]
+            set mex [list vgs [dict get $op vgs_ex]]
+        }
+        set name twotone_[dict get $corner name]_[expr {$bias eq "off" ? "off" : [format %.0fmv [expr {$bias * 1e3}]]}]
+        lappend jobs [naklin::twotone::job [file join [dict get $run work] $name] "signal path at $name" \
+            [split [circuit_text $design $targets $corner $folder 0.0 $mex] \n] src rfout [dict get $corner temp] $options]
+    }
+    naklin::ngspice::batch $jobs [dict get $run jobs] [dict get $run kit]
+    set rows {}
+    foreach bias $biases job $jobs {
+        set simulated [naklin::twotone::analyse [dict get $job folder] $options]
+        set mex [expr {$bias eq "off" ? "off" : [list offset $bias]}]
+        set predicted [at_bias $design $targets $curves $corner $mex]
+        lappend rows [dict create bias $bias simulated $simulated predicted $predicted \
+            vgs_ex [dict get $predicted op vgs_ex]]
+    }
+    return $rows
+}
+
+# The gate of the drawn Mm against the schematic at rfmode = 1 and 0, at the operating point
+# that the model gives at tt and at ss_hot, with Mex at the design's bias. The difference at
+# ss_hot, as a capacitance and a series resistance at the gate, is put into the model to see
+# what it does to NF there.
+proc naklin::size::gate_study {design targets curves corners folder extracted run} {
+    set netlists [naklin::gate::variants [file join $folder lna_gm.spice] $extracted \
+        [file join [dict get $run work] gate]]
+    set result [dict create]
+    foreach name {tt ss_hot} {
+        set corner [corner_named $corners $name]
+        set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
+        set op [operating_point $design $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
+        set operating [dict create gate [expr {[dict get $op vgs_m] + [dict get $op deg]}] DEG [dict get $op deg] \
+            mid [dict get $op mid] gex [dict get $op vgs_ex]]
+        set measured [naklin::gate::measure $netlists $operating $corner [file join [dict get $run work] gate_$name] \
+            [dict get $run jobs]]
+        set differences [naklin::gate::differences $measured]
+        dict set result $name [dict create operating $operating measured $measured differences $differences]
+    }
+    set hot [corner_named $corners ss_hot]
+    set shift [dict get $result ss_hot differences extracted_minus_rfmode1]
+    set with $design
+    dict set with gate_extra [list [expr {[dict get $shift c_ff] * 1e-15}] [dict get $shift r_ohm]]
+    dict set result nf_schematic [dict get [evaluate $design $targets $curves $hot] noise nf_db]
+    dict set result nf_extracted [dict get [evaluate $with $targets $curves $hot] noise nf_db]
+    return $result
 }

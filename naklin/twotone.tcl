@@ -1,9 +1,11 @@
 namespace eval naklin::twotone {
-    namespace import ::naklin::network::c ::naklin::network::mul ::naklin::network::div \
-        ::naklin::network::conj ::naklin::network::mag ::naklin::network::mag2
+    namespace import ::naklin::network::mul ::naklin::network::div ::naklin::network::conj \
+        ::naklin::network::mag2
     variable resistance 50
     variable sample_file samples.txt
     variable vector vout
+    # The maximum step, not reltol, sets the floor of the IM3 products, so the tolerances are
+    # those of the sizing decks and the floor is proven by raising divisor.
     variable defaults [dict create power_dbm -35 f1 2.135e9 f2 2.145e9 settle 150e-9 period 200e-9 \
         samples 16384 divisor 8 reltol 1e-5 vntol 1e-9 abstol 1e-15]
     # linearize steps its grid by repeated addition, so the last sample time drifts by about
