@@ -10,8 +10,8 @@ namespace eval naklin::characterise {
     variable every 2
     variable check_vgs 0.60
     variable gm_limit 0.02
-    variable columns {vgs_v id_ua_um gm_id_v gm_ms_um gm_kit_ms_um cgg_ff_um ft_ghz g3_ma_v3_um
-        vdsat_v gds_ms_um gmb_ms_um sid_a2_hz_um}
+    variable columns {vgs_v id_ua_um gm_id_v gm_ms_um gm_kit_ms_um cgg_ff_um ft_ghz g2_ma_v2_um
+        g3_ma_v3_um vdsat_v gds_ms_um gmb_ms_um sid_a2_hz_um}
     variable probes {
         gm_kit {@n.xdut.nsg13_lv_nmos[gm]}
         cgg {@n.xdut.nsg13_lv_nmos[cgg] + @n.xdut.nsg13_lv_nmos[cgsol] + @n.xdut.nsg13_lv_nmos[cgdol]}
@@ -27,6 +27,19 @@ namespace eval naklin::characterise {
     variable rf_vectors {y11r y11i y12r y12i y21r y21i y22r y22i}
     variable rf_columns {vgs_v y11_re_ms_um y11_im_ms_um y12_re_ms_um y12_im_ms_um
         y21_re_ms_um y21_im_ms_um y22_re_ms_um y22_im_ms_um}
+
+    # nested sweep of VGS and VDS, and its table
+    variable nested_vgs_start 0.280
+    variable nested_vgs_points 129
+    variable nested_vds_start 0.150
+    variable nested_vds_step 0.0125
+    variable nested_vds_points 57
+    variable nested_table_vgs {0.300 0.010 61}
+    variable nested_table_vds {0.250 0.025 21}
+    variable nested_columns {vgs_v vds_v id_ua_um gm_ms_um gds_ms_um g2_ma_v2_um x11_ma_v2_um go2_ma_v2_um
+        g3_ma_v3_um x21_ma_v3_um x12_ma_v3_um go3_ma_v3_um}
+    variable nested_orders {0 0 1 0 0 1 2 0 1 1 0 2 3 0 2 1 1 2 0 3}
+    variable nested_limits {id_ua_um 0.01 gm_ms_um 0.01 g2_ma_v2_um 0.01 g3_ma_v3_um 0.01 gds_ms_um 0.02}
 }
 
 # One DC sweep of VGS at fixed VDS. The device sits between d, g and ground, and the probes
@@ -168,8 +181,9 @@ proc naklin::characterise::read_grid {path missing header keys start step points
     return $columns
 }
 
-# gm and g3 from the swept current by five-point central differences, at every point
-# that has two neighbours on each side. g3 is one sixth of the third derivative of ID.
+# gm, g2 and g3 from the swept current by five-point central differences, at every point
+# that has two neighbours on each side. g2 is half the second derivative of ID and g3 one
+# sixth of the third.
 proc naklin::characterise::derivatives {vgs id} {
     set count [llength $id]
     if {$count != [llength $vgs] || $count < 5} { error "derivatives need at least five points" }
@@ -179,12 +193,13 @@ proc naklin::characterise::derivatives {vgs id} {
             error "derivatives need an even VGS step, and point $k breaks it"
         }
     }
-    set result [dict create vgs {} id {} gm {} g3 {}]
+    set result [dict create vgs {} id {} gm {} g2 {} g3 {}]
     for {set k 2} {$k < $count - 2} {incr k} {
         lassign [lrange $id $k-2 $k+2] below2 below1 centre above1 above2
         dict lappend result vgs [lindex $vgs $k]
         dict lappend result id $centre
         dict lappend result gm [expr {($below2 - 8.0 * $below1 + 8.0 * $above1 - $above2) / (12.0 * $step)}]
+        dict lappend result g2 [expr {(-$above2 + 16.0 * $above1 - 30.0 * $centre + 16.0 * $below1 - $below2) / (24.0 * $step ** 2)}]
         dict lappend result g3 [expr {($above2 - 2.0 * $above1 + 2.0 * $below1 - $below2) / (12.0 * $step ** 3)}]
     }
     return $result
@@ -198,7 +213,7 @@ proc naklin::characterise::table {sweep width} {
     set derived [derivatives [dict get $sweep vgs] [dict get $sweep id]]
     set rows {}
     for {set index 0} {$index < [llength [dict get $derived vgs]]} {incr index $every} {
-        foreach name {vgs id gm g3} { set $name [lindex [dict get $derived $name] $index] }
+        foreach name {vgs id gm g2 g3} { set $name [lindex [dict get $derived $name] $index] }
         foreach name {gm_kit cgg vdsat gds gmb sid} { set $name [lindex [dict get $sweep $name] $index+2] }
         if {$id <= 0 || $cgg <= 0} {
             error "drain current or gate capacitance is not positive at VGS = [format %.3f $vgs] V"
@@ -210,6 +225,7 @@ proc naklin::characterise::table {sweep width} {
             [format %.6g [expr {$gm_kit / $width * 1e3}]] \
             [format %.6g [expr {$cgg / $width * 1e15}]] \
             [format %.6g [expr {$gm / (2.0 * acos(-1) * $cgg) * 1e-9}]] \
+            [format %.6g [expr {$g2 / $width * 1e3}]] \
             [format %.6g [expr {$g3 / $width * 1e3}]] \
             [format %.6g $vdsat] \
             [format %.6g [expr {$gds / $width * 1e3}]] \
@@ -235,6 +251,210 @@ proc naklin::characterise::rf_table {result width} {
         }
     }
     return [dict create columns $rf_columns rows $rows]
+}
+
+# One nested DC sweep, VGS inside and VDS outside, in one ngspice process. The VGS step is
+# that of the plain sweep, and both ranges reach two steps past the table on each side.
+proc naklin::characterise::nested_deck {title library device temp} {
+    variable step
+    variable nested_vgs_start
+    variable nested_vgs_points
+    variable nested_vds_start
+    variable nested_vds_step
+    variable nested_vds_points
+    set vgs_stop [format %.3f [expr {$nested_vgs_start + ($nested_vgs_points - 1) * $step}]]
+    set vds_stop [format %.4f [expr {$nested_vds_start + ($nested_vds_points - 1) * $nested_vds_step}]]
+    set lines [list "* $title"]
+    foreach line $library { lappend lines $line }
+    lappend lines ".temp $temp" ".options reltol=1e-7 abstol=1e-16" "Vd d 0 0" "Vg g 0 0" $device \
+        ".control" "set num_threads=1" "set strict_errorhandling" \
+        "set wr_vecnames" "set wr_singlescale" "option numdgt=15" "save i(Vd) d" \
+        "dc Vg $nested_vgs_start $vgs_stop $step Vd $nested_vds_start $vds_stop $nested_vds_step" \
+        "let id = -i(Vd)" "let vds = v(d)" "wrdata nested.txt id vds" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc naklin::characterise::nested_job {folder title library device temp} {
+    return [dict create folder $folder deck [nested_deck $title $library $device $temp] outputs nested.txt]
+}
+
+# The file of a nested sweep, one row per point with VGS running fastest, every point on
+# the grid of the deck and no point missing. Returns a dict of the grid's VGS and VDS
+# values and the currents in the order of the file.
+proc naklin::characterise::read_nested {path} {
+    variable step
+    variable nested_vgs_start
+    variable nested_vgs_points
+    variable nested_vds_start
+    variable nested_vds_step
+    variable nested_vds_points
+    set text [naklin::text $path "no nested sweep file"]
+
+    set header {v-sweep id vds}
+    set lines [split [string trimright $text \n] \n]
+    if {![llength $lines] || [regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        error "$path: header is not '$header'"
+    }
+    set points [expr {$nested_vgs_points * $nested_vds_points}]
+    set rows [expr {[llength $lines] - 1}]
+    set id {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} { error "$path:$number: [llength $fields] fields where 3 were expected" }
+        foreach field $fields {
+            if {![string is double -strict $field]} { error "$path:$number: '$field' is not a number" }
+        }
+        set index [expr {$number - 2}]
+        if {$index >= $points} { error "$path: $rows points where the sweep has $points" }
+        set vgs [expr {$nested_vgs_start + $index % $nested_vgs_points * $step}]
+        set vds [expr {$nested_vds_start + $index / $nested_vgs_points * $nested_vds_step}]
+        if {abs([lindex $fields 0] - $vgs) > 1e-9} {
+            error "$path:$number: VGS is [lindex $fields 0], the sweep puts [format %.3f $vgs] V here"
+        }
+        if {abs([lindex $fields 2] - $vds) > 1e-9} {
+            error "$path:$number: VDS is [lindex $fields 2], the sweep puts [format %.4f $vds] V here"
+        }
+        lappend id [lindex $fields 1]
+    }
+    if {$rows < $points} { error "$path: $rows points where the sweep has $points (truncated)" }
+
+    set result [dict create id $id]
+    for {set k 0} {$k < $nested_vgs_points} {incr k} {
+        dict lappend result vgs [expr {$nested_vgs_start + $k * $step}]
+    }
+    for {set k 0} {$k < $nested_vds_points} {incr k} {
+        dict lappend result vds [expr {$nested_vds_start + $k * $nested_vds_step}]
+    }
+    return $result
+}
+
+# Weights of the five-point central difference of the given order, from two steps below
+# to two steps above, divided by step^order. The third difference has an error of order
+# step^2, the others of step^4.
+proc naklin::characterise::stencil {order step} {
+    switch -- $order {
+        0 { return {0 0 1 0 0} }
+        1 { set weights {1 -8 0 8 -1}; set divisor 12.0 }
+        2 { set weights {-1 16 -30 16 -1}; set divisor 12.0 }
+        3 { set weights {-1 2 0 -2 1}; set divisor 2.0 }
+        default { error "no five-point stencil of order $order" }
+    }
+    return [lmap weight $weights { expr {$weight / ($divisor * $step ** $order)} }]
+}
+
+# The table of a nested sweep, per um of width. Each column is the Taylor coefficient
+# d^(p+q) I / dvgs^p dvds^q / (p! q!), the product of a five-point difference in VGS and
+# one in VDS.
+proc naklin::characterise::nested_table {sweep width} {
+    variable nested_table_vgs
+    variable nested_table_vds
+    variable nested_columns
+    variable nested_orders
+    set vgs [dict get $sweep vgs]
+    set vds [dict get $sweep vds]
+    set id [dict get $sweep id]
+    set across [llength $vgs]
+    if {[llength $id] != $across * [llength $vds]} { error "the nested sweep has [llength $id] currents for a grid of $across by [llength $vds]" }
+
+    # the sweep's index of each table point
+    set places {}
+    set weights {}
+    foreach axis {vgs vds} spacing [list $nested_table_vgs $nested_table_vds] {
+        set values [set $axis]
+        set delta [expr {[lindex $values 1] - [lindex $values 0]}]
+        foreach order {0 1 2 3} { dict set weights $axis $order [stencil $order $delta] }
+        lassign $spacing first interval count
+        set indices {}
+        for {set k 0} {$k < $count} {incr k} {
+            set value [expr {$first + $k * $interval}]
+            set index [expr {round(($value - [lindex $values 0]) / $delta)}]
+            if {$index < 2 || $index > [llength $values] - 3 || abs([lindex $values $index] - $value) > 1e-9} {
+                error "[string toupper $axis] = [format %.3f $value] V has no five-point stencil in the nested sweep"
+            }
+            lappend indices $index
+        }
+        dict set places $axis $indices
+    }
+
+    set factorial {1 1 2 6}
+    set rows {}
+    foreach i [dict get $places vgs] {
+        foreach j [dict get $places vds] {
+            set row [list [format %.3f [lindex $vgs $i]] [format %.3f [lindex $vds $j]]]
+            foreach {p q} $nested_orders {
+                set sum 0.0
+                foreach a {-2 -1 0 1 2} wg [dict get $weights vgs $p] {
+                    if {$wg == 0} continue
+                    foreach b {-2 -1 0 1 2} wd [dict get $weights vds $q] {
+                        if {$wd == 0} continue
+                        set sum [expr {$sum + $wg * $wd * [lindex $id [expr {($j + $b) * $across + $i + $a}]]}]
+                    }
+                }
+                set coefficient [expr {$sum / ([lindex $factorial $p] * [lindex $factorial $q])}]
+                if {$p == 0 && $q == 0} {
+                    if {$coefficient <= 0} {
+                        error "drain current is not positive at VGS = [lindex $row 0] V, VDS = [lindex $row 1] V"
+                    }
+                    lappend row [format %.6g [expr {$coefficient / $width * 1e6}]]
+                } else {
+                    lappend row [format %.6g [expr {$coefficient / $width * 1e3}]]
+                }
+            }
+            lappend rows $row
+        }
+    }
+    return [dict create columns $nested_columns rows $rows]
+}
+
+# The nested table against the plain DC table of the same run at one VGS and at the plain
+# sweep's VDS. Both hold the same ID, gm, g2 and g3, and gds is held to the kit's own.
+# Returns the relative differences, and fails naming every column past its limit.
+proc naklin::characterise::check_nested {nested plain {vgs ""} {vds ""}} {
+    variable check_vgs
+    variable nested_limits
+    if {$vgs eq ""} { set vgs $check_vgs }
+    if {$vds eq ""} { set vds $naklin::characterise::vds }
+    set found [dict create]
+    foreach {label table} [list "the VDS table" $nested "the DC table" $plain] {
+        set columns [dict get $table columns]
+        foreach column [list vgs_v {*}[dict keys $nested_limits]] {
+            if {$column ni $columns} { error "$label has no column $column" }
+        }
+        set at [lsearch -exact $columns vds_v]
+        if {$label eq "the VDS table" && $at < 0} { error "$label has no column vds_v" }
+        foreach row [dict get $table rows] {
+            if {abs([lindex $row 0] - $vgs) > 1e-6} continue
+            if {$at >= 0 && abs([lindex $row $at] - $vds) > 1e-6} continue
+            dict set found $label [dict create columns $columns row $row]
+            break
+        }
+        if {![dict exists $found $label]} {
+            error [format "$label has no row at VGS = %.3f V%s" $vgs [expr {$at >= 0 ? [format ", VDS = %.3f V" $vds] : ""}]]
+        }
+    }
+
+    set ratios [dict create]
+    set off {}
+    dict for {column limit} $nested_limits {
+        set values {}
+        foreach label {"the VDS table" "the DC table"} {
+            set entry [dict get $found $label]
+            lappend values [lindex [dict get $entry row] [lsearch -exact [dict get $entry columns] $column]]
+        }
+        lassign $values value reference
+        if {$reference == 0} { error "$column is zero in the DC table at VGS = [format %.3f $vgs] V" }
+        set ratio [expr {double($value) / $reference - 1.0}]
+        dict set ratios $column $ratio
+        if {abs($ratio) > $limit} {
+            lappend off [format "%s %+.2f%% (limit %g%%)" $column [expr {100 * $ratio}] [expr {100 * $limit}]]
+        }
+    }
+    if {[llength $off]} {
+        error [format "the VDS table is off the DC table at VGS = %.3f V, VDS = %.3f V: %s" $vgs $vds [join $off {, }]]
+    }
+    return $ratios
 }
 
 # Where g3 falls through zero, from positive to negative. Where it does so more than once,
@@ -339,6 +559,8 @@ proc naklin::characterise::main {arguments} {
     variable vds
     variable body_bias
     variable rf_frequency
+    variable step
+    variable nested_vds_step
     set options [naklin::options characterise [dict create -out design/curves -work build/characterise \
         -jobs 1 -kit $naklin::ngspice::kit -design design -lengths ""] $arguments]
     set lengths [dict get $options -lengths]
@@ -347,7 +569,7 @@ proc naklin::characterise::main {arguments} {
         if {![string is double -strict $length] || $length <= 0} { error "characterise: length '$length' is not a positive number" }
     }
 
-    # per length, corner and temperature a DC run at each body bias and an RF run
+    # per length, corner and temperature a DC run at each body bias, an RF run and a nested run
     set jobs {}
     set runs {}
     foreach length $lengths {
@@ -376,6 +598,12 @@ proc naklin::characterise::main {arguments} {
                 lappend jobs [rf_job $folder "$title, rfmode = 1" $library \
                     "X@name @d @g 0 0 sg13_lv_nmos w=${finger}u l=${length}u ng=1 rfmode=1" $temp]
                 lappend runs [list rf $name $folder $length $corner $temp 0]
+
+                set name nmos_${base}_vds
+                set folder [file join [dict get $options -work] $name]
+                lappend jobs [nested_job $folder "$title, VGS and VDS swept" $library \
+                    "Xdut d g 0 0 sg13_lv_nmos w=${finger}u l=${length}u ng=1" $temp]
+                lappend runs [list nested $name $folder $length $corner $temp 0]
             }
         }
     }
@@ -385,10 +613,22 @@ proc naklin::characterise::main {arguments} {
     set generated "generated by `naklin characterise` (naklin/characterise.tcl), do not edit"
     set tables {}
     set zeros {}
+    set plain {}
     foreach run $runs {
         lassign $run kind name folder length corner temp vsb
         set part "sg13_lv_nmos w = $finger um, l = $length um, ng = 1"
         set bias "cornerMOSlv mos_$corner, $temp C, VDS = $vds V"
+        if {$kind eq "nested"} {
+            set sweep [read_nested [file join $folder nested.txt]]
+            if {[catch {nested_table $sweep $finger} table]} { error "$folder: $table" }
+            if {[catch {check_nested $table [dict get $plain $length,$corner,$temp]} message]} { error "$folder: $message" }
+            lappend tables $name.csv [list \
+                [list $generated "$part, cornerMOSlv mos_$corner, $temp C, VSB = 0" \
+                     "per um of width, from a nested DC sweep of VGS in [format %g [expr {$step * 1e3}]] mV and VDS in [format %g [expr {$nested_vds_step * 1e3}]] mV steps by five-point central differences" \
+                     "I(vgs + a, vds + b) = I + gm a + gds b + g2 a^2 + x11 a b + go2 b^2 + g3 a^3 + x21 a^2 b + x12 a b^2 + go3 b^3"] \
+                [dict get $table columns] [dict get $table rows]]
+            continue
+        }
         if {$kind eq "rf"} {
             set table [rf_table [read_rf [file join $folder rf.txt]] $finger]
             lappend tables $name.csv [list \
@@ -406,11 +646,12 @@ proc naklin::characterise::main {arguments} {
         set body [expr {$vsb == 0 ? "VSB = 0" : "VSB = $vsb V (body at [expr {-$vsb}] V)"}]
         lappend tables $name.csv [list \
             [list $generated "$part, $bias, $body" \
-                 "per um of width; gm from the swept current, gm_kit from the model's operating point, cgg with overlaps, ft = gm / (2 pi cgg), g3 = ID''' / 6" \
+                 "per um of width; gm from the swept current, gm_kit from the model's operating point, cgg with overlaps, ft = gm / (2 pi cgg), g2 = ID'' / 2, g3 = ID''' / 6" \
                  "vdsat_v is the model's vdss in V; gds_ms_um and gmb_ms_um are the model's operating-point gds and gmb per um of width" \
                  "sid_a2_hz_um is the model's drain current noise density per um of width, in A^2/Hz"] \
             [dict get $table columns] [dict get $table rows]]
         if {$vsb != 0} continue
+        dict set plain $length,$corner,$temp $table
 
         set derived [dict get $table derived]
         set gm_id {}

@@ -60,19 +60,23 @@ proc kit_job {name} {
 # hand calculation: I = 1e-4 (0.2 + v + 2 v^2 - 3 v^3 + 1.5 v^4 + 0.8 v^5)
 set polynomial {1e-4*(0.2 + V(g) + 2*V(g)*V(g) - 3*V(g)*V(g)*V(g) + 1.5*V(g)*V(g)*V(g)*V(g) + 0.8*V(g)*V(g)*V(g)*V(g)*V(g))}
 proc polynomial_gm {v} { expr {1e-4 * (1 + 4*$v - 9*$v**2 + 6*$v**3 + 4*$v**4)} }
+proc polynomial_g2 {v} { expr {1e-4 * (2 - 9*$v + 9*$v**2 + 8*$v**3)} }
 proc polynomial_g3 {v} { expr {1e-4 * (-3 + 6*$v + 8*$v**2)} }
 
-test characterise-bsource {a B-source of known polynomial I(V) gives its gm and g3 within 1% at 0.6 V} -body {
+test characterise-bsource {a B-source of known polynomial I(V) gives its gm, g2 and g3 within 1% at 0.6 V} -body {
     naklin::ngspice::batch [list [naklin::characterise::job $work/bsource "polynomial device" {} \
         "Bdut d 0 I = $polynomial" {} 27]]
     set sweep [naklin::characterise::read_sweep $work/bsource/sweep.txt {}]
     set derived [naklin::characterise::derivatives [dict get $sweep vgs] [dict get $sweep id]]
     set k [lsearch -real [dict get $derived vgs] 0.6]
     set gm [lindex [dict get $derived gm] $k]
+    set g2 [lindex [dict get $derived g2] $k]
     set g3 [lindex [dict get $derived g3] $k]
     set gm_error [expr {$gm / [polynomial_gm 0.6] - 1}]
+    set g2_error [expr {$g2 / [polynomial_g2 0.6] - 1}]
     set g3_error [expr {$g3 / [polynomial_g3 0.6] - 1}]
-    expr {abs($gm_error) < 0.01 && abs($g3_error) < 0.01 ? "ok" : "gm off by $gm_error, g3 off by $g3_error"}
+    expr {abs($gm_error) < 0.01 && abs($g2_error) < 0.01 && abs($g3_error) < 0.01 ? "ok" :
+          "gm off by $gm_error, g2 off by $g2_error, g3 off by $g3_error"}
 } -result ok
 
 test characterise-committed {design/curves holds every corner and temperature, and a g3 zero for each} -body {
@@ -91,12 +95,12 @@ test characterise-committed {design/curves holds every corner and temperature, a
 
 test characterise-gm-kit {numerical gm within 2% of the kit's gm at 0.60 V in each committed table} -body {
     set off {}
-    foreach path [lsort [glob $root/design/curves/nmos_*.csv]] {
+    foreach path [lsort [lsearch -all -inline -not [glob $root/design/curves/nmos_*.csv] *_vds.csv]] {
         if {[catch {naklin::characterise::check_gm [naklin::characterise::read_table $path]} message]} {
             lappend off "[file tail $path]: $message"
         }
     }
-    list [llength [glob $root/design/curves/nmos_*.csv]] $off
+    list [llength [lsearch -all -inline -not [glob $root/design/curves/nmos_*.csv] *_vds.csv]] $off
 } -result {30 {}}
 
 test characterise-ft {ft of the table against the kit's own fug within 1% at 0.60 V} -body {
@@ -189,7 +193,7 @@ test characterise-vdsat-op {vdsat of the tt, 27 C table at 0.6 V (0.186 V) equal
 
 test characterise-vdsat-rises {vdsat rises with VGS from 0.6 to 0.9 V in every committed table} -body {
     set falls {}
-    foreach path [lsort [glob $root/design/curves/nmos_*.csv]] {
+    foreach path [lsort [lsearch -all -inline -not [glob $root/design/curves/nmos_*.csv] *_vds.csv]] {
         set table [naklin::characterise::read_table $path]
         set before 0
         for {set millivolts 600} {$millivolts <= 900} {incr millivolts 10} {
@@ -346,6 +350,86 @@ test characterise-table-garbled {a committed table with a garbled value fails to
     naklin::characterise::write_table $path {test} {vgs_v id_ua_um} {{0.000 1} {0.010 x}}
     naklin::characterise::read_table $path
 } -returnCodes error -match glob -result {*table.csv:4: 'x' is not a number}
+
+# damaged copies of the committed tables, as the sizing reads them
+proc curves_copy {name} {
+    global root work
+    set folder $work/$name
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob $root/design/curves/*.csv] { file copy $path $folder }
+    return $folder
+}
+
+# Rewrites every line of a table that is not a comment with the command prefix $change,
+# which takes the table's column names, the line's fields and the index of its row (-1 for
+# the header line).
+proc rewrite {path change} {
+    set handle [open $path]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set columns {}
+    set row -1
+    set result {}
+    foreach line $lines {
+        if {[string index $line 0] ne "#"} {
+            if {$row == -1} { set columns [split $line ,] }
+            set line [join [{*}$change $columns [split $line ,] $row] ,]
+            incr row
+        }
+        lappend result $line
+    }
+    set handle [open $path w]
+    puts $handle [join $result \n]
+    close $handle
+}
+
+proc garble {columns fields row} {
+    if {$row == 60} { lset fields 3 0.2o15 }
+    return $fields
+}
+
+proc cut_short {columns fields row} {
+    if {$row == 60} { set fields [lrange $fields 0 end-1] }
+    return $fields
+}
+
+proc drop_column {name columns fields row} {
+    set at [lsearch -exact $columns $name]
+    if {$at < 0} { error "no column $name to drop" }
+    return [lreplace $fields $at $at]
+}
+
+test characterise-curves-g2 {the sizing reads g2 from the committed tt, 27 C table, one value per row} -body {
+    set tables [naklin::size::curves $root/design/curves tt 27]
+    set g2 [naklin::size::column [dict get $tables dc] g2_ma_v2_um]
+    list [llength $g2] [expr {[naklin::size::dc $tables 0.6 g2_ma_v2_um] > 0}]
+} -result {121 1}
+
+test characterise-curves-missing {a missing curve file fails with its name} -body {
+    set folder [curves_copy curves_missing]
+    file delete $folder/nmos_l130_tt_27_vsb500.csv
+    naklin::size::curves $folder tt 27
+} -returnCodes error -match glob -result {*/curves_missing/nmos_l130_tt_27_vsb500.csv: no table}
+
+test characterise-curves-garbled {a curve table with a field that is not a number fails with its file and line} -body {
+    set folder [curves_copy curves_garbled]
+    rewrite $folder/nmos_l130_tt_27.csv garble
+    naklin::size::curves $folder tt 27
+} -returnCodes error -match glob -result {*/curves_garbled/nmos_l130_tt_27.csv:67: '0.2o15' is not a number}
+
+test characterise-curves-short {a curve table with a row cut short fails with its file and line} -body {
+    set folder [curves_copy curves_short]
+    rewrite $folder/nmos_l130_tt_27.csv cut_short
+    naklin::size::curves $folder tt 27
+} -returnCodes error -match glob -result {*/curves_short/nmos_l130_tt_27.csv:67: 12 fields where 13 were expected}
+
+test characterise-curves-no-g2 {a curve table without g2 fails where the sizing asks for it, naming the file and the column} -body {
+    set folder [curves_copy curves_no_g2]
+    rewrite $folder/nmos_l130_tt_27.csv {drop_column g2_ma_v2_um}
+    set tables [naklin::size::curves $folder tt 27]
+    naklin::size::column [dict get $tables dc] g2_ma_v2_um
+} -returnCodes error -match glob -result {*/curves_no_g2/nmos_l130_tt_27.csv has no column g2_ma_v2_um}
 
 # the runner
 test characterise-nokit {a kit that is not on the machine fails clearly} -body {
