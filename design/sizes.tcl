@@ -6,50 +6,82 @@
 # lna_gm
 set size(Mm.w)      1.8
 set size(Mm.l)      0.13
-set size(Mm.nf)     48
+set size(Mm.nf)     96
 set size(Mex.w)     1.8
 set size(Mex.l)     0.13
-set size(Mex.nf)    24
+set size(Mex.nf)    8
 
 # lna_cg
 set size(Mcg.w)     1.8
 set size(Mcg.l)     0.13
-set size(Mcg.nf)    38
+set size(Mcg.nf)    34
 set size(Rsub.w)    0.5
 set size(Rsub.l)    9.6
 
 # input
 set size(Cin.w)     57.68
 set size(Cin.l)     57.68
-set size(CGS.w)     12.195
-set size(CGS.l)     12.195
+set size(CGS.w)     9.945
+set size(CGS.l)     9.945
 set size(Rbias.w)   0.5
 set size(Rbias.l)   19.19
 
-# Mex bias, the DAC stand-in
-set size(Cex.w)     10.555
-set size(Cex.l)     10.555
-set size(Rex.w)     0.5
-set size(Rex.l)     38.65
-set size(Rtap.w)    0.5
-set size(Rtap.l)    1.53
-set size(Mrep.w)    1.8
-set size(Mrep.l)    0.13
-set size(Mrep.nf)   1
-
 # mirror of Mm
-set size(Mb.w)      1.39
+set size(Mb.w)      2.43
 set size(Mb.l)      0.13
 set size(Mb.nf)     1
 set size(Mrc.w)     0.5
 set size(Mrc.l)     0.13
 set size(Mrc.nf)    1
+set size(Cb.w)      36.46
+set size(Cb.l)      36.46
+
+# Mex bias and the trim DAC string above Mrep
+set size(Cex.w)     6.4
+set size(Cex.l)     6.4
+set size(Rex.w)     0.5
+set size(Rex.l)     38.65
+set size(Mrep.w)    1.8
+set size(Mrep.l)    0.13
+set size(Mrep.nf)   8
+set size(Rdac0.w)   1
+set size(Rdac0.l)   0.505
+set size(Rdac1.w)   1
+set size(Rdac1.l)   2.39
+set size(Rdac2.w)   1
+set size(Rdac2.l)   2.39
+set size(Rdac3.w)   1
+set size(Rdac3.l)   4.08
+set size(Rdac4.w)   1
+set size(Rdac4.l)   4.08
+set size(Rdac5.w)   1
+set size(Rdac5.l)   4.565
+set size(Rdac6.w)   1
+set size(Rdac6.l)   4.565
+set size(Rdac7.w)   1
+set size(Rdac7.l)   4.565
+set size(Rdac8.w)   1
+set size(Rdac8.l)   4.565
+set size(Rdac9.w)   1
+set size(Rdac9.l)   4.725
+set size(Rdac10.w)  1
+set size(Rdac10.l)  4.725
+set size(Rdac11.w)  1
+set size(Rdac11.l)  4.725
+set size(Rdac12.w)  1
+set size(Rdac12.l)  4.725
+set size(Rdac13.w)  1
+set size(Rdac13.l)  4.725
+set size(Rdac14.w)  1
+set size(Rdac14.l)  4.235
+set size(Rdac15.w)  1
+set size(Rdac15.l)  0.505
 
 # output
 set size(RL.w)      40
 set size(RL.l)      0.5
-set size(Cout.w)    17.335
-set size(Cout.l)    17.335
+set size(Cout.w)    17.575
+set size(Cout.l)    17.575
 set size(Cadd.w)    13.305
 set size(Cadd.l)    13.305
 set size(Radd.w)    40
@@ -62,8 +94,26 @@ set size(Rdec.w)    10
 set size(Rdec.l)    0.5
 
 # external inductors and bias currents
-set value(LG)    1.149e-08
-set value(LS)    1.252e-09
-set value(LL)    7.24e-09
+set value(LG)    9.869e-09
+set value(LS)    1.208e-09
+set value(LL)    7.145e-09
 set value(IBIAS) 2e-05
 set value(IS)    1e-05
+
+# taps of the DAC string in V above VGS(Mrep), typical resistors at 27 C
+set value(TAP0)  0.0020
+set value(TAP1)  0.0089
+set value(TAP2)  0.0158
+set value(TAP3)  0.0270
+set value(TAP4)  0.0382
+set value(TAP5)  0.0507
+set value(TAP6)  0.0632
+set value(TAP7)  0.0757
+set value(TAP8)  0.0882
+set value(TAP9)  0.1012
+set value(TAP10) 0.1141
+set value(TAP11) 0.1270
+set value(TAP12) 0.1399
+set value(TAP13) 0.1528
+set value(TAP14) 0.1644
+set value(TAP15) 0.1665

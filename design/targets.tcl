@@ -18,7 +18,8 @@ set target(headroom) 0.250
 set target(nf_db)    2.8
 set target(s21_db)   11.0
 set target(mu)       1.02
-set target(mu_band)  {1e9 10e9}
+set target(mu_band)  {2e9 10e9}
+set target(mu_port)  0.002
 set target(bond_wire) {0 1e-9 2e-9}
 
 # devices

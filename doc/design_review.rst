@@ -8,9 +8,14 @@ plan, found by reading the plan and the specification. M1 to M13 come from the s
 simulations of the first cut and its variants, and RV1 to RV5 and RW1 to RW5 from the
 reviews of the revised plan (Review of the revised plan). That part gives no severities,
 so we rated a case high where it makes a binding row of the specification fail or leaves
-the trim next to nothing to trim, and medium otherwise. Where the part that a case
-concerns is not built yet, its rule is written here and the case stands in
-``signoff/pending`` until the part lands.
+the trim next to nothing to trim, and medium otherwise. T1 to T5, RX1 to RX5 and RY1 to
+RY5 are the cases of the third part of the design review (Review after the first sizing).
+T1 to T5 come from simulations and timing runs of the first sizing made outside the
+project, RX1 to RX5 from a reading of the revised plan against the requirements, and RY1 to
+RY5 from a reading of the decoupling of the mirror gate and the new rule for Mcg. Their
+severities are the ones that part gives. Where the part that a case concerns is not built
+yet, its rule is written here and the case stands in ``signoff/pending`` until the part
+lands.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +57,13 @@ concerns is not built yet, its rule is written here and the case stands in
        and a true +5 dBm intercept reads -23.7 dBm.
      - high
      - 16384 samples over exactly one 200 ns period and a direct DFT of the six bins.
-     - Not built yet: the cubic-amplifier tcltest and the refused window (pending
+     - The two-tone run (``naklin/twotone.tcl``) drives two tones of -35 dBm each behind
+       50 Ohm, settles 150 ns and writes exactly 16384 samples over one 200 ns period with a
+       maximum step of one eighth of the sample step. Naklin takes the tones and the IM3
+       products by a direct DFT in Tcl. ``tests/twotone.test`` runs a cubic amplifier of known
+       intercept (+5.00 dBm) through the whole path at -35 and -40 dBm with both signs of a3
+       and reads IIP3 within 0.003 dB. It refuses a 199 ns window, 16383 or 16385 samples and
+       frequencies off the grid. The twotone bench itself waits (pending
        ``naklin:bench:twotone``).
    * - DR4
      - The plan counted 264 two-tone runs at 5 s, against some 360 to 440 runs near 8 s.
@@ -87,7 +98,9 @@ concerns is not built yet, its rule is written here and the case stands in
      - Search at -35 dBm, repeat the chosen code at -40 dBm, report the lower intercept,
        and repeat once with reltol ten times tighter and the step halved. R2-1 changes how
        the slope is used.
-     - Not built yet (pending ``naklin:bench:twotone``).
+     - In part. The direct DFT and the cubic check at -35 and -40 dBm are built (DR3). The
+       search at -35 dBm, the repeat of the chosen code at -40 dBm and the repeat with reltol
+       ten times tighter wait (pending ``naklin:bench:twotone``).
    * - DR8
      - LS halved still leaves S11 near -11 dB at tt and -12.7 dB at ff_cold, so only ss_hot
        may fail.
@@ -151,9 +164,10 @@ concerns is not built yet, its rule is written here and the case stands in
        and LL near 12 nH. M9 then moves Mm well below its g3 zero.
      - The sizing report gives the headroom of Mm at every corner, and ``tests/size.test``
        holds it to an ngspice operating point at ss_hot within 30 mV (253 mV predicted,
-       258 mV simulated in ``make size``, with Mcg of 38 fingers). The IIP3 with Mex
-       off beside the trimmed figure waits for the twotone bench (pending
-       ``naklin:bench:twotone``).
+       258 mV simulated in ``make size``, with Mcg of 38 fingers). The sizing report now
+       compares the IM3 model with two-tone runs at tt, with Mex off and at three biases
+       (M9). The IIP3 with Mex off beside the trimmed figure waits for the twotone bench
+       (pending ``naklin:bench:twotone``).
    * - M2
      - The best sizing found puts Mm at VGS 0.646 V at tt, below its g3 zero, where g3 is
        positive, so the DR1 stop rule would refuse it.
@@ -187,9 +201,15 @@ concerns is not built yet, its rule is written here and the case stands in
      - Mm, Mex and Mcg take rfmode = 1 in the schematic, and the extracted difference is
        measured before the input is laid out (RV1).
      - Mm, Mex and Mcg carry rfmode = 1 in the cells, and ``naklin characterise`` writes
-       Y-parameters at rfmode = 1. The sparam run both ways waits for the sparam bench
-       (pending ``naklin:bench:sparam``), the extracted comparison for
-       ``naklin:study:extracted_gate``.
+       Y-parameters at rfmode = 1. The extracted gate study (``naklin/gate.tcl``,
+       ``make extract``, in the sizing report) compares the drawn Mm, as signoff extracts
+       it, with the schematic at tt. The extracted gate has 36 fF less capacitance and
+       0.49 Ohm less series resistance than the schematic at rfmode = 1 (119.7 against
+       156.0 fF, 2.93 against 3.42 Ohm). signoff's netlist keeps rfmode = 1 and sets
+       pre_layout = 0 on every finger, which removes 50 fF of the model's own wiring
+       estimate, and Magic's wiring adds 13.8 fF back. The schematic at rfmode = 0 reads
+       136.9 fF and 1.16 Ohm. The sparam run both ways waits for the sparam bench (pending
+       ``naklin:bench:sparam``).
    * - M6
      - At ss_hot with rfmode = 1, Mex biases from 0.40 to 0.54 V lie within 0.1 dB of the
        best IIP3, the sweep takes 0.406 V, and S21 there is 10.75 dB against 11.23 dB at
@@ -227,8 +247,9 @@ concerns is not built yet, its rule is written here and the case stands in
      - Mm is made wide at the same current, well below its g3 zero, so that the Mex term
        passes close to zero. Its width is chosen from the predicted residual phasor.
      - For now ``naklin size`` makes Mm wide at the budgeted current with VGS about 110 mV
-       below the characterised g3 zero at tt, an interim rule. The width from the residual
-       phasor, and its check against the IM3 phasor measured over the Mex bias, wait for
+       below the characterised g3 zero at tt, an interim rule. The sizing report now
+       compares the IM3 model (RX2) with two-tone runs at tt, with Mex off and at three
+       biases (FIGURE). The width from the residual phasor waits for
        ``naklin:tool:size_mex``, and the IIP3 with Mex off for ``naklin:bench:twotone``.
    * - M10
      - With the wide Mm, IIP3 falls 1 to 2 dB per 10 mV either side of its peak at tt, so
@@ -237,9 +258,15 @@ concerns is not built yet, its rule is written here and the case stands in
      - medium
      - The window and its unequal segments are sized from the fifteen corner points (RW3,
        which withdraws the claim that the replica takes out most of the spread).
-     - Not built yet: the fifteen best biases relative to VGS(Mrep), the code table and its
-       check against all sixteen codes (pending ``naklin:tool:dac_window``,
-       ``naklin:tool:codetable``, ``naklin:cell:lna_dac``).
+     - ``naklin/dac.tcl`` sizes the trim DAC, a string of sixteen unequal rppd segments on
+       Mrep, from the best bias of Mex at every corner point. The window is the spread of
+       those biases with a fifth of it on each side, bounded below by the shortest segment 0
+       that can be drawn and above by the supply ceiling (RX3). The taps are placed for the
+       least worst IIP3 lost. ``tests/dac.test`` covers the window (the lowest and the
+       highest point in both orders, and a point outside every code, which fails naming it)
+       and the taps (on made-up sharp and broad peaks the worst loss is far below that of
+       fifteen equal steps). The code table and its check against all sixteen codes wait
+       (pending ``naklin:tool:codetable``, ``naklin:cell:lna_dac``).
    * - M11
      - With 1 nH of bond wire in the VDD pin, an undamped 5 pF on the Mcg gate gives mu of
        0.29 at 2.19 GHz, 2 pF gives 0.90 at 3.3 GHz, and no decoupling 0.90 at 9.6 GHz.
@@ -256,12 +283,13 @@ concerns is not built yet, its rule is written here and the case stands in
      - high
      - The sizing holds the supply to at most 1.9 mA at the best code of every corner, with
        the DAC and the mirrors, and the supply bench runs at the code the trim chose.
-     - The sizing report gives the supply with Mex at its sized bias and the DAC counted at
-       the five process corners at -40, 27 and 85 C and at 1.2 and 1.26 V. It lowers the
-       current of Mm until the predicted supply holds 1.9 mA everywhere (worst ff, 85 C,
-       1.26 V: 1.898 mA predicted, 1.878 mA simulated in ``make size``). The figure at
-       the trimmed code waits for the trim and the supply bench (pending
-       ``naklin:tool:trim``, ``naklin:bench:supply``).
+     - The supply table of the sizing report is now at the top code of the DAC, with the DAC
+       counted, at the five process corners at -40, 27 and 85 C and at 1.2 and 1.26 V. The
+       sizing lowers the current of Mm until the predicted supply holds 1.9 mA everywhere.
+       With Mex at its sized bias, ``make size`` gave 1.898 mA predicted and 1.878 mA
+       simulated at the worst point (ff, 85 C, 1.26 V). The figure at the trimmed code
+       waits for the trim and the supply bench (pending ``naklin:tool:trim``,
+       ``naklin:bench:supply``).
    * - M13
      - The lowest mu from 0.1 to 10 GHz is 1.0001 at 0.1 GHz, where the DC blocks leave both
        ports nearly lossless, so a bench that rounds mu or works in single precision can
@@ -283,8 +311,9 @@ concerns is not built yet, its rule is written here and the case stands in
        covers only the measured difference, in the extracted netlist alone.
      - The sizing report predicts NF with its split and S21 at every corner, and simulates
        both on the schematic. At ss_hot ``make size`` gives NF of 2.67 dB and S21 of
-       11.07 dB, inside the aims of 2.8 and 11 dB. The extracted
-       gate comparison and the noise bench wait (pending ``naklin:study:extracted_gate``,
+       11.07 dB, inside the aims of 2.8 and 11 dB. The extracted gate study found less gate
+       capacitance and resistance on the drawn Mm than on the schematic, where the plan
+       expected more (36 fF and 0.49 Ohm less at tt, M5). The noise bench waits (pending
        ``naklin:bench:noise``).
    * - RV2
      - At one eighth of the sample step and 20 to 30 s per extracted run, ranking every code
@@ -360,9 +389,10 @@ concerns is not built yet, its rule is written here and the case stands in
      - medium
      - Unequal segments sized from the fifteen corner points, coarse at the low end and 5 to
        6 mV over the band of the sharp peaks. The replica still takes out the threshold.
-     - Not built yet: the fifteen points with their code and the IIP3 lost to the step,
-       and the code table (pending ``naklin:tool:dac_window``, ``naklin:tool:codetable``).
-       Whether the window absorbs a Mex four times too wide waits for
+     - ``naklin/dac.tcl`` sizes the window and its unequal segments from the corner points
+       (M10), and the sizing report lists each point with its code and the IIP3 lost at its
+       tap. The code table waits (pending ``naklin:tool:codetable``). Whether the window
+       absorbs a Mex four times too wide waits for
        ``naklin:fault:mex_4x``.
    * - RW4
      - At ss_hot Mex keeps 0.49 mA in the attenuation mode, so that step is 4 to 9 dB
@@ -390,6 +420,184 @@ concerns is not built yet, its rule is written here and the case stands in
        below VDD less the threshold of Mrc, so it follows ``mid`` only in part. The cell, the supply bench and the crossing wait (pending
        ``naklin:cell:lna_bias``, ``naklin:bench:supply``,
        ``naklin:study:corner_crossings``).
+   * - T1
+     - With rfmode = 1 and the default trapezoidal method, a two-tone run of the signal path
+       at tt with the Mex gate at 0.62 V stalls at one eighth and at one tenth of the sample
+       step alike (2 ns took 0.5 s, and 10 ns had not finished after 3 minutes).
+     - high
+     - Every transient runs with method=gear maxord=2.
+     - ``naklin/twotone.tcl``, which writes the only transient in Naklin, sets
+       method=gear maxord=2, and the cubic check of DR3 runs through the same settings.
+       On the signal path at tt one run took 56 s. Halving the step again moved IIP3 by
+       under 0.005 dB, and a settle of 350 ns moved it by +0.05 dB. The twotone bench waits
+       (pending ``naklin:bench:twotone``).
+   * - T2
+     - signoff's extracted lna_gm and lna_cg list 110 RF fingers, each with rfmode = 1 and
+       pre_layout = 0. One two-tone run around them took 826 s, so thirty mismatch samples
+       at two runs each need about 14 hours of CPU.
+     - high
+     - The sign-off netlist merges identical parallel fingers into one device with m = N,
+       keeping pre_layout, the mean junction geometry and every wiring capacitance, and
+       signoff reads it through each cell's ``extracted`` setting. A merge that drops
+       pre_layout and the junction geometry puts S21 1.5 dB off.
+     - Not built yet: the merge step with its tests and the recorded comparisons of the
+       merged and finger-by-finger netlists (pending ``naklin:tool:merge``).
+   * - T3
+     - On the first sizing the best IIP3 over the Mex bias is 1.4 dB above Mex off at tt and
+       0.7 dB at ss_hot. The upper IM3 product sets IIP3 at most biases, with the two
+       products up to 5 dB apart, because RF leaks through Rbias into the mirror.
+     - high
+     - Cb, a 2 pF cap_cmim from the gate of Mb to VSS. Mm's width is chosen from the
+       residual (M9).
+     - Cb is in ``design/signal_path.spice`` and in the sizing's small-signal model. In
+       two-tone runs of the signal path at tt with Cb, on the committed sizes of the first
+       sizing (Mm 48 fingers), the lower and upper IM3 products agreed within 0.2 to 0.4 dB
+       at every Mex bias from 0.36 to 0.66 V. With Mex off IIP3 was +5.53 dBm on the lower
+       product and +5.32 dBm on the upper. The IIP3 with Mex off beside the trimmed figure
+       at each corner waits for the twotone bench (pending ``naklin:bench:twotone``).
+   * - T4
+     - At one Mex bias at tt the signal path around the extracted cells gives S21 of
+       14.67 dB against 13.40 dB on the schematic, and IIP3 about 1 dB lower. pre_layout = 0
+       removes the model's own wiring estimate, and Magic's capacitances take its place.
+     - medium
+     - None to the design. The gate of the drawn Mm is measured against the schematic
+       before the input is laid out (M5, RV1).
+     - The extracted gate study measures the gate of Mm as signoff extracts it (M5). It
+       found less capacitance than on the schematic, where the plan expected more. The
+       sparam bench on the extracted netlist waits (pending ``naklin:bench:sparam``).
+   * - T5
+     - With the mirror gate decoupled, seven sizings (Mm 48 to 64 fingers, Mex 16 to 32,
+       Mcg 38 to 80) reach +5 dBm of trimmed IIP3 at tt and ss_hot within 1.97 mA, and the
+       ones whose Mcg the headroom rule put at 38 fingers are the weakest at tt (+0.4 and
+       +2.4 dBm). None holds the NF aim of 2.8 dB at ss_hot (2.80 to 3.00 dB), while all but
+       one hold the 3.0 dB of the specification.
+     - high
+     - Mcg is chosen with Mm from the residual, between the headroom floor and the stability
+       ceiling. The NF aim stays, and where the sizing cannot hold it, the report says by how
+       much and which part of F - 1 sets it.
+     - Not built yet. Mcg still follows the headroom floor, and the sweep between the floor
+       and the stability ceiling waits (pending ``naklin:tool:mcg_sweep``). NF at ss_hot
+       waits for the noise bench (pending ``naklin:bench:noise``).
+   * - RX1
+     - signoff runs each bench on its own per corner and sample, so sparam, noise and supply
+       cannot read the code that the twotone run chose. One fixed code misjudges the supply.
+       At ss_hot the tt code holds Mex near 0.31 mA instead of 0.49 mA, so a part drawing
+       2.01 mA reads about 1.83 mA.
+     - high
+     - The committed code table holds one row for each sign-off corner at its own supply, and
+       the benches read their corner's row. The code-table check holds the search's code at
+       those corners equal to the row. S21 samples run at the tt row, and IIP3 samples each
+       search.
+     - Not built yet: the rows for the sign-off corners and the code-table check (pending
+       ``naklin:tool:codetable``, ``naklin:view:lna_trim.csv``).
+   * - RX2
+     - With the upper residual 1.78 times the lower, the code that nulls the lower product
+       leaves the upper at 0.78 of the lower residual. The larger product is least 11 mV
+       higher, two codes away, so a search that stops at the predicted code and its
+       neighbours is 1.9 dB short.
+     - high
+     - Both products are fitted as phasors from the same runs, and the prediction is the
+       code that minimises the larger. The search keeps stepping while the next code is
+       better by more than the tie.
+     - In part. The sizing's IM3 model (``naklin/im3.tcl``, used by
+       ``naklin/size_mex.tcl``) is a Volterra analysis by the method of nonlinear currents
+       on the small-signal circuit at the tones, at 10 MHz and at twice each tone. It takes
+       every Taylor coefficient of the drain current in VGS and VDS to third order of Mm,
+       Mex, Mcg and Mb from device tables with a VDS axis (``naklin characterise``, a nested
+       sweep), and gives both IM3 products as phasors referred to the fundamentals. The best
+       bias of Mex at each point is where the larger product is least. ``tests/im3.test``
+       holds the model to the closed form of Aparin and Larson on a degenerated device (g3
+       alone, g2 alone in both signs, the conjugate at the difference frequency) and each
+       VDS term to its own hand case. ``tests/size_mex.test`` checks the fit of the best
+       bias from three simulated phasors with the upper product larger and with the lower
+       larger. The search waits for the twotone bench (pending ``naklin:tool:trim``).
+   * - RX3
+     - Mb is one 1.39 um finger whose threshold spread of about 9 mV moves Mm by about 10%.
+       With the spread of Mrep the sigma of the supply is near 0.15 mA, so about four samples
+       in thirty have no code under a 2.0 mA filter in the search, and with Mex four times
+       too wide no code holds anywhere.
+     - high
+     - The supply bounds the DAC window, whose top code holds it at all thirty points. The
+       search ranks all sixteen codes, a search that fails prints a failing figure, and Mb
+       is drawn with enough fingers to match.
+     - In part. The supply ceiling is the highest Mex bias whose supply holds 1.9 mA at all
+       thirty process, temperature and supply points with the DAC counted, and it bounds the
+       window from above (M10). The search over sixteen codes and its test on a table where
+       every code fails wait (pending ``naklin:tool:trim``), as do the supply bench and Mb
+       in its cell (pending ``naklin:bench:supply``, ``naklin:cell:lna_bias``).
+   * - RX4
+     - Every tap lies at or above VGS of a one-finger Mrep at 10 uA, so tap 0 runs a
+       24-finger Mex at about 0.24 mA at every corner, while a broad cold peak can need under
+       20 uA, some 65 mV below the lowest tap.
+     - high
+     - Mrep has as many fingers as Mex, so tap 0 runs Mex near Is, and its threshold spread
+       falls from about 8 to 1.6 mV.
+     - ``naklin size`` gives Mrep as many fingers as Mex (24, or what the sizing chooses),
+       and ``tests/sizes.test`` holds the netlists to ``design/sizes.tcl``.
+   * - RX5
+     - The kit's LU.b counts the ``bcg`` ring of lna_cg as a tie, although that ring reaches
+       VSS only through Rsub, so a device of the top cell placed near lna_cg could pass with
+       no VSS tie within 20 um.
+     - medium
+     - LU.b stays with signoff's drc. Every cell draws its own VSS ptap ring and lists it in
+       the ring list, so the guard-ring check proves each tie and no device relies on the
+       ``bcg`` ring.
+     - The guard-ring check (L2) holds the VSS ptap ring of every built cell (``guard``
+       around the nmos of lna_gm, ``rsub_tie`` around Rsub in lna_cg).
+   * - RY1
+     - On an ideal VDD, four early sizings with Mcg of 80 fingers read mu of 0.9988 to
+       0.9999 at ss_hot near 10 GHz. The aim of 1.02 from 1 GHz bounds nothing, because at
+       1 GHz mu equals the inverse magnitude of S22 of the DC-blocked output whatever Mcg is
+       (1.0148 at ff_cold on the first sizing).
+     - high
+     - The aim is 1.02 from 2 to 10 GHz and within 0.002 of the inverse magnitude of S22
+       below 2 GHz, with 0, 1 and 2 nH of bond wire at three corners. The largest Mcg that
+       holds it is the ceiling of each candidate, found before ranking, and ``mcg_max``
+       follows it.
+     - Not built yet: the stability ceiling of Mcg and the aim from 2 to 10 GHz. The mu
+       figure stands in pending (``naklin:aim:mu_reserve``), and the sparam bench waits
+       (pending ``naklin:bench:sparam``).
+   * - RY2
+     - At ss_hot with the mirror decoupled, the best IIP3 on the first sizing sits at
+       0.395 V (S21 10.15 dB) and beats 0.525 V (S21 10.93 dB) by 0.26 dB, more than the tie.
+       The search would hand 10.15 dB to the sparam bench, 0.15 dB above the row with
+       1.27 dB of extraction shift still ahead.
+     - medium
+     - The bottom code of the window holds the S21 aim of the sizing at every corner point,
+       as its top code holds the supply, so the search ranks all sixteen codes freely.
+     - In part. The sizing report gives S21 at each corner's predicted code. The bound at the
+       bottom code is not built yet (pending ``naklin:aim:s21_bottom_code``).
+   * - RY3
+     - Mex keeps its code while EN_MAIN is low. At a low code (Mex near 20 uA at ss_hot or
+       ff_cold, about 0.5 mS against 14.6 mS of Mm) the attenuation step is near 29 to 32 dB,
+       while the steering is sized for 18 to 23 dB of depth, so the medium mode stops some
+       6 dB above the attenuation mode.
+     - medium
+     - The steering depth reaches below the attenuation gain at every code of the window, or
+       the DAC is forced to one fixed code while EN_MAIN is low. The gap check runs at every
+       sign-off row of the code table.
+     - Not built yet: the gainctl bench and the mode-end check (pending
+       ``naklin:review:R2-3``, ``naklin:bench:gainctl``).
+   * - RY4
+     - The +12.0 and +13.5 dBm quoted at tt for Mcg of 80 fingers came at 1.874 and
+       1.896 mA without the 0.03 mA string. Their ss_hot peaks draw 2.000 and 2.024 mA with
+       it, and inside a window bounded at all thirty points the ss_hot figures fall to about
+       +6.2 and +5.4 dBm by hand.
+     - medium
+     - Candidates are ranked by trimmed IIP3 inside the window that the supply allows, with
+       the DAC counted.
+     - ``naklin size`` ranks its candidates by trimmed IIP3, with the best bias searched
+       only up to the supply ceiling (RX3).
+   * - RY5
+     - The curves held one VDS (0.5 V). A wider Mcg mostly changes the VDS of Mm (headroom
+       250 against 314 mV at ss_hot for the floor and 80 fingers), so a residual from those
+       tables gives Mm the same g1, g2 and g3 at every Mcg.
+     - medium
+     - Mcg is chosen from a short simulated sweep of Mcg alone at a fixed current of Mm and
+       the best code.
+     - Not built yet. The device tables now have a VDS axis and the IM3 model takes its
+       terms (RX2), but Mcg still follows the headroom floor. The sweep waits (pending
+       ``naklin:tool:mcg_sweep``).
 
 Layout faults of the first cells
 --------------------------------

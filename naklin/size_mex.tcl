@@ -183,8 +183,9 @@ proc naklin::size::trimmed {design targets curves corner ceiling} {
 }
 
 # Mm's width at the fixed current. The residual IM3 with Mex off turns with the width, and the
-# width is chosen where Mex cancels most of it: the highest trimmed IIP3 at the worse of tt and
-# ss_hot, among widths that keep the headroom floor. Each candidate keeps the total gate
+# width is chosen where Mex cancels most of it: the highest trimmed IIP3 at the worst sign-off
+# corner, among widths that keep the headroom floor and the NF aim at ss_hot (or, where none
+# holds the NF aim, among those that keep the floor). Each candidate keeps the total gate
 # capacitance of the base design (CGS gives way to Mm's own), its mirror and its Mcg, and is
 # matched again.
 proc naklin::size::choose_mm {design targets curves corners current} {
@@ -211,24 +212,31 @@ proc naklin::size::choose_mm {design targets curves corners current} {
         }
         set trial $matched
         set figures {}
-        foreach name {tt ss_hot} {
-            dict set figures $name [trimmed $trial $targets $curves [corner_named $corners $name] $ceiling]
+        foreach corner $corners {
+            dict set figures [dict get $corner name] [trimmed $trial $targets $curves $corner $ceiling]
         }
-        set worse [expr {min([dict get $figures tt iip3], [dict get $figures ss_hot iip3])}]
-        set headroom [dict get $figures ss_hot headroom]
-        set ok [expr {$headroom >= [dict get $targets headroom]}]
+        set worst [tcl::mathfunc::min {*}[lmap corner $corners { dict get $figures [dict get $corner name] iip3 }]]
+        set headroom [tcl::mathfunc::min {*}[lmap corner $corners { dict get $figures [dict get $corner name] headroom }]]
+        set floor [expr {$headroom >= [dict get $targets headroom]}]
+        set quiet [expr {[dict get $figures ss_hot nf] <= [dict get $targets nf_db]}]
         set vgs [dict get [operating_point $trial $targets $tt 1.2 typ 27] vgs_m]
         lappend rows [list $nf $vgs [dict get $figures tt off] [dict get $figures tt iip3] \
-            [dict get $figures ss_hot off] [dict get $figures ss_hot iip3] [dict get $figures ss_hot nf] \
-            [expr {$ok ? "" : [format "headroom %.0f mV at ss_hot" [expr {$headroom * 1e3}]]}]]
-        if {$ok && ($best eq "" || $worse > [lindex $best 1])} { set best [list $nf $worse] }
+            [dict get $figures ss_hot off] [dict get $figures ss_hot iip3] [dict get $figures ff_cold off] \
+            [dict get $figures ff_cold iip3] [dict get $figures ss_hot nf] \
+            [expr {$floor ? "" : [format "headroom %.0f mV" [expr {$headroom * 1e3}]]}]]
+        if {$floor} { lappend candidates [list $nf $worst $quiet] }
     }
-    if {$best eq ""} { error "no width of Mm from [dict get $targets mm_nf_min] to [dict get $targets mm_nf_max] fingers keeps the headroom" }
-    return [dict create nf [lindex $best 0] rows $rows]
+    if {![info exists candidates]} {
+        error "no width of Mm from [dict get $targets mm_nf_min] to [dict get $targets mm_nf_max] fingers keeps the headroom"
+    }
+    set quiet [lmap entry $candidates { expr {[lindex $entry 2] ? $entry : [continue]} }]
+    if {[llength $quiet]} { set candidates $quiet }
+    set best [lindex [lsort -real -decreasing -index 1 [lsort -integer -index 0 $candidates]] 0]
+    return [dict create nf [lindex $best 0] rows $rows quiet [llength $quiet]]
 }
 
 # Mex's width, judged on noise and linearity together: the narrowest width whose trimmed IIP3
-# at the worse of tt and ss_hot lies within the tie of the best width's, among widths that hold
+# at the worst sign-off corner lies within the tie of the best width's, among widths that hold
 # the NF aim at ss_hot at their best bias, or the quietest of those within the tie where none
 # does. Mrep follows Mex and Cex keeps its share of the gate signal.
 proc naklin::size::choose_mex {design targets curves corners} {
@@ -248,12 +256,12 @@ proc naklin::size::choose_mex {design targets curves corners} {
         set share [dict get $targets cex_share]
         set trial [match [set_cap $trial Cex [expr {$share / (1.0 - $share) * $cgg}]] $targets $curves $nominal]
         set figures {}
-        foreach name {tt ss_hot} {
-            dict set figures $name [trimmed $trial $targets $curves [corner_named $corners $name] $ceiling]
+        foreach corner $corners {
+            dict set figures [dict get $corner name] [trimmed $trial $targets $curves $corner $ceiling]
         }
-        lappend rows [list $nf [expr {min([dict get $figures tt iip3], [dict get $figures ss_hot iip3])}] \
+        lappend rows [list $nf [tcl::mathfunc::min {*}[lmap corner $corners { dict get $figures [dict get $corner name] iip3 }]] \
             [dict get $figures ss_hot nf] [dict get $figures tt iex] [dict get $figures ss_hot iex] \
-            [dict get $figures tt iip3] [dict get $figures ss_hot iip3]]
+            [dict get $figures tt iip3] [dict get $figures ss_hot iip3] [dict get $figures ff_cold iip3]]
     }
     set top [tcl::mathfunc::max {*}[lmap row $rows { lindex $row 1 }]]
     set tie [dict get $targets mex_tie]
@@ -274,7 +282,7 @@ proc naklin::size::trim {design targets curves corners} {
     set is [dict get $targets is]
     set ceiling [supply_ceiling $design $targets $curves]
     set top [lindex $ceiling 0]
-    set floor [expr {$is * [rppd_value [dict get $targets dac_w] 0.5 typ 27.0]}]
+    set floor [expr {ceil($is * [rppd_value [dict get $targets dac_w] 0.5 typ 27.0] / 1e-4) * 1e-4}]
     set points {}
     set results [dict create]
     foreach point [trim_points $corners] {
@@ -284,7 +292,16 @@ proc naklin::size::trim {design targets curves corners} {
     }
     set window [naklin::dac::window $points 0.2 $floor $top]
     set placed [naklin::dac::taps $points $window]
-    set ohms [naklin::dac::resistors [dict get $placed taps] $is]
+
+    # no segment shorter than the shortest that can be drawn
+    set taps [keep_apart [dict get $placed taps] $floor]
+    set table [naklin::dac::codes $points $taps]
+    set worst ""
+    dict for {name entry} $table {
+        if {$worst eq "" || [dict get $entry loss] > [lindex $worst 1]} { set worst [list $name [dict get $entry loss]] }
+    }
+    set placed [dict create taps $taps points $table worst $worst]
+    set ohms [naklin::dac::resistors $taps $is]
     set k 0
     foreach ohm $ohms {
         set design [set_res $design Rdac$k $ohm [dict get $targets dac_w]]
@@ -299,10 +316,28 @@ proc naklin::size::trim {design targets curves corners} {
 
 # The code of a point in a placed DAC.
 proc naklin::size::code_of {trim name} {
-    foreach entry [dict get $trim placed points] {
-        if {[dict get $entry name] eq $name} { return [dict get $entry code] }
+    if {![dict exists $trim placed points $name]} { error "the trim has no point $name" }
+    return [dict get $trim placed points $name code]
+}
+
+# Taps moved apart where they lie closer than the least step, upward from the first and, if
+# that pushes the last past its place, downward from the last.
+proc naklin::size::keep_apart {taps least} {
+    set high [lindex $taps end]
+    set count [llength $taps]
+    if {$count < 2} { error "no steps between [llength $taps] taps" }
+    if {$high - [lindex $taps 0] < ($count - 1) * $least - 1e-12} {
+        error [format "%d taps do not fit %.1f mV steps between %.1f and %.1f mV" $count [expr {$least * 1e3}] \
+            [expr {[lindex $taps 0] * 1e3}] [expr {$high * 1e3}]]
     }
-    error "the trim has no point $name"
+    for {set k 1} {$k < $count} {incr k} {
+        lset taps $k [expr {max([lindex $taps $k], [lindex $taps $k-1] + $least)}]
+    }
+    lset taps end [expr {min([lindex $taps end], $high)}]
+    for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
+        lset taps $k [expr {min([lindex $taps $k], [lindex $taps $k+1] - $least)}]
+    }
+    return $taps
 }
 
 # How far apart two phasors point, in degrees from 0 to 180.

@@ -208,7 +208,8 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
         lappend rows $row
     }
     foreach bond [dict get $targets bond_wire] {
-        set row [list [format "lowest mu from 1 to 10 GHz, %g nH bond wire, simulated" [expr {$bond * 1e9}]]]
+        set row [list [format "lowest mu from %g to %g GHz, %g nH bond wire, simulated" \
+            {*}[lmap f [dict get $targets mu_band] { expr {$f / 1e9} }] [expr {$bond * 1e9}]]]
         foreach name $names {
             set mu [dict get $figures $name mu,$bond]
             lappend row [format "%.4f at %.2f GHz" [dict get $mu mu_min] [expr {[dict get $mu mu_frequency] / 1e9}]]
@@ -218,6 +219,15 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
     set row [list "inverse magnitude of S22 where mu is lowest, no bond wire, simulated"]
     foreach name $names { lappend row [format %.4f [dict get $figures $name mu,[lindex [dict get $targets bond_wire] 0] port]] }
     lappend rows $row
+    foreach bond [dict get $targets bond_wire] {
+        set row [list [format "largest shortfall of mu under its bound below %g GHz, %g nH bond wire, simulated" \
+            [expr {[lindex [dict get $targets mu_band] 0] / 1e9}] [expr {$bond * 1e9}]]]
+        foreach name $names {
+            lassign [dict get $figures $name mu,$bond port_gap] gap at
+            lappend row [format "%.5f at %.2f GHz" $gap [expr {$at / 1e9}]]
+        }
+        lappend rows $row
+    }
     set row [list "mu at 0.1 GHz, no bond wire, simulated"]
     foreach name $names { lappend row [format %.5f [dict get $figures $name mu,[lindex [dict get $targets bond_wire] 0] mu_low]] }
     lappend rows $row
@@ -227,9 +237,11 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
         "The sizing aims on the schematic at every sign-off corner, as a reserve for extraction, at" \
         [format "NF of at most %.1f dB, S21 of at least %.0f dB, a supply of at most %.1f mA and mu of at least" \
             [dict get $targets nf_db] [dict get $targets s21_db] [expr {[dict get $targets supply] * 1e3}]] \
-        [format "%.2f from %g to %g GHz with every bond wire. Each cell gives the simulated figure and whether it" \
+        [format "%.2f from %g to %g GHz with every bond wire. Below that, where the DC-blocked output holds mu" \
             [dict get $targets mu] {*}[lmap f [dict get $targets mu_band] { expr {$f / 1e9} }]] \
-        "meets the aim. The limits of the specification are not these." ""
+        [format "near 1/|S22| whatever the core does, the bound is the lower of %.2f and 1/|S22| - %g. Each cell" \
+            [dict get $targets mu] [dict get $targets mu_port]] \
+        "gives the simulated figure and whether it meets the aim. The limits of the specification are not these." ""
     set rows {}
     foreach {label key test format} {
         "NF (dB)" nf {$value <= [dict get $targets nf_db]} %.2f
@@ -246,6 +258,12 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
     foreach name $names {
         set value [tcl::mathfunc::min {*}[lmap bond [dict get $targets bond_wire] { dict get $figures $name mu,$bond mu_min }]]
         lappend row "[format %.4f $value] [expr {$value >= [dict get $targets mu] ? "met" : "missed"}]"
+    }
+    lappend rows $row
+    set row [list [format "shortfall of mu under its bound below %g GHz" [expr {[lindex [dict get $targets mu_band] 0] / 1e9}]]]
+    foreach name $names {
+        set value [tcl::mathfunc::max {*}[lmap bond [dict get $targets bond_wire] { lindex [dict get $figures $name mu,$bond port_gap] 0 }]]
+        lappend row "[format %+.5f $value] [expr {$value <= 0.0 ? "met" : "missed"}]"
     }
     lappend rows $row
     lappend lines {*}[table_rst [list aim {*}$names] $rows]
@@ -323,39 +341,42 @@ proc naklin::size::mex_lines {chosen targets corners curves checks} {
         "Mcg and the mirror's diode Mb each carry every Taylor coefficient of their drain current in VGS" \
         "and VDS to third order, from the tables with a VDS axis, at their own operating point. The" \
         "residual is the IM3 with Mex off. At the fixed current, each width of Mm turns the residual" \
-        "differently against the term that Mex adds, and the width of highest trimmed IIP3 at the worse" \
-        "of tt and ss_hot is taken among those that keep the headroom floor. Each candidate keeps the" \
-        "total gate capacitance (CGS gives way) and is matched again. IIP3 in dBm, predicted, with the" \
-        "larger of the two IM3 products." ""
+        "differently against the term that Mex adds, and the width of highest trimmed IIP3 at the worst" \
+        "sign-off corner is taken among those that keep the headroom floor and the NF aim at ss_hot." \
+        "Each candidate keeps the total gate capacitance (CGS gives way) and is matched again. The" \
+        "trimmed IIP3 is the best over the bias of Mex up to the supply ceiling (below). IIP3 in dBm," \
+        "predicted, with the larger of the two IM3 products." ""
     set rows {}
     foreach row [dict get $chosen mm rows] {
-        lassign $row nf vgs off_tt tt off_hot hot nf_hot note
+        lassign $row nf vgs off_tt tt off_hot hot off_cold cold nf_hot note
         if {$vgs eq ""} {
-            lappend rows [list $nf "" "" "" "" "" "" $note]
+            lappend rows [list $nf "" "" "" "" "" "" "" "" $note]
             continue
         }
         lappend rows [list $nf [format %.3f $vgs] [format %.2f $off_tt] [format %.2f $tt] [format %.2f $off_hot] \
-            [format %.2f $hot] [format %.2f $nf_hot] [expr {$nf == [dict get $design Mm.nf] ? "chosen" : $note}]]
+            [format %.2f $hot] [format %.2f $off_cold] [format %.2f $cold] [format %.2f $nf_hot] \
+            [expr {$nf == [dict get $design Mm.nf] ? "chosen" : $note}]]
     }
     lappend lines {*}[table_rst {"Mm fingers" "VGS at tt (V)" "IIP3, Mex off, tt" "trimmed, tt" \
-        "Mex off, ss_hot" "trimmed, ss_hot" "NF at ss_hot (dB)" ""} $rows]
+        "Mex off, ss_hot" "trimmed, ss_hot" "Mex off, ff_cold" "trimmed, ff_cold" "NF at ss_hot (dB)" ""} $rows]
 
     # width of Mex
     lappend lines "Width of Mex" "------------" "" \
-        "Mex is judged on noise and linearity together, each width at its best bias at tt and at ss_hot." \
+        "Mex is judged on noise and linearity together, each width at its best bias at each sign-off corner," \
+        "on the design sized with the chosen Mm and Mex of the first guess, Cex resized and matched again." \
         [format "The narrowest width within %.1f dB of the best trimmed IIP3 (at the worse corner) that holds the" \
             [dict get $targets mex_tie]] \
         [format "NF aim of %.1f dB at ss_hot is taken. Mrep follows Mex, and Cex keeps its share of the gate signal." \
             [dict get $targets nf_db]] ""
     set rows {}
     foreach row [dict get $chosen mex rows] {
-        lassign $row nf worse nf_hot iex_tt iex_hot tt hot
-        lappend rows [list $nf [format %.2f $tt] [format %.2f $hot] [format %.3f [expr {$iex_tt * 1e3}]] \
+        lassign $row nf worse nf_hot iex_tt iex_hot tt hot cold
+        lappend rows [list $nf [format %.2f $tt] [format %.2f $hot] [format %.2f $cold] [format %.3f [expr {$iex_tt * 1e3}]] \
             [format %.3f [expr {$iex_hot * 1e3}]] [format %.2f $nf_hot] \
             [expr {$nf == [dict get $design Mex.nf] ? "chosen" : ""}]]
     }
-    lappend lines {*}[table_rst {"Mex fingers" "trimmed IIP3, tt" "trimmed IIP3, ss_hot" "Mex at tt (mA)" \
-        "Mex at ss_hot (mA)" "NF at ss_hot (dB)" ""} $rows]
+    lappend lines {*}[table_rst {"Mex fingers" "trimmed IIP3, tt" "trimmed IIP3, ss_hot" "trimmed IIP3, ff_cold" \
+        "Mex at tt (mA)" "Mex at ss_hot (mA)" "NF at ss_hot (dB)" ""} $rows]
 
     # the trim points
     lassign [dict get $trim ceiling] top process temp vdd
@@ -370,8 +391,7 @@ proc naklin::size::mex_lines {chosen targets corners curves checks} {
         "(1/V^2, with its angle), and the Mex term is what Mex adds to it at the best bias. The code is the" \
         "nearest tap of the DAC, and the last column the IIP3 lost there against the best bias." ""
     set rows {}
-    foreach entry [dict get $trim placed points] {
-        set name [dict get $entry name]
+    dict for {name entry} [dict get $trim placed points] {
         set result [dict get $trim results $name]
         set at [dict get $result at]
         set off [dict get $result off]
@@ -398,14 +418,17 @@ proc naklin::size::mex_lines {chosen targets corners curves checks} {
         [format "%s highest) with a fifth of it on each side, held by the %s at the low end and the %s at the" \
             [dict get $window highest] [dict get $window low_set_by] [dict get $window high_set_by]] \
         "high end. The sixteen taps are placed for the least worst IIP3 lost over the points, and each" \
-        [format "segment is an rppd of %g um. The worst loss is %.2f dB, at %s." [dict get $targets dac_w] \
-            [lindex [dict get $trim placed worst] 0] [lindex [dict get $trim placed worst] 1]] ""
+        [format "segment is an rppd of %g um wide, none shorter than can be drawn. The worst loss is %.2f dB, at %s." \
+            [dict get $targets dac_w] [lindex [dict get $trim placed worst] 1] [lindex [dict get $trim placed worst] 0]] ""
     set rows {}
     set previous ""
     for {set k 0} {$k < 16} {incr k} {
         set tap [lindex [dict get $design taps] $k]
         set ohm [res_of $design Rdac$k typ 27]
-        set users [lmap entry [dict get $trim placed points] { expr {[dict get $entry code] == $k ? [dict get $entry name] : [continue]} }]
+        set users {}
+        dict for {name entry} [dict get $trim placed points] {
+            if {[dict get $entry code] == $k} { lappend users $name }
+        }
         lappend rows [list $k [format %.1f [expr {$tap * 1e3}]] \
             [expr {$previous eq "" ? "" : [format %.1f [expr {($tap - $previous) * 1e3}]]}] \
             [format "%g x %g um" [dict get $design Rdac$k.w] [dict get $design Rdac$k.l]] [format %.0f $ohm] [join $users {, }]]
@@ -452,7 +475,7 @@ proc naklin::size::cold_lines {trim design targets curves} {
             [expr {[dict get $cold per_current] / [dict get $tt per_current]}]] \
         [format "cancels at tt, while the residual there is %.2f times that at tt. Together they leave Mex" \
             [expr {[dict get $cold residual] / [dict get $tt residual]}]] \
-        [format "needing %.2f times the current of tt at ff_cold, which puts its best bias %.1f mV above VGS(Mrep)." \
+        [format "drawing %.2f times the current of tt at its best bias at ff_cold, %.1f mV above VGS(Mrep)." \
             [expr {[dict get $cold iex] / [dict get $tt iex]}] [expr {[dict get $cold offset] * 1e3}]] ""]
 }
 
@@ -467,7 +490,8 @@ proc naklin::size::zero_of {tables} {
     return $zero
 }
 
-proc naklin::size::im3_check_lines {rows targets} {
+proc naklin::size::im3_check_lines {check targets} {
+    set rows [dict get $check rows]
     set lines [list "IM3 model against two-tone runs" "--------------------------------" "" \
         "At tt, two-tone runs of the signal path (tones at 2.135 and 2.145 GHz, -35 dBm each, 150 ns of" \
         "settling, 16384 samples over one 200 ns period with the maximum step at an eighth of the sample" \
@@ -505,6 +529,19 @@ proc naklin::size::im3_check_lines {rows targets} {
             [expr {$simulated_best * 1e3}] [expr {$edge ? " (an end of the span, so the best may lie beyond it)" : ""}]] \
         [format "against %.1f mV predicted, %.1f mV apart (limit %.0f mV)." [expr {$predicted_best * 1e3}] $apart \
             [expr {[dict get $targets im3_bias] * 1e3}]] ""
+    set body [dict get $check diagnostics body phasor_low]
+    set quasistatic [dict get $check diagnostics quasistatic phasor_low]
+    set off [dict get [lindex $rows 0] simulated phasor_low]
+    lappend lines "The model takes each device's nonlinearity from the quasi-static DC tables, with the body of" \
+        "each device on its source. It leaves out the charge nonlinearities (gate and junction capacitances)," \
+        "the gate and channel network that rfmode = 1 adds, and the body of Mcg, which floats at RF on Rsub." \
+        "Two more runs with Mex off show how far the last two alone turn the simulated phasor" \
+        [format "(%.3f at %+.0f degrees as built): with the body of Mcg held to its source at RF by a 1 nF" \
+            [naklin::network::mag $off] [naklin::im3::degrees $off]] \
+        [format "bench capacitor, %.3f at %+.0f degrees, and with rfmode = 0 on every device, %.3f at %+.0f" \
+            [naklin::network::mag $body] [naklin::im3::degrees $body] [naklin::network::mag $quasistatic] \
+            [naklin::im3::degrees $quasistatic]] \
+        "degrees." ""
     return $lines
 }
 

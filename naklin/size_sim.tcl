@@ -184,7 +184,9 @@ proc naklin::size::simulate {design targets corners folder run codes} {
         set s21 [naklin::rf::mu_at $result [dict get $targets f0] s21_db]
         set s22 [naklin::rf::mu_at $result $at s22_db]
         dict set results $key [dict create mu_min $lowest mu_frequency $at \
-            mu_low [naklin::rf::mu_at $result 0.1e9] s21_db $s21 port [expr {10.0 ** (-$s22 / 20.0)}]]
+            mu_low [naklin::rf::mu_at $result 0.1e9] s21_db $s21 port [expr {10.0 ** (-$s22 / 20.0)}] \
+            port_gap [port_gap $result [lindex [dict get $targets mu_band] 0] [dict get $targets mu] \
+                [dict get $targets mu_port]]]
     }
     dict for {key folder_run} $runs {
         if {[string match probe,* $key]} {
@@ -220,13 +222,25 @@ proc naklin::size::calibrate_mirror {design targets curves corner run} {
 
 # The second simulation of the IM3 model: two-tone runs of the signal path at tt with Mex off
 # and at biases spread around the predicted best, each giving the IM3 phasors referred to the
-# fundamentals by the direct DFT, beside the model's phasors at the same bias.
+# fundamentals by the direct DFT, beside the model's phasors at the same bias. Two more runs
+# with Mex off show what the model leaves out: one with the body of Mcg held to its source at
+# RF by a bench capacitor, as the model has it, and one with rfmode = 0 on every device.
 proc naklin::size::im3_check {design targets curves corner folder run offsets} {
     set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
     set options [dict create f1 [dict get $targets tone1] f2 [dict get $targets tone2]]
+    set quasistatic [file join [dict get $run work] quasistatic]
+    file mkdir $quasistatic
+    foreach cell {lna_gm lna_cg} {
+        set handle [open [file join $quasistatic $cell.spice] w]
+        puts $handle "* $cell without rfmode, written by naklin::size::im3_check from [file join $folder $cell.spice]"
+        puts -nonewline $handle [naklin::gate::without_rfmode [file join $folder $cell.spice]]
+        close $handle
+    }
+    file copy -force [file join $folder signal_path.spice] [file join $quasistatic signal_path.spice]
+
     set jobs {}
-    set biases [linsert $offsets 0 off]
-    foreach bias $biases {
+    set cases {}
+    foreach bias [linsert $offsets 0 off] {
         if {$bias eq "off"} {
             set mex off
         } else {
@@ -234,20 +248,34 @@ proc naklin::size::im3_check {design targets curves corner folder run offsets} {
                 [dict get $corner temp] [list offset $bias]]
             set mex [list vgs [dict get $op vgs_ex]]
         }
-        set name twotone_[dict get $corner name]_[expr {$bias eq "off" ? "off" : [format %.0fmv [expr {$bias * 1e3}]]}]
+        lappend cases [list bias $bias $folder $mex {}]
+    }
+    lappend cases [list body off $folder off {Cbody xsp.bcg xsp.mid 1n}] [list quasistatic off $quasistatic off {}]
+    foreach entry $cases {
+        lassign $entry kind bias netlists mex extra
+        set name twotone_[dict get $corner name]_${kind}_[expr {$bias eq "off" ? "off" : [format %.0fmv [expr {$bias * 1e3}]]}]
+        set lines [split [circuit_text $design $targets $corner $netlists 0.0 $mex] \n]
+        if {$extra ne ""} { lappend lines $extra }
         lappend jobs [naklin::twotone::job [file join [dict get $run work] $name] "signal path at $name" \
-            [split [circuit_text $design $targets $corner $folder 0.0 $mex] \n] src rfout [dict get $corner temp] $options]
+            $lines src rfout [dict get $corner temp] $options]
     }
     naklin::ngspice::batch $jobs [dict get $run jobs] [dict get $run kit]
+
     set rows {}
-    foreach bias $biases job $jobs {
+    set diagnostics [dict create]
+    foreach entry $cases job $jobs {
+        lassign $entry kind bias
         set simulated [naklin::twotone::analyse [dict get $job folder] $options]
+        if {$kind ne "bias"} {
+            dict set diagnostics $kind $simulated
+            continue
+        }
         set mex [expr {$bias eq "off" ? "off" : [list offset $bias]}]
         set predicted [at_bias $design $targets $curves $corner $mex]
         lappend rows [dict create bias $bias simulated $simulated predicted $predicted \
             vgs_ex [dict get $predicted op vgs_ex]]
     }
-    return $rows
+    return [dict create rows $rows diagnostics $diagnostics]
 }
 
 # The gate of the drawn Mm against the schematic at rfmode = 1 and 0, at the operating point
@@ -276,4 +304,20 @@ proc naklin::size::gate_study {design targets curves corners folder extracted ru
     dict set result nf_schematic [dict get [evaluate $design $targets $curves $hot] noise nf_db]
     dict set result nf_extracted [dict get [evaluate $with $targets $curves $hot] noise nf_db]
     return $result
+}
+
+# Below the band of the mu aim, mu of the DC-blocked output tends to 1/|S22|, which no core can
+# change, so there the aim is the lower of the mu aim and 1/|S22| less the port allowance.
+# Returns the largest shortfall of mu under that below the frequency, and where it falls.
+proc naklin::size::port_gap {result below aim allowance} {
+    set largest ""
+    foreach pair [naklin::rf::points $result mu] s22 [naklin::rf::points $result s22_db] {
+        lassign $pair frequency mu
+        if {$frequency >= $below} continue
+        set bound [expr {min($aim, 10.0 ** (-[lindex $s22 1] / 20.0) - $allowance)}]
+        set gap [expr {$bound - $mu}]
+        if {$largest eq "" || $gap > [lindex $largest 0]} { set largest [list $gap $frequency] }
+    }
+    if {$largest eq ""} { error "no swept point below [format %.3g $below] Hz" }
+    return $largest
 }

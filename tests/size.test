@@ -14,17 +14,18 @@ set work [makeDirectory size_work]
 set run [dict create work $work jobs 2 kit ihp-sg13g2]
 set chosen [naklin::size::choose $targets $corners $curves $root/design/curves $run]
 set design [dict get $chosen design]
+set trim [dict get $chosen trim]
 set jobs {}
 foreach name {tt ss_hot} {
     lappend jobs [naklin::size::probe_job $design $targets [naklin::size::corner_named $corners $name] \
-        $root/design $work/probe_$name]
+        $root/design $work/probe_$name [list code [naklin::size::code_of $trim $name]]]
 }
 naklin::ngspice::batch $jobs 2 ihp-sg13g2
 
 proc predicted {name} {
-    global design targets curves corners
+    global design targets curves corners trim
     set corner [naklin::size::corner_named $corners $name]
-    set figures [naklin::size::evaluate $design $targets $curves $corner 0]
+    set figures [naklin::size::evaluate $design $targets $curves $corner 0 [list code [naklin::size::code_of $trim $name]]]
     set op [dict get $figures op]
     set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
     dict set figures gm [expr {[naklin::size::dc $tables [dict get $op vgs_m] gm_kit_ms_um] * 1e-3 \
@@ -172,9 +173,9 @@ test size-mcg-smallest {Mcg is the smallest even count that gives the headroom} 
     list [naklin::size::choose_mcg $design $targets $curves $corners] [expr {[llength $short] > 0}]
 } -result [list [dict get $design Mcg.nf] 1]
 
-test size-supply-aim {the predicted supply holds the aim at every process corner, temperature and supply} -body {
+test size-supply-aim {the predicted supply at the top code of the DAC holds the aim at every process corner, temperature and supply} -body {
     set over {}
-    foreach row [naklin::size::supply_table $design $targets $curves] {
+    foreach row [naklin::size::supply_table $design $targets $curves {code 15}] {
         if {[lindex $row 3] > [dict get $targets supply]} { lappend over [lrange $row 0 3] }
     }
     set over

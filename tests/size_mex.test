@@ -117,4 +117,44 @@ test size-mex-best-of-empty {no bias tried fails} -body {
     naklin::size::best_of {}
 } -returnCodes error -result {no bias of Mex was tried}
 
+# mu against its bound below the band of the mu aim, the lower of 1.02 and 1/|S22| - 0.002
+proc sweep {mus s22s} {
+    dict create frequency {1e9 1.5e9 3e9} mu $mus s22_db $s22s
+}
+
+test size-mex-port-gap-first {the largest shortfall below 2 GHz is found, listed first} -body {
+    # 1/|S22| is 1.0100 at 1 GHz and 1.0200 at 1.5 GHz, where mu is 1.0030 and 1.0170
+    lassign [naklin::size::port_gap [sweep {1.0030 1.0170 0.9} {-0.08643 -0.17200 -3}] 2e9 1.02 0.002] gap at
+    list [format %.4f $gap] $at
+} -result {0.0050 1e9}
+
+test size-mex-port-gap-second {the largest shortfall below 2 GHz is found, listed second} -body {
+    lassign [naklin::size::port_gap [sweep {1.0070 1.0130 0.9} {-0.08643 -0.17200 -3}] 2e9 1.02 0.002] gap at
+    list [format %.4f $gap] $at
+} -result {0.0050 1.5e9}
+
+test size-mex-port-gap-aim {where the port allows more than the aim, the aim is the bound} -body {
+    # 1/|S22| is 1.1220 at 1 GHz, so the bound there is 1.02
+    lassign [naklin::size::port_gap [sweep {1.0210 1.0250 0.9} {-1.0 -1.0 -3}] 2e9 1.02 0.002] gap at
+    list [format %.4f $gap] $at
+} -result {-0.0010 1e9}
+
+test size-mex-port-gap-inside {mu 0.0019 under 1/|S22| meets the bound, 0.0021 under misses it} -body {
+    list [expr {[lindex [naklin::size::port_gap [sweep {1.0081 1.0300 0.9} {-0.08643 -1.0 -3}] 2e9 1.02 0.002] 0] <= 0}] \
+        [expr {[lindex [naklin::size::port_gap [sweep {1.0079 1.0300 0.9} {-0.08643 -1.0 -3}] 2e9 1.02 0.002] 0] <= 0}]
+} -result {1 0}
+
+test size-mex-port-gap-above {a point at or above the band is left out, however low its mu} -body {
+    lassign [naklin::size::port_gap [sweep {1.0080 1.0170 0.5} {-0.08643 -0.17200 -3}] 2e9 1.02 0.002] gap at
+    list [format %.4f $gap] $at
+} -result {0.0010 1.5e9}
+
+test size-mex-port-gap-none {no swept point below the band fails} -body {
+    naklin::size::port_gap [sweep {1.0 1.0 1.0} {-1 -1 -1}] 0.5e9 1.02 0.002
+} -returnCodes error -match glob -result {no swept point below*}
+
+test size-mex-port-gap-garbled {a value that is not a number fails} -body {
+    naklin::size::port_gap [sweep {1.0 x 1.0} {-1 -1 -1}] 2e9 1.02 0.002
+} -returnCodes error -match glob -result {the result holds 'x'*}
+
 cleanupTests
