@@ -6,28 +6,28 @@
 # lna_gm
 set size(Mm.w)      1.8
 set size(Mm.l)      0.13
-set size(Mm.nf)     96
+set size(Mm.nf)     64
 set size(Mex.w)     1.8
 set size(Mex.l)     0.13
-set size(Mex.nf)    8
+set size(Mex.nf)    24
 
 # lna_cg
 set size(Mcg.w)     1.8
 set size(Mcg.l)     0.13
-set size(Mcg.nf)    34
+set size(Mcg.nf)    36
 set size(Rsub.w)    0.5
 set size(Rsub.l)    9.6
 
 # input
 set size(Cin.w)     57.68
 set size(Cin.l)     57.68
-set size(CGS.w)     9.945
-set size(CGS.l)     9.945
+set size(CGS.w)     11.495
+set size(CGS.l)     11.495
 set size(Rbias.w)   0.5
 set size(Rbias.l)   19.19
 
 # mirror of Mm
-set size(Mb.w)      2.43
+set size(Mb.w)      1.73
 set size(Mb.l)      0.13
 set size(Mb.nf)     1
 set size(Mrc.w)     0.5
@@ -37,53 +37,53 @@ set size(Cb.w)      36.46
 set size(Cb.l)      36.46
 
 # Mex bias and the trim DAC string above Mrep
-set size(Cex.w)     6.4
-set size(Cex.l)     6.4
+set size(Cex.w)     10.57
+set size(Cex.l)     10.57
 set size(Rex.w)     0.5
 set size(Rex.l)     38.65
 set size(Mrep.w)    1.8
 set size(Mrep.l)    0.13
-set size(Mrep.nf)   8
+set size(Mrep.nf)   24
 set size(Rdac0.w)   1
 set size(Rdac0.l)   0.505
 set size(Rdac1.w)   1
-set size(Rdac1.l)   2.39
+set size(Rdac1.l)   3.6
 set size(Rdac2.w)   1
-set size(Rdac2.l)   2.39
+set size(Rdac2.l)   0.505
 set size(Rdac3.w)   1
-set size(Rdac3.l)   4.08
+set size(Rdac3.l)   0.505
 set size(Rdac4.w)   1
-set size(Rdac4.l)   4.08
+set size(Rdac4.l)   0.6
 set size(Rdac5.w)   1
-set size(Rdac5.l)   4.565
+set size(Rdac5.l)   1.665
 set size(Rdac6.w)   1
-set size(Rdac6.l)   4.565
+set size(Rdac6.l)   0.695
 set size(Rdac7.w)   1
-set size(Rdac7.l)   4.565
+set size(Rdac7.l)   0.505
 set size(Rdac8.w)   1
-set size(Rdac8.l)   4.565
+set size(Rdac8.l)   0.505
 set size(Rdac9.w)   1
-set size(Rdac9.l)   4.725
+set size(Rdac9.l)   0.505
 set size(Rdac10.w)  1
-set size(Rdac10.l)  4.725
+set size(Rdac10.l)  1.275
 set size(Rdac11.w)  1
-set size(Rdac11.l)  4.725
+set size(Rdac11.l)  3.435
 set size(Rdac12.w)  1
-set size(Rdac12.l)  4.725
+set size(Rdac12.l)  3.435
 set size(Rdac13.w)  1
-set size(Rdac13.l)  4.725
+set size(Rdac13.l)  3.435
 set size(Rdac14.w)  1
-set size(Rdac14.l)  4.235
+set size(Rdac14.l)  1.76
 set size(Rdac15.w)  1
-set size(Rdac15.l)  0.505
+set size(Rdac15.l)  1.76
 
 # output
 set size(RL.w)      40
 set size(RL.l)      0.5
-set size(Cout.w)    17.575
-set size(Cout.l)    17.575
-set size(Cadd.w)    13.305
-set size(Cadd.l)    13.305
+set size(Cout.w)    15.915
+set size(Cout.l)    15.915
+set size(Cadd.w)    10.025
+set size(Cadd.l)    10.025
 set size(Radd.w)    40
 set size(Radd.l)    0.5
 
@@ -94,26 +94,26 @@ set size(Rdec.w)    10
 set size(Rdec.l)    0.5
 
 # external inductors and bias currents
-set value(LG)    9.869e-09
-set value(LS)    1.208e-09
-set value(LL)    7.145e-09
+set value(LG)    1.044e-08
+set value(LS)    1.349e-09
+set value(LL)    9.433e-09
 set value(IBIAS) 2e-05
 set value(IS)    1e-05
 
 # taps of the DAC string in V above VGS(Mrep), typical resistors at 27 C
 set value(TAP0)  0.0020
-set value(TAP1)  0.0089
-set value(TAP2)  0.0158
-set value(TAP3)  0.0270
-set value(TAP4)  0.0382
-set value(TAP5)  0.0507
-set value(TAP6)  0.0632
-set value(TAP7)  0.0757
-set value(TAP8)  0.0882
-set value(TAP9)  0.1012
-set value(TAP10) 0.1141
-set value(TAP11) 0.1270
-set value(TAP12) 0.1399
-set value(TAP13) 0.1528
-set value(TAP14) 0.1644
-set value(TAP15) 0.1665
+set value(TAP1)  0.0120
+set value(TAP2)  0.0140
+set value(TAP3)  0.0160
+set value(TAP4)  0.0183
+set value(TAP5)  0.0233
+set value(TAP6)  0.0258
+set value(TAP7)  0.0278
+set value(TAP8)  0.0298
+set value(TAP9)  0.0318
+set value(TAP10) 0.0358
+set value(TAP11) 0.0454
+set value(TAP12) 0.0549
+set value(TAP13) 0.0645
+set value(TAP14) 0.0698
+set value(TAP15) 0.0750

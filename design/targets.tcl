@@ -67,6 +67,7 @@ set target(rdec)  20.0
 set target(rl)    5.0
 
 # S21 above the aim at ss_hot is traded for linearity by capacitance added at the drain,
-# with a series resistor that damps it above the band.
-set target(s21_reserve) 0.5
+# with a series resistor that damps it above the band. The model reads S21 at ss_hot about
+# 0.6 dB above the .ac run of the netlists, so the gain is sized 1 dB above the aim.
+set target(s21_reserve) 1.0
 set target(radd) 5.0

@@ -163,7 +163,6 @@ proc naklin::size::choose {targets corners curves folder run} {
     set chosen [choose_at $targets $corners $curves $folder $run $current [dict get $mm nf]]
     set mex [choose_mex [dict get $chosen design] $targets $curves $corners]
     set chosen [choose_at $targets $corners $curves $folder $run $current [dict get $mm nf] [dict get $mex nf]]
-    set worst [lindex [lsort -real -index 3 [supply_table [dict get $chosen design] $targets $curves]] end]
 
     # the trim over the corner points, and the DAC string
     set trim [trim [dict get $chosen design] $targets $curves $corners]
@@ -256,8 +255,11 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
         dict set design Mb.w [choose_mb $design $targets $curves $nominal $current]
     }
 
-    # CGS for the lowest NF at ss_hot with the gain aim met there, then LS, LG, LL and Cout
+    # CGS for the lowest NF at ss_hot with the gain aim met there, then LS, LG, LL and Cout. The
+    # gain is taken with Mex at the bottom of the DAC, so that every code holds the aim, and the
+    # noise with Mex at its design bias.
     set hot [corner_named $corners ss_hot]
+    set bottom [list offset [dac_floor $targets]]
     set aim [expr {[dict get $targets s21_db] + [dict get $targets s21_reserve]}]
     set best ""
     set scan {}
@@ -267,9 +269,8 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
     foreach pass {coarse fine} {
         foreach cgs $candidates {
             set trial [match [set_cap $design CGS $cgs] $targets $curves $nominal]
-            set figures [evaluate $trial $targets $curves $hot]
-            set nf_db [dict get $figures noise nf_db]
-            set s21 [dict get $figures s21_db]
+            set nf_db [dict get [evaluate $trial $targets $curves $hot] noise nf_db]
+            set s21 [dict get [evaluate $trial $targets $curves $hot 0 $bottom] s21_db]
             lappend scan [list $cgs $nf_db $s21]
             set ok [expr {$s21 >= $aim}]
             if {$best eq "" || ($ok && (![dict get $best ok] || $nf_db < [dict get $best nf_db])) ||
@@ -289,7 +290,7 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
         for {set k 0} {$k < 10} {incr k} {
             set added [expr {($low + $high) / 2.0}]
             set trial [match [set_drain $design $targets $added] $targets $curves $nominal]
-            if {[dict get [evaluate $trial $targets $curves $hot 0] s21_db] >= $aim} { set low $added } else { set high $added }
+            if {[dict get [evaluate $trial $targets $curves $hot 0 $bottom] s21_db] >= $aim} { set low $added } else { set high $added }
         }
         if {$low >= 20e-15} { set design [match [set_drain $design $targets $low] $targets $curves $nominal] }
     }
@@ -301,6 +302,12 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
         set design [match $design $targets $curves $nominal]
     }
     return [dict create design $design scan $scan zero $zero current $current rep $rep]
+}
+
+# The lowest tap of the DAC that can be drawn: Is across the shortest segment 0, rounded up
+# to 0.1 mV.
+proc naklin::size::dac_floor {targets} {
+    return [expr {ceil([dict get $targets is] * [rppd_value [dict get $targets dac_w] 0.5 typ 27.0] / 1e-4) * 1e-4}]
 }
 
 # LS and LG for the input, then LL and Cout for the output, twice, because the output

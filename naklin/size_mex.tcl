@@ -282,7 +282,7 @@ proc naklin::size::trim {design targets curves corners} {
     set is [dict get $targets is]
     set ceiling [supply_ceiling $design $targets $curves]
     set top [lindex $ceiling 0]
-    set floor [expr {ceil($is * [rppd_value [dict get $targets dac_w] 0.5 typ 27.0] / 1e-4) * 1e-4}]
+    set floor [dac_floor $targets]
     set points {}
     set results [dict create]
     foreach point [trim_points $corners] {

@@ -60,6 +60,7 @@ proc naklin::size::corner_figures {design targets curves corner checks} {
     set wm [expr {[dict get $design Mm.nf] * $finger}]
     set probe [dict get $checks probe,$name]
     set zgate [list [dict get $probe zgate_re] [dict get $probe zgate_im]]
+    set s21_bottom [dict get [evaluate $design $targets $curves $corner 0 {code 0}] s21_db]
     set band [band $design $targets $curves $corner 1.0 $mex]
     set halved [band $design $targets $curves $corner 0.5 $mex]
     set result [dict create \
@@ -72,7 +73,7 @@ proc naklin::size::corner_figures {design targets curves corner checks} {
         nf [list [dict get $figures noise nf_db] [dict get $probe nf_db]] \
         supply [list [expr {[dict get $op supply] * 1e3}] \
             [expr {([dict get $probe supply] + [dict get $targets dac] - [dict get $targets is]) * 1e3}]] \
-        s11 [dict get $band s11_db] s22 [dict get $band s22_db] s11_halved [dict get $halved s11_db] \
+        s11 [dict get $band s11_db] s22 [dict get $band s22_db] s11_halved [dict get $halved s11_db] s21_bottom $s21_bottom \
         split [dict get $figures noise split] im [expr {[dict get $op im] * 1e3}] iex [expr {[dict get $op iex] * 1e3}] \
         vgs_m [dict get $op vgs_m] vgs_ex [dict get $op vgs_ex] mid [dict get $op mid]]
     foreach bond [dict get $targets bond_wire] {
@@ -141,20 +142,24 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
     lappend lines "The design" "----------" "" \
         [format "Mm has %d fingers of %g um and carries %.3f mA at tt, where its VGS of %.3f V lies %.0f mV below" \
             [dict get $design Mm.nf] $finger [dict get $tt im] [dict get $tt vgs_m] [expr {($zero - [dict get $tt vgs_m]) * 1e3}]] \
-        [format "the g3 zero of the curves (%.4f V). Its current is the largest that holds the supply aim of %.2f mA at" \
-            $zero [expr {[dict get $targets supply] * 1e3}]] \
-        [format "every process corner and temperature at 1.2 and 1.26 V with Mex at a fifth of it (%d passes, worst" [dict get $chosen passes]] \
-        [format "%s, %s C, %s V: %.3f mA), and its width at that current is the one of highest trimmed IIP3 (below)." \
-            {*}[lrange [dict get $chosen worst] 0 2] [expr {[lindex [dict get $chosen worst] 3] * 1e3}]] \
+        [format "the g3 zero of the curves (%.4f V). Its current is the largest for which a first sizing, with Mm" $zero] \
+        [format "%.0f mV below that zero and Mex of %d fingers at a fifth of Mm's current, held the supply aim of" \
+            [expr {[dict get $targets mm_below_zero] * 1e3}] [dict get $targets mex_fingers]] \
+        [format "%.2f mA at every process corner and temperature at 1.2 and 1.26 V (%d passes, worst %s, %s C, %s V:" \
+            [expr {[dict get $targets supply] * 1e3}] [dict get $chosen passes] {*}[lrange [dict get $chosen worst] 0 2]] \
+        [format "%.3f mA). Its width at that current is the one of highest trimmed IIP3 (below), and the supply" \
+            [expr {[lindex [dict get $chosen worst] 3] * 1e3}]] \
+        "with Mex at the top code of the DAC is in the Supply table." \
         [format "Mex has %d fingers with its source on VSS, chosen on noise and linearity together (below). Its gate" \
             [dict get $design Mex.nf]] \
         [format "sits on one of sixteen taps of an rppd string on the replica Mrep (%d fingers, as Mex), from %.1f to" \
             [dict get $design Mrep.nf] [expr {[lindex [dict get $design taps] 0] * 1e3}]] \
         [format "%.1f mV above VGS(Mrep). Mcg has %d fingers, the smallest count that leaves Mm %.0f mV of headroom at" \
             [expr {[lindex [dict get $design taps] end] * 1e3}] [dict get $design Mcg.nf] [expr {[dict get $targets headroom] * 1e3}]] \
-        "every sign-off corner. CGS was chosen for the lowest predicted NF at ss_hot among values that reach" \
-        [format "%.1f dB of S21 there with Mex at a fifth of Mm's current, and the gain above that went into Cadd," \
+        "every sign-off corner. CGS was chosen for the lowest predicted NF at ss_hot, with Mex at a fifth of" \
+        [format "Mm's current, among values that reach %.1f dB of S21 there with Mex at the bottom tap of the DAC," \
             [expr {[dict get $targets s21_db] + [dict get $targets s21_reserve]}]] \
+        "so that every code holds the gain, and the gain above that went into Cadd," \
         [format "which lowers LL. The gate of Mb is decoupled by Cb (%.1f pF) against the RF that leaks through Rbias." \
             [expr {[cap_of $design Cb typ] * 1e12}]] ""
 
@@ -254,6 +259,12 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
         }
         lappend rows $row
     }
+    set row [list "S21 at code 0 of the DAC, predicted (dB)"]
+    foreach name $names {
+        set value [dict get $figures $name s21_bottom]
+        lappend row "[format %.2f $value] [expr {$value >= [dict get $targets s21_db] ? "met" : "missed"}]"
+    }
+    lappend rows $row
     set row [list "lowest mu"]
     foreach name $names {
         set value [tcl::mathfunc::min {*}[lmap bond [dict get $targets bond_wire] { dict get $figures $name mu,$bond mu_min }]]
