@@ -133,32 +133,11 @@ proc naklin::gate::deck {netlist operating corner {title ""}} {
     return [join $lines \n]
 }
 
-# A file of wrdata with one row under its header: every expected name must be there, once,
-# as a number, and so must every other column.
-proc naklin::gate::read_results {path names} {
-    set text [naklin::text $path "no results file"]
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] != 2} { error "$path: [llength $lines] lines where a header and one row were expected" }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set values [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {[llength $header] != [llength $values]} { error "$path: [llength $values] values under [llength $header] names" }
-    set result [dict create]
-    foreach name $header value $values {
-        if {![string is double -strict $value]} { error "$path: $name = '$value' is not a number" }
-        if {[dict exists $result $name]} { error "$path: $name appears twice" }
-        dict set result $name $value
-    }
-    foreach name $names {
-        if {![dict exists $result $name]} { error "$path: no $name" }
-    }
-    return $result
-}
-
 # Series resistance and capacitance of Zg = R + 1 / (j w C) from one results file.
 proc naklin::gate::figures {path} {
     variable frequency
     variable tolerance
-    set result [read_results $path {frequency zgate_re zgate_im}]
+    set result [naklin::size::read_results $path {frequency zgate_re zgate_im} 1]
     set at [dict get $result frequency]
     if {abs($at - $frequency) > $tolerance * $frequency} {
         error [format "%s: the run is at %.10g Hz, not %.10g Hz" $path $at $frequency]

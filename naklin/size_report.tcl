@@ -470,7 +470,7 @@ proc naklin::size::cold_lines {trim design targets curves} {
         set zero [dict get [zero_of $tables] vgs]
         dict set figures $name [dict create residual [naklin::network::mag [dict get $result off phasor_low]] \
             iex [dict get $op iex] offset [dict get $result offset] per_current $per_current \
-            vgs_m [dict get $op vgs_m] zero $zero]
+            vgs_m [dict get $op vgs_m] zero $zero vgs_ex $vgs vgs_rep [dict get $op vgs_rep]]
     }
     set cold [dict get $figures ff_cold]
     set tt [dict get $figures tt]
@@ -481,10 +481,14 @@ proc naklin::size::cold_lines {trim design targets curves} {
             [concat [list "residual with Mex off (1/V^2)"] [lmap n {tt ss_hot ff_cold} { format %.3f [dict get $figures $n residual] }]] \
             [concat [list "g3 / ID of Mex at its bias (1/V^3)"] [lmap n {tt ss_hot ff_cold} { format %.1f [dict get $figures $n per_current] }]] \
             [concat [list "Mm's VGS below its g3 zero (mV)"] [lmap n {tt ss_hot ff_cold} { format %.0f [expr {([dict get $figures $n zero] - [dict get $figures $n vgs_m]) * 1e3}] }]]]] \
-        [format "Mex's g3 per unit of current in weak inversion goes as 1/(n VT)^3, and VT is 20 mV at -40 C" ] \
-        [format "against 26 mV at 27 C, so at ff_cold each microampere of Mex cancels %.1f times what it" \
+        [format "The best bias at ff_cold is %.3f V against %.3f V at tt. VGS(Mrep) accounts for %+.1f mV of the" \
+            [dict get $cold vgs_ex] [dict get $tt vgs_ex] [expr {([dict get $cold vgs_rep] - [dict get $tt vgs_rep]) * 1e3}]] \
+        [format "difference, since Mrep tracks the threshold of Mex, and the offset above it for %+.1f mV." \
+            [expr {([dict get $cold offset] - [dict get $tt offset]) * 1e3}]] \
+        "Mex's g3 per unit of current in weak inversion goes as 1/(n VT)^3, and VT is 20 mV at -40 C" \
+        [format "against 26 mV at 27 C, so at ff_cold each microampere of Mex gives %.1f times the g3 it" \
             [expr {[dict get $cold per_current] / [dict get $tt per_current]}]] \
-        [format "cancels at tt, while the residual there is %.2f times that at tt. Together they leave Mex" \
+        [format "gives at tt, while the residual there is %.2f times that at tt. Together they leave Mex" \
             [expr {[dict get $cold residual] / [dict get $tt residual]}]] \
         [format "drawing %.2f times the current of tt at its best bias at ff_cold, %.1f mV above VGS(Mrep)." \
             [expr {[dict get $cold iex] / [dict get $tt iex]}] [expr {[dict get $cold offset] * 1e3}]] ""]

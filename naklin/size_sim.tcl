@@ -53,8 +53,8 @@ proc naklin::size::deck {design targets corner folder analysis {bond 0.0} {mex "
 }
 
 # A file of wrdata with one row: every expected name must be there, once, as a number.
-# The first column is the scale that wrdata puts in front, and is not read.
-proc naklin::size::read_results {path names} {
+# The first column is the scale that wrdata puts in front, and is read only with scale.
+proc naklin::size::read_results {path names {scale 0}} {
     set text [naklin::text $path "no results file"]
     set lines [split [string trim $text] \n]
     if {[llength $lines] != 2} { error "$path: [llength $lines] lines where a header and one row were expected" }
@@ -62,7 +62,8 @@ proc naklin::size::read_results {path names} {
     set values [regexp -all -inline {\S+} [lindex $lines 1]]
     if {[llength $header] != [llength $values]} { error "$path: [llength $values] values under [llength $header] names" }
     set result [dict create]
-    foreach name [lrange $header 1 end] value [lrange $values 1 end] {
+    set first [expr {$scale ? 0 : 1}]
+    foreach name [lrange $header $first end] value [lrange $values $first end] {
         if {![string is double -strict $value]} { error "$path: $name = '$value' is not a number" }
         if {[dict exists $result $name]} { error "$path: $name appears twice" }
         dict set result $name $value
