@@ -203,13 +203,14 @@ lands.
      - Mm, Mex and Mcg carry rfmode = 1 in the cells, and ``naklin characterise`` writes
        Y-parameters at rfmode = 1. The extracted gate study (``naklin/gate.tcl``,
        ``make extract``, in the sizing report) compares the drawn Mm, as signoff extracts
-       it, with the schematic at tt. The extracted gate has 36 fF less capacitance and
-       0.49 Ohm less series resistance than the schematic at rfmode = 1 (119.7 against
-       156.0 fF, 2.93 against 3.42 Ohm). signoff's netlist keeps rfmode = 1 and sets
-       pre_layout = 0 on every finger, which removes 50 fF of the model's own wiring
-       estimate, and Magic's wiring adds 13.8 fF back. The schematic at rfmode = 0 reads
-       136.9 fF and 1.16 Ohm. The sparam run both ways waits for the sparam bench (pending
-       ``naklin:bench:sparam``).
+       it, with the schematic at tt and ss_hot. In ``make size`` on the committed sources
+       (Mm of 64 fingers) the extracted gate has 48.8 fF less capacitance and 0.34 Ohm less
+       series resistance at tt than the schematic at rfmode = 1 (156.3 against 205.0 fF,
+       2.30 against 2.64 Ohm), and the schematic at rfmode = 0 reads 181.0 fF and 0.87 Ohm.
+       signoff's netlist keeps rfmode = 1 and sets pre_layout = 0 on every finger. In a
+       scratch study on the first sizing (Mm of 48 fingers), pre_layout = 0 alone removed
+       50 fF, the model's own wiring estimate, and Magic's wiring put 13.8 fF back. The
+       sparam run both ways waits for the sparam bench (pending ``naklin:bench:sparam``).
    * - M6
      - At ss_hot with rfmode = 1, Mex biases from 0.40 to 0.54 V lie within 0.1 dB of the
        best IIP3, the sweep takes 0.406 V, and S21 there is 10.75 dB against 11.23 dB at
@@ -315,9 +316,10 @@ lands.
        covers only the measured difference, in the extracted netlist alone.
      - The sizing report predicts NF with its split and S21 at every corner, and simulates
        both on the schematic. At ss_hot ``make size`` gives NF of 2.65 dB and S21 of
-       11.36 dB at the predicted code, inside the aims of 2.8 and 11 dB. The extracted gate study found less gate
-       capacitance and resistance on the drawn Mm than on the schematic, where the plan
-       expected more (36 fF and 0.49 Ohm less at tt, M5). The noise bench waits (pending
+       11.36 dB at the predicted code, inside the aims of 2.8 and 11 dB. The extracted gate
+       study found less gate capacitance and resistance on the drawn Mm than on the
+       schematic, where the plan expected more (48.8 fF and 0.34 Ohm less at tt, M5). With that difference in the
+       model at ss_hot NF moves from 2.614 to 2.611 dB. The noise bench waits (pending
        ``naklin:bench:noise``).
    * - RV2
      - At one eighth of the sample step and 20 to 30 s per extracted run, ranking every code
@@ -347,7 +349,7 @@ lands.
        the headroom.
      - ``naklin size`` takes Mcg from the headroom rule (36 fingers), and its report gives
        the lowest mu and its frequency at each sign-off corner. With the aim of RY1 (1.02
-       from 2 to 10 GHz, and below 2 GHz the lower of 1.02 and 1/|S22| - 0.002), ``make
+       from 2 to 10 GHz, and below 2 GHz the lower of 1.02 and 1/abs(S22) - 0.002), ``make
        size`` gives 1.0251, 1.0271 and 1.0223 at tt, ss_hot and ff_cold from 2 to 10 GHz
        with the worst bond wire, and mu stays above its bound below 2 GHz. The first sizing
        missed the old aim from 1 GHz (1.0195 at tt and 1.0148 at ff_cold, at 1 GHz, equal
@@ -560,8 +562,8 @@ lands.
        holds it is the ceiling of each candidate, found before ranking, and ``mcg_max``
        follows it.
      - The aim is built into the sizing report (RV4): from 2 to 10 GHz, and below 2 GHz we
-       read the plan's rule as the lower of 1.02 and 1/|S22| - 0.002, because just below the
-       band S22 is small and 1/|S22| large, where a literal reading could never be met. The
+       read the plan's rule as the lower of 1.02 and 1/abs(S22) - 0.002, because just below
+       the band S22 is small and 1/abs(S22) large, where a literal reading could never be met. The
        stability ceiling of Mcg is not built yet (pending ``naklin:tool:mcg_sweep``), and the
        sparam bench waits (pending ``naklin:bench:sparam``).
    * - RY2

@@ -244,7 +244,7 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
             [dict get $targets nf_db] [dict get $targets s21_db] [expr {[dict get $targets supply] * 1e3}]] \
         [format "%.2f from %g to %g GHz with every bond wire. Below that, where the DC-blocked output holds mu" \
             [dict get $targets mu] {*}[lmap f [dict get $targets mu_band] { expr {$f / 1e9} }]] \
-        [format "near 1/|S22| whatever the core does, the bound is the lower of %.2f and 1/|S22| - %g. Each cell" \
+        [format "near 1/abs(S22) whatever the core does, the bound is the lower of %.2f and 1/abs(S22) - %g. Each cell" \
             [dict get $targets mu] [dict get $targets mu_port]] \
         "gives the simulated figure and whether it meets the aim. The limits of the specification are not these." ""
     set rows {}

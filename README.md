@@ -98,8 +98,8 @@ The cells are drawn from `design/sizes.tcl`. lna_gm takes Mm in multiples of 4 a
 multiples of 2, and lna_cg an even Mcg, whose p-well and rings grow with it. A group of an odd
 count in the lna_gm row is mirrored by its partner, drain for drain. In trial builds both cells
 passed Magic's DRC and signoff's drc, lvs and pex with Mcg of 16, 48, 80 and 100 fingers and Mm
-of 48 to 64. At the sizes of `naklin size`, `make check` reports 364 um2 for lna_gm and
-542.8 um2 for lna_cg.
+of 48 to 64. At the sizes of `naklin size` (Mm 64, Mex 24 and Mcg 36 fingers), `make check`
+reports 426.51 um2 for lna_gm and 526.59 um2 for lna_cg.
 
 Mm, Mex and Mcg carry `rfmode=1` in the cell SPICE. The kit's netgen setup deletes rfmode
 before comparing, so LVS does not see it.
