@@ -9,7 +9,7 @@ CELLS := lna_cg lna_gm
 GDS := $(CELLS:%=build/gds/%.gds)
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout extract curves update-curves size update-sizes check-guard test signoff check clean kit
+.PHONY: all layout extract curves update-curves size update-sizes check-guard check-dac test signoff check clean kit
 
 all: layout curves size signoff
 
@@ -62,6 +62,12 @@ check-guard: layout
 	    echo "check-guard: Magic stopped without a result" >&2; tail -n 20 build/check_guard.log >&2; status=1; fi; \
 	exit $$status
 
+# The taps of the trim DAC at tt against the rppd segments of design/sizes.tcl, and every code
+# through the switch tree to the gate of Mex.
+check-dac: kit
+	tclsh bin/naklin dactaps -design design -sizes design/sizes.tcl -work build/dactaps \
+	    -out build/dactaps/report.txt -kit $(KIT)
+
 test:
 	tclsh tests/all.tcl
 
@@ -71,6 +77,7 @@ signoff: layout curves size
 check: layout curves size
 	@status=0; \
 	$(MAKE) -s check-guard || status=1; \
+	$(MAKE) -s check-dac || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/lna.toml || status=1; \
 	exit $$status

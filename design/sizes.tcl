@@ -6,7 +6,7 @@
 # lna_gm
 set size(Mm.w)      1.8
 set size(Mm.l)      0.13
-set size(Mm.nf)     64
+set size(Mm.nf)     56
 set size(Mex.w)     1.8
 set size(Mex.l)     0.13
 set size(Mex.nf)    24
@@ -14,20 +14,12 @@ set size(Mex.nf)    24
 # lna_cg
 set size(Mcg.w)     1.8
 set size(Mcg.l)     0.13
-set size(Mcg.nf)    36
+set size(Mcg.nf)    38
 set size(Rsub.w)    0.5
 set size(Rsub.l)    9.6
 
-# input
-set size(Cin.w)     57.68
-set size(Cin.l)     57.68
-set size(CGS.w)     11.495
-set size(CGS.l)     11.495
-set size(Rbias.w)   0.5
-set size(Rbias.l)   19.19
-
-# mirror of Mm
-set size(Mb.w)      1.73
+# lna_bias, mirror of Mm and the EN_MAIN switch
+set size(Mb.w)      1.545
 set size(Mb.l)      0.13
 set size(Mb.nf)     1
 set size(Mrc.w)     0.5
@@ -35,15 +27,35 @@ set size(Mrc.l)     0.13
 set size(Mrc.nf)    1
 set size(Cb.w)      36.46
 set size(Cb.l)      36.46
+set size(Meninv_n.w) 0.5
+set size(Meninv_n.l) 0.13
+set size(Meninv_p.w) 1
+set size(Meninv_p.l) 0.13
+set size(Men_n.w)   0.5
+set size(Men_n.l)   0.13
+set size(Men_p.w)   1
+set size(Men_p.l)   0.13
+set size(Mpull.w)   0.5
+set size(Mpull.l)   0.13
+set size(Rbias.w)   0.5
+set size(Rbias.l)   19.19
 
-# Mex bias and the trim DAC string above Mrep
-set size(Cex.w)     10.57
-set size(Cex.l)     10.57
-set size(Rex.w)     0.5
-set size(Rex.l)     38.65
+# lna_bias, string current and Mrep
+set size(Mb2.w)     1.545
+set size(Mb2.l)     0.13
+set size(Mrc2.w)    0.5
+set size(Mrc2.l)    0.13
+set size(Mpd.w)     4
+set size(Mpd.l)     1
+set size(Mpd.nf)    2
+set size(Mps.w)     4
+set size(Mps.l)     1
+set size(Mps.nf)    1
 set size(Mrep.w)    1.8
 set size(Mrep.l)    0.13
 set size(Mrep.nf)   24
+
+# lna_dac, string
 set size(Rdac0.w)   1
 set size(Rdac0.l)   0.505
 set size(Rdac1.w)   1
@@ -53,50 +65,159 @@ set size(Rdac2.l)   0.505
 set size(Rdac3.w)   1
 set size(Rdac3.l)   0.505
 set size(Rdac4.w)   1
-set size(Rdac4.l)   0.6
+set size(Rdac4.l)   2.535
 set size(Rdac5.w)   1
-set size(Rdac5.l)   1.665
+set size(Rdac5.l)   0.505
 set size(Rdac6.w)   1
-set size(Rdac6.l)   0.695
+set size(Rdac6.l)   0.505
 set size(Rdac7.w)   1
-set size(Rdac7.l)   0.505
+set size(Rdac7.l)   1.565
 set size(Rdac8.w)   1
-set size(Rdac8.l)   0.505
+set size(Rdac8.l)   0.695
 set size(Rdac9.w)   1
-set size(Rdac9.l)   0.505
+set size(Rdac9.l)   1.18
 set size(Rdac10.w)  1
-set size(Rdac10.l)  1.275
+set size(Rdac10.l)  0.695
 set size(Rdac11.w)  1
-set size(Rdac11.l)  3.435
+set size(Rdac11.l)  1.665
 set size(Rdac12.w)  1
-set size(Rdac12.l)  3.435
+set size(Rdac12.l)  1.18
 set size(Rdac13.w)  1
-set size(Rdac13.l)  3.435
+set size(Rdac13.l)  1.665
 set size(Rdac14.w)  1
-set size(Rdac14.l)  1.76
+set size(Rdac14.l)  4.08
 set size(Rdac15.w)  1
-set size(Rdac15.l)  1.76
+set size(Rdac15.l)  3.89
 
-# output
+# lna_dac, inverters and switch tree
+set size(Minv0n.w)  0.5
+set size(Minv0n.l)  0.13
+set size(Minv0p.w)  1
+set size(Minv0p.l)  0.13
+set size(Msel0_0.w) 0.5
+set size(Msel0_0.l) 0.13
+set size(Msel0_1.w) 0.5
+set size(Msel0_1.l) 0.13
+set size(Msel0_2.w) 0.5
+set size(Msel0_2.l) 0.13
+set size(Msel0_3.w) 0.5
+set size(Msel0_3.l) 0.13
+set size(Msel0_4.w) 0.5
+set size(Msel0_4.l) 0.13
+set size(Msel0_5.w) 0.5
+set size(Msel0_5.l) 0.13
+set size(Msel0_6.w) 0.5
+set size(Msel0_6.l) 0.13
+set size(Msel0_7.w) 0.5
+set size(Msel0_7.l) 0.13
+set size(Msel0_8.w) 0.5
+set size(Msel0_8.l) 0.13
+set size(Msel0_9.w) 0.5
+set size(Msel0_9.l) 0.13
+set size(Msel0_10.w) 0.5
+set size(Msel0_10.l) 0.13
+set size(Msel0_11.w) 0.5
+set size(Msel0_11.l) 0.13
+set size(Msel0_12.w) 0.5
+set size(Msel0_12.l) 0.13
+set size(Msel0_13.w) 0.5
+set size(Msel0_13.l) 0.13
+set size(Msel0_14.w) 0.5
+set size(Msel0_14.l) 0.13
+set size(Msel0_15.w) 0.5
+set size(Msel0_15.l) 0.13
+set size(Minv1n.w)  0.5
+set size(Minv1n.l)  0.13
+set size(Minv1p.w)  1
+set size(Minv1p.l)  0.13
+set size(Msel1_0.w) 0.5
+set size(Msel1_0.l) 0.13
+set size(Msel1_1.w) 0.5
+set size(Msel1_1.l) 0.13
+set size(Msel1_2.w) 0.5
+set size(Msel1_2.l) 0.13
+set size(Msel1_3.w) 0.5
+set size(Msel1_3.l) 0.13
+set size(Msel1_4.w) 0.5
+set size(Msel1_4.l) 0.13
+set size(Msel1_5.w) 0.5
+set size(Msel1_5.l) 0.13
+set size(Msel1_6.w) 0.5
+set size(Msel1_6.l) 0.13
+set size(Msel1_7.w) 0.5
+set size(Msel1_7.l) 0.13
+set size(Minv2n.w)  0.5
+set size(Minv2n.l)  0.13
+set size(Minv2p.w)  1
+set size(Minv2p.l)  0.13
+set size(Msel2_0.w) 0.5
+set size(Msel2_0.l) 0.13
+set size(Msel2_1.w) 0.5
+set size(Msel2_1.l) 0.13
+set size(Msel2_2.w) 0.5
+set size(Msel2_2.l) 0.13
+set size(Msel2_3.w) 0.5
+set size(Msel2_3.l) 0.13
+set size(Minv3n.w)  0.5
+set size(Minv3n.l)  0.13
+set size(Minv3p.w)  1
+set size(Minv3p.l)  0.13
+set size(Msel3_0.w) 0.5
+set size(Msel3_0.l) 0.13
+set size(Msel3_1.w) 0.5
+set size(Msel3_1.l) 0.13
+
+# lna_dac, to the gate of Mex
+set size(Rex.w)     0.5
+set size(Rex.l)     38.65
+set size(Cex.w)     10.57
+set size(Cex.l)     10.57
+
+# lna_steer
+set size(Ccouple.w) 25.765
+set size(Ccouple.l) 25.765
+set size(Msteer.w)  1.8
+set size(Msteer.l)  0.13
+set size(Msteer.nf) 16
+set size(Rsd.w)     0.5
+set size(Rsd.l)     38.65
+set size(Mstinv_n.w) 0.5
+set size(Mstinv_n.l) 0.13
+set size(Mstinv_p.w) 1
+set size(Mstinv_p.l) 0.13
+set size(Mst_n.w)   0.5
+set size(Mst_n.l)   0.13
+set size(Mst_p.w)   1
+set size(Mst_p.l)   0.13
+set size(Mhold.w)   0.5
+set size(Mhold.l)   0.13
+
+# lna, input
+set size(Cin.w)     57.68
+set size(Cin.l)     57.68
+set size(CGS.w)     11.495
+set size(CGS.l)     11.495
+
+# lna, output
 set size(RL.w)      40
 set size(RL.l)      0.5
-set size(Cout.w)    15.915
-set size(Cout.l)    15.915
-set size(Cadd.w)    10.025
-set size(Cadd.l)    10.025
+set size(Cout.w)    16.225
+set size(Cout.l)    16.225
+set size(Cadd.w)    9.355
+set size(Cadd.l)    9.355
 set size(Radd.w)    40
 set size(Radd.l)    0.5
 
-# supply and Mcg gate decoupling
+# lna, supply and Mcg gate decoupling
 set size(Cdec.w)    81.595
 set size(Cdec.l)    81.595
 set size(Rdec.w)    10
 set size(Rdec.l)    0.5
 
 # external inductors and bias currents
-set value(LG)    1.044e-08
-set value(LS)    1.349e-09
-set value(LL)    9.433e-09
+set value(LG)    1.118e-08
+set value(LS)    1.253e-09
+set value(LL)    9.038e-09
 set value(IBIAS) 2e-05
 set value(IS)    1e-05
 
@@ -105,15 +226,20 @@ set value(TAP0)  0.0020
 set value(TAP1)  0.0120
 set value(TAP2)  0.0140
 set value(TAP3)  0.0160
-set value(TAP4)  0.0183
-set value(TAP5)  0.0233
-set value(TAP6)  0.0258
-set value(TAP7)  0.0278
-set value(TAP8)  0.0298
-set value(TAP9)  0.0318
-set value(TAP10) 0.0358
-set value(TAP11) 0.0454
-set value(TAP12) 0.0549
-set value(TAP13) 0.0645
-set value(TAP14) 0.0698
-set value(TAP15) 0.0750
+set value(TAP4)  0.0233
+set value(TAP5)  0.0253
+set value(TAP6)  0.0273
+set value(TAP7)  0.0320
+set value(TAP8)  0.0345
+set value(TAP9)  0.0383
+set value(TAP10) 0.0408
+set value(TAP11) 0.0458
+set value(TAP12) 0.0495
+set value(TAP13) 0.0545
+set value(TAP14) 0.0658
+set value(TAP15) 0.0765
+
+# trim codes predicted for the sign-off corners, which the benches set until the trim search lands
+set value(CODE_tt)     10
+set value(CODE_ss_hot) 7
+set value(CODE_ff_cold) 10

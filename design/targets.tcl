@@ -66,6 +66,21 @@ set target(cdec)  10e-12
 set target(rdec)  20.0
 set target(rl)    5.0
 
+# Switches and logic, chosen by hand. The switch tree and the enable switches pass DC only.
+set target(logic_n_w)  0.5
+set target(logic_p_w)  1.0
+set target(switch_w)   0.5
+
+# PMOS mirror of the string current, long for its output resistance and matching
+set target(mirror_p_w) 4.0
+set target(mirror_p_l) 1.0
+
+# Steering branch, a first cut until the gain control is sized. Its load on the drain in
+# the maximum mode is measured and put into the model of the output.
+set target(ccouple)    1e-12
+set target(msteer_fingers) 16
+set target(rsd)        20e3
+
 # S21 above the aim at ss_hot is traded for linearity by capacitance added at the drain,
 # with a series resistor that damps it above the band. The model reads S21 at ss_hot about
 # 0.6 dB above the .ac run of the netlists, so the gain is sized 1 dB above the aim.

@@ -42,10 +42,12 @@ source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] network.tcl]
 source [file join [file dirname [info script]] rf.tcl]
+source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] im3.tcl]
 source [file join [file dirname [info script]] twotone.tcl]
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] dac.tcl]
+source [file join [file dirname [info script]] dac_check.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
 source [file join [file dirname [info script]] characterise_read.tcl]
 source [file join [file dirname [info script]] characterise_table.tcl]
@@ -54,10 +56,11 @@ source [file join [file dirname [info script]] size_model.tcl]
 source [file join [file dirname [info script]] size_sim.tcl]
 source [file join [file dirname [info script]] size_mex.tcl]
 source [file join [file dirname [info script]] size_report.tcl]
+source [file join [file dirname [info script]] size_report_studies.tcl]
 
 # The command line: naklin STEP ?-option value ...?
 proc naklin::main {arguments} {
-    set steps {characterise size}
+    set steps {characterise size dactaps}
     set step [lindex $arguments 0]
     if {$step ni $steps} {
         puts stderr "usage: naklin [join $steps |] ?-option value ...?"

@@ -9,6 +9,7 @@ namespace eval naklin::size {
     variable carea {typ 1.5e-15 wcs 1.65e-15 bcs 1.35e-15}
     variable cperimeter 40e-18
     variable cap_series 0.055
+    variable cells {lna_gm lna_cg lna_bias lna_dac lna_steer lna}
 }
 
 # The targets file, read in a safe interpreter. Every key must be a number or a list of numbers.
@@ -246,6 +247,10 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
     dict set design Rsub.w 0.5
     dict set design Rsub.l 9.6
 
+    # switches, logic, the string current's mirror and the steering branch
+    set design [fixed_devices $design $targets]
+    dict set design steer_load [steer_load $design $targets $nominal $run]
+
     # Mcg from the headroom, Mb for the current, twice, since each moves `mid`
     dict set design mirror 1.0
     foreach pass {1 2} {
@@ -254,6 +259,7 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
         dict set design mirror [calibrate_mirror $design $targets $curves $nominal $run]
         dict set design Mb.w [choose_mb $design $targets $curves $nominal $current]
     }
+    dict set design Mb2.w [dict get $design Mb.w]
 
     # CGS for the lowest NF at ss_hot with the gain aim met there, then LS, LG, LL and Cout. The
     # gain is taken with Mex at the bottom of the DAC, so that every code holds the aim, and the
@@ -304,6 +310,60 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
     return [dict create design $design scan $scan zero $zero current $current rep $rep]
 }
 
+# Devices that the sizing does not solve for: the switch tree and inverters of lna_dac, the
+# EN_MAIN switch, the second mirror leg and the PMOS mirror of lna_bias, and lna_steer.
+proc naklin::size::fixed_devices {design targets} {
+    set length [dict get $targets length]
+    set n [dict get $targets logic_n_w]
+    set p [dict get $targets logic_p_w]
+    set devices [list Meninv_n $n Meninv_p $p Men_n $n Men_p $p Mpull $n \
+        Mstinv_n $n Mstinv_p $p Mst_n $n Mst_p $p Mhold $n]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend devices Minv${bit}n $n Minv${bit}p $p
+        for {set k 0} {$k < (16 >> $bit)} {incr k} { lappend devices Msel${bit}_$k [dict get $targets switch_w] }
+    }
+    foreach {device w} $devices {
+        dict set design $device.w $w
+        dict set design $device.l $length
+    }
+    foreach {device nf} {Mpd 2 Mps 1} {
+        dict set design $device.w [dict get $targets mirror_p_w]
+        dict set design $device.l [dict get $targets mirror_p_l]
+        dict set design $device.nf $nf
+    }
+    dict set design Mb2.l $length
+    dict set design Mrc2.w [dict get $targets mrc_w]
+    dict set design Mrc2.l $length
+    dict set design Msteer.w [dict get $targets finger]
+    dict set design Msteer.l $length
+    dict set design Msteer.nf [dict get $targets msteer_fingers]
+    set design [set_cap $design Ccouple [dict get $targets ccouple]]
+    return [set_res $design Rsd [dict get $targets rsd] 0.5]
+}
+
+# The load that lna_steer puts on the drain in the maximum mode, with Msteer's gate held at
+# VSS, as a series R and C at f0 from an ngspice .ac at the corner. Msteer's junctions are
+# not in the curves.
+proc naklin::size::steer_load {design targets corner run} {
+    set l [dict get $targets length]
+    set f0 [dict get $targets f0]
+    set lines [list "* steering branch off at [dict get $corner name]" \
+        ".lib cornerMOSlv.lib mos_[dict get $corner process]" ".lib cornerRES.lib res_[dict get $corner res]" \
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" ".temp [dict get $corner temp]" \
+        "Vdrain drain 0 dc [dict get $corner vdd] ac 1" \
+        "XCcouple drain sd cap_cmim w=[dict get $design Ccouple.w]u l=[dict get $design Ccouple.l]u" \
+        "XMsteer sd 0 0 0 sg13_lv_nmos w=[dict get $design Msteer.w]u l=${l}u m=[dict get $design Msteer.nf]" \
+        "XRsd sd 0 0 rppd w=[dict get $design Rsd.w]u l=[dict get $design Rsd.l]u b=0" \
+        ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" "set wr_singlescale" \
+        "option numdgt=15" "ac lin 1 $f0 $f0" "let z = -1 / i(Vdrain)" "let z_re = real(z)" "let z_im = imag(z)" \
+        "wrdata steer.txt z_re z_im" ".endc" ".end" ""]
+    set folder [file join [dict get $run work] steer]
+    naklin::ngspice::batch [list [dict create folder $folder deck [join $lines \n] outputs steer.txt]] 1 [dict get $run kit]
+    set z [read_results [file join $folder steer.txt] {z_re z_im}]
+    if {[dict get $z z_im] >= 0} { error "the steering branch is not capacitive at f0: [dict get $z z_im] Ohm" }
+    return [list [dict get $z z_re] [expr {-1.0 / (2.0 * acos(-1) * $f0 * [dict get $z z_im])}]]
+}
+
 # The lowest tap of the DAC that can be drawn: Is across the shortest segment 0, rounded up
 # to 0.1 mV.
 proc naklin::size::dac_floor {targets} {
@@ -348,7 +408,7 @@ proc naklin::size::main {arguments} {
     set options [naklin::options size [dict create -curves design/curves -targets design/targets.tcl \
         -spec signoff/lna.limits.toml -design design -out design/sizes.tcl \
         -report doc/sizing_report.rst -work build/size -jobs 1 -kit $naklin::ngspice::kit \
-        -extracted build/extracted/lna_gm.spice] $arguments]
+        -extracted build/extracted/lna_gm.spice -benches benches] $arguments]
     set folder [dict get $options -curves]
     set targets [read_targets [dict get $options -targets]]
     set corners [read_corners [dict get $options -spec]]
@@ -363,7 +423,12 @@ proc naklin::size::main {arguments} {
     set chosen [choose $targets $corners $curves $folder $run]
     set design [dict get $chosen design]
     file mkdir [file dirname [dict get $options -out]] [file dirname [dict get $options -report]]
-    write_sizes [dict get $options -out] $design $targets
+    set trim [dict get $chosen trim]
+    set codes [dict create]
+    foreach corner $corners {
+        dict set codes [dict get $corner name] [code_of $trim [dict get $corner name]]
+    }
+    write_sizes [dict get $options -out] $design $targets $codes
 
     # The checks simulate the hand-written netlists, so they must hold the new sizes.
     set differences [naklin::sizes::compare [naklin::sizes::read [dict get $options -out]] \
@@ -371,11 +436,6 @@ proc naklin::size::main {arguments} {
     if {[llength $differences]} {
         error "the hand-written netlists in [dict get $options -design] differ from the new sizes in\
             [dict get $options -out]:\n  [join $differences "\n  "]"
-    }
-    set trim [dict get $chosen trim]
-    set codes [dict create]
-    foreach corner $corners {
-        dict set codes [dict get $corner name] [code_of $trim [dict get $corner name]]
     }
     set checks [simulate $design $targets $corners [dict get $options -design] $run $codes]
     dict set checks codes $codes
@@ -390,6 +450,8 @@ proc naklin::size::main {arguments} {
     # the drawn gate of Mm against the schematic, at tt and ss_hot
     dict set checks gate [gate_study $design $targets $curves $corners [dict get $options -design] \
         [dict get $options -extracted] $run]
+    # the benches of the specification at tt, with rfmode = 1 and 0
+    dict set checks benches [bench_study $corners [dict get $options -design] [dict get $options -benches] $run]
     write_report [dict get $options -report] $chosen $targets $corners $curves $checks
     puts "size: [dict get $options -out] and [dict get $options -report] written"
     return 0

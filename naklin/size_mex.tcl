@@ -1,4 +1,4 @@
-# The weakly nonlinear devices of the signal path at an operating point: Mm, Mex when it is
+# The weakly nonlinear devices of the LNA at an operating point: Mm, Mex when it is
 # on, Mcg with its body bias, and the mirror's diode Mb, which rectifies what leaks through
 # Rbias. Each carries the Taylor coefficients of its drain current in its own VGS and VDS,
 # from the tables with a VDS axis, at its own VGS and VDS. Mcg sits at VSB = `mid`, so its
@@ -46,7 +46,7 @@ proc naklin::size::coefficients_at {tables density width vsb} {
     return [lmap a $at0 b $at5 { expr {$a + ($b - $a) * $vsb / 0.5} }]
 }
 
-# Two-tone IM3 of the signal path at one point and operating point, from the Volterra
+# Two-tone IM3 of the LNA at one point and operating point, from the Volterra
 # analysis of naklin::im3 on the small-signal circuit. Gives the referred phasors of both
 # products, the IIP3 of each and of the larger one, and S21 at the tones.
 proc naklin::size::im3 {design targets tables op point {split 0}} {

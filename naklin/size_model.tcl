@@ -266,7 +266,7 @@ proc naklin::size::mirror_vgs {tables ibias w vds} {
     return $vgs
 }
 
-# Small-signal circuit of the signal path at frequency f. port1 and port2 say whether the
+# Small-signal circuit of the LNA in the maximum mode at frequency f. port1 and port2 say whether the
 # 50 Ohm terminations are in, input says how far the input network reaches (full with
 # the source and LG, rfin from the RFIN pin, or gate), and output whether Cout and the
 # load are in (full) or the drain ends the circuit (drain).
@@ -335,6 +335,9 @@ proc naklin::size::circuit {design targets tables op corner f {port1 1} {port2 1
         [list y drain 0 [series_rl $w [expr {$w0 * $ll / $q + [res_of $design RL $res $temp]}] $ll]]
     if {[dict exists $design Cadd.w]} {
         lappend stamps [list y drain 0 [series_rc $w [expr {$cap_series + [res_of $design Radd $res $temp]}] [cap_of $design Cadd $cap]]]
+    }
+    if {[dict exists $design steer_load]} {
+        lappend stamps [list y drain 0 [series_rc $w {*}[dict get $design steer_load]]]
     }
     if {$output eq "full"} {
         lappend stamps [list y drain out [series_rc $w $cap_series [cap_of $design Cout $cap]]]

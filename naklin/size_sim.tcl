@@ -1,21 +1,23 @@
-# The signal path at one corner as a circuit for a bench: the kit's corner libraries, the
-# netlists, the supply, the inductors as the lumped L and series R of the plan, and the bias
-# currents as ideal sources from the supply. The RF input is the node src ahead of LG and the
-# output is rfout. The VDD pin is fed through a bond wire of the given inductance, or directly.
-# VDAC, where the switch tree of lna_dac will put a tap, is tied to the tap of mex = {code K}
-# (nodes t0 to t14 of the string and IS for tap 15), or driven to {vgs V}, or to VSS for off.
+# The block at one corner as a circuit for a bench: the kit's corner libraries, the netlists,
+# the supply, the inductors as the lumped L and series R of the plan, and IBIAS as an ideal
+# source from the supply, in the maximum mode. The RF input is the node src ahead of LG and
+# the output is rfout. The VDD pin is fed through a bond wire of the given inductance, or
+# directly. mex = {code K} sets TRIM0 to TRIM3. {vgs V} and off hold `vdac` with a bench
+# source at V or at VSS, against the switch tree at code 0, which moves only the string.
 proc naklin::size::circuit_text {design targets corner folder {bond 0.0} {mex ""}} {
+    variable cells
     set q [dict get $targets q]
+    set vdd [dict get $corner vdd]
     set w0 [expr {2.0 * acos(-1) * [dict get $targets f0]}]
     set lines [list ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
         ".lib cornerRES.lib res_[dict get $corner res]" \
         ".lib cornerCAP.lib cap_[dict get $corner cap]" \
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-9"]
-    foreach cell {lna_gm lna_cg signal_path} {
+    foreach cell $cells {
         lappend lines ".include [file normalize [file join $folder $cell.spice]]"
     }
-    lappend lines "Xsp rfin deg load rfout vddpin 0 ibias is vdac signal_path" \
-        "Vdd vdd 0 [dict get $corner vdd]"
+    lappend lines "Xlna vddpin 0 rfin deg load rfout ibias en_main 0 0 trim0 trim1 trim2 trim3 lna" \
+        "Vdd vdd 0 $vdd" "Ven en_main 0 $vdd"
     if {$bond > 0} {
         lappend lines "Lbond vdd vddpin $bond"
     } else {
@@ -26,16 +28,19 @@ proc naklin::size::circuit_text {design targets corner folder {bond 0.0} {mex ""
         lappend lines "L$name $a ${name}_r $value" \
             [format "R$name ${name}_r $b %.6g" [expr {$w0 * $value / $q}]]
     }
-    lappend lines "Ibias vdd ibias [dict get $targets ibias]" "Is vdd is [dict get $targets is]"
+    lappend lines "Ibias vdd ibias [dict get $targets ibias]"
+    set code 0
     switch -- [lindex $mex 0] {
         code {
             set code [lindex $mex 1]
             if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "no tap $code on the DAC string" }
-            lappend lines "Vcode vdac [expr {$code == 15 ? "is" : "xsp.t$code"}] 0"
         }
-        vgs { lappend lines [format "Vcode vdac 0 %.6f" [lindex $mex 1]] }
-        off { lappend lines "Vcode vdac 0 0" }
+        vgs { lappend lines [format "Vmex xlna.vdac 0 %.6f" [lindex $mex 1]] }
+        off { lappend lines "Vmex xlna.vdac 0 0" }
         default { error "no bias of Mex given for the bench ('$mex')" }
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "Vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
     }
     return [join $lines \n]
 }
@@ -44,7 +49,7 @@ proc naklin::size::circuit_text {design targets corner folder {bond 0.0} {mex ""
 # lines inside .control after the setup.
 proc naklin::size::deck {design targets corner folder analysis {bond 0.0} {mex ""}} {
     set rs [dict get $targets rs]
-    set lines [list "* signal path at [dict get $corner name]" \
+    set lines [list "* lna at [dict get $corner name]" \
         [circuit_text $design $targets $corner $folder $bond $mex] ".temp [dict get $corner temp]" \
         "Vp1 p1 0 dc 0 ac 1" "Rp1 p1 src $rs noisy=0" "Rp2 rfout 0 $rs noisy=0" \
         ".control" "set num_threads=1" "set strict_errorhandling" "set wr_vecnames" \
@@ -74,22 +79,22 @@ proc naklin::size::read_results {path names {scale 0}} {
     return $result
 }
 
-# Operating point and the small-signal figures at f0 of the signal path, with Mex as mex says.
+# Operating point and the small-signal figures at f0 of the block, with Mex as mex says.
 proc naklin::size::probe_job {design targets corner folder run mex} {
     variable boltzmann
-    set mm {@n.xsp.xgm.xmm.nsg13_lv_nmos}
+    set mm {@n.xlna.xgm.xmm.nsg13_lv_nmos}
     set f0 [dict get $targets f0]
     set rs [dict get $targets rs]
     set analysis [list \
-        "save all ${mm}\[gm\] ${mm}\[vdss\] ${mm}\[ids\] @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" \
+        "save all ${mm}\[gm\] ${mm}\[vdss\] ${mm}\[ids\] @n.xlna.xgm.xmex.nsg13_lv_nmos\[ids\]" \
         "op" \
         "let gm_m = ${mm}\[gm\]" "let vdsat_m = ${mm}\[vdss\]" "let im = ${mm}\[ids\]" \
-        "let iex = @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" \
-        "let v_mid = v(xsp.mid)" "let v_deg = v(deg)" "let supply = -i(Vdd)" \
+        "let iex = @n.xlna.xgm.xmex.nsg13_lv_nmos\[ids\]" \
+        "let v_mid = v(xlna.mid)" "let v_deg = v(deg)" "let supply = -i(Vdd)" \
         "wrdata op.txt gm_m vdsat_m im iex v_mid v_deg supply" \
         "ac lin 1 $f0 $f0" \
         "let iin = (v(p1) - v(src)) / $rs" \
-        "let zin = v(src) / iin" "let zgate = v(xsp.gate) / iin" "let s21 = 2 * v(rfout)" \
+        "let zin = v(src) / iin" "let zgate = v(xlna.gate) / iin" "let s21 = 2 * v(rfout)" \
         "let zin_re = real(zin)" "let zin_im = imag(zin)" \
         "let zgate_re = real(zgate)" "let zgate_im = imag(zgate)" \
         "let s21_re = real(s21)" "let s21_im = imag(s21)" \
@@ -154,8 +159,8 @@ proc naklin::size::simulate {design targets corners folder run codes} {
                 set name ${process}_[naklin::characterise::temperature_name $temp]_[string map {. p} $vdd]
                 set corner [dict create name $name process $process temp $temp vdd $vdd res typ cap typ]
                 set folder_run [file join [dict get $run work] supply_$name]
-                set analysis [list "op" "let supply = -i(Vdd)" "let im = @n.xsp.xgm.xmm.nsg13_lv_nmos\[ids\]" \
-                    "let iex = @n.xsp.xgm.xmex.nsg13_lv_nmos\[ids\]" "let v_mid = v(xsp.mid)" \
+                set analysis [list "op" "let supply = -i(Vdd)" "let im = @n.xlna.xgm.xmm.nsg13_lv_nmos\[ids\]" \
+                    "let iex = @n.xlna.xgm.xmex.nsg13_lv_nmos\[ids\]" "let v_mid = v(xlna.mid)" \
                     "wrdata op.txt supply im iex v_mid"]
                 lappend list [dict create folder $folder_run deck [deck $design $targets $corner $folder $analysis 0.0 {code 15}] \
                     outputs op.txt]
@@ -171,7 +176,7 @@ proc naklin::size::simulate {design targets corners folder run codes} {
     foreach corner $corners {
         foreach bond [dict get $targets bond_wire] {
             set name [dict get $corner name]_[format %.0f [expr {$bond * 1e9}]]nh
-            lappend rf_jobs [naklin::rf::job [file join [dict get $run work] sparam_$name] "signal path at $name" \
+            lappend rf_jobs [naklin::rf::job [file join [dict get $run work] sparam_$name] "lna at $name" \
                 [circuit_text $design $targets $corner $folder $bond [list code [dict get $codes [dict get $corner name]]]] {src rfout} \
                 "dec 40 0.1g 10g [dict get $targets f0]" [dict get $corner temp]]
             lappend rf_keys sparam,[dict get $corner name],$bond
@@ -221,7 +226,7 @@ proc naklin::size::calibrate_mirror {design targets curves corner run} {
     return [expr {[dict get $design mirror] * $simulated / [dict get $op im]}]
 }
 
-# The second simulation of the IM3 model: two-tone runs of the signal path at tt with Mex off
+# The second simulation of the IM3 model: two-tone runs of the block at tt with Mex off
 # and at biases spread around the predicted best, each giving the IM3 phasors referred to the
 # fundamentals by the direct DFT, beside the model's phasors at the same bias. Two more runs
 # with Mex off show what the model leaves out: one with the body of Mcg held to its source at
@@ -237,7 +242,9 @@ proc naklin::size::im3_check {design targets curves corner folder run offsets} {
         puts -nonewline $handle [naklin::gate::without_rfmode [file join $folder $cell.spice]]
         close $handle
     }
-    file copy -force [file join $folder signal_path.spice] [file join $quasistatic signal_path.spice]
+    foreach cell $naklin::size::cells {
+        if {$cell ni {lna_gm lna_cg}} { file copy -force [file join $folder $cell.spice] [file join $quasistatic $cell.spice] }
+    }
 
     set jobs {}
     set cases {}
@@ -251,13 +258,13 @@ proc naklin::size::im3_check {design targets curves corner folder run offsets} {
         }
         lappend cases [list bias $bias $folder $mex {}]
     }
-    lappend cases [list body off $folder off {Cbody xsp.bcg xsp.mid 1n}] [list quasistatic off $quasistatic off {}]
+    lappend cases [list body off $folder off {Cbody xlna.bcg xlna.mid 1n}] [list quasistatic off $quasistatic off {}]
     foreach entry $cases {
         lassign $entry kind bias netlists mex extra
         set name twotone_[dict get $corner name]_${kind}_[expr {$bias eq "off" ? "off" : [format %.0fmv [expr {$bias * 1e3}]]}]
         set lines [split [circuit_text $design $targets $corner $netlists 0.0 $mex] \n]
         if {$extra ne ""} { lappend lines $extra }
-        lappend jobs [naklin::twotone::job [file join [dict get $run work] $name] "signal path at $name" \
+        lappend jobs [naklin::twotone::job [file join [dict get $run work] $name] "lna at $name" \
             $lines src rfout [dict get $corner temp] $options]
     }
     naklin::ngspice::batch $jobs [dict get $run jobs] [dict get $run kit]
@@ -321,4 +328,40 @@ proc naklin::size::port_gap {result below aim allowance} {
     }
     if {$largest eq ""} { error "no swept point below [format %.3g $below] Hz" }
     return $largest
+}
+
+# The sparam and supply benches of the specification on the block at tt, as drawn (rfmode = 1
+# on Mm, Mex and Mcg) and with rfmode = 0 on every device, through the same lines that
+# signoff runs.
+proc naklin::size::bench_study {corners folder benches run} {
+    variable cells
+    set corner [corner_named $corners tt]
+    set quasistatic [file join [dict get $run work] benches_rfmode0]
+    file mkdir $quasistatic
+    foreach cell $cells {
+        if {$cell ni {lna_gm lna_cg}} {
+            file copy -force [file join $folder $cell.spice] [file join $quasistatic $cell.spice]
+            continue
+        }
+        set handle [open [file join $quasistatic $cell.spice] w]
+        puts -nonewline $handle [naklin::gate::without_rfmode [file join $folder $cell.spice]]
+        close $handle
+    }
+    set names [dict create sparam {s21_db s11_db_max s22_db_max mu_min mu_min_ghz trim_code} \
+        supply {idd_ma idd_atten_ma trim_code}]
+    set jobs {}
+    set keys {}
+    foreach {variant netlists} [list rfmode1 $folder rfmode0 $quasistatic] {
+        dict for {bench expected} $names {
+            set deck [naklin::bench::deck [naklin::bench::read [file join $benches $bench.sp]] $corner \
+                [naklin::bench::design_cells $netlists]]
+            lappend jobs [naklin::bench::job [file join [dict get $run work] bench_${bench}_$variant] $deck $expected]
+            lappend keys $variant,$bench
+        }
+    }
+    set result [dict create]
+    foreach key $keys figures [naklin::bench::measure $jobs [dict get $run jobs] [dict get $run kit]] {
+        dict set result $key $figures
+    }
+    return $result
 }

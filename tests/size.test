@@ -9,7 +9,7 @@ foreach process $naklin::size::processes {
     }
 }
 
-# the sizing once, and the probe runs of the hand-written signal path at tt and ss_hot
+# the sizing once, and the probe runs of the block (design/lna.spice) at tt and ss_hot
 set work [makeDirectory size_work]
 set run [dict create work $work jobs 2 kit ihp-sg13g2]
 set chosen [naklin::size::choose $targets $corners $curves $root/design/curves $run]

@@ -11,7 +11,7 @@ proc design_instances {} {
     naklin::size::design_instances $root/design
 }
 
-test sizes-design {the hand-written SPICE of every cell and of the signal path equals design/sizes.tcl} -body {
+test sizes-design {the SPICE of every cell equals design/sizes.tcl} -body {
     naklin::sizes::compare [naklin::sizes::read $root/design/sizes.tcl] [design_instances]
 } -result {}
 

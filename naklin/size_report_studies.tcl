@@ -1,0 +1,305 @@
+# The report's part on Mm's width, Mex, the trim, the DAC and the checks of the IM3 model and
+# of the drawn gate.
+proc naklin::size::mex_lines {chosen targets corners curves checks} {
+    set design [dict get $chosen design]
+    set trim [dict get $chosen trim]
+    set lines {}
+
+    # width of Mm
+    lappend lines "Width of Mm" "-----------" "" \
+        "The IM3 of the signal path comes from a Volterra analysis (method of nonlinear currents) of the" \
+        "small-signal circuit at the tones, at their difference (10 MHz) and at twice each tone. Mm, Mex," \
+        "Mcg and the mirror's diode Mb each carry every Taylor coefficient of their drain current in VGS" \
+        "and VDS to third order, from the tables with a VDS axis, at their own operating point. The" \
+        "residual is the IM3 with Mex off. At the fixed current, each width of Mm turns the residual" \
+        "differently against the term that Mex adds, and the width of highest trimmed IIP3 at the worst" \
+        "sign-off corner is taken among those that keep the headroom floor and the NF aim at ss_hot." \
+        "Each candidate keeps the total gate capacitance (CGS gives way) and is matched again. The" \
+        "trimmed IIP3 is the best over the bias of Mex up to the supply ceiling (below). IIP3 in dBm," \
+        "predicted, with the larger of the two IM3 products." ""
+    set rows {}
+    foreach row [dict get $chosen mm rows] {
+        lassign $row nf vgs off_tt tt off_hot hot off_cold cold nf_hot note
+        if {$vgs eq ""} {
+            lappend rows [list $nf "" "" "" "" "" "" "" "" $note]
+            continue
+        }
+        lappend rows [list $nf [format %.3f $vgs] [format %.2f $off_tt] [format %.2f $tt] [format %.2f $off_hot] \
+            [format %.2f $hot] [format %.2f $off_cold] [format %.2f $cold] [format %.2f $nf_hot] \
+            [expr {$nf == [dict get $design Mm.nf] ? "chosen" : $note}]]
+    }
+    lappend lines {*}[table_rst {"Mm fingers" "VGS at tt (V)" "IIP3, Mex off, tt" "trimmed, tt" \
+        "Mex off, ss_hot" "trimmed, ss_hot" "Mex off, ff_cold" "trimmed, ff_cold" "NF at ss_hot (dB)" ""} $rows]
+
+    # width of Mex
+    lappend lines "Width of Mex" "------------" "" \
+        "Mex is judged on noise and linearity together, each width at its best bias at each sign-off corner," \
+        "on the design sized with the chosen Mm and Mex of the first guess, Cex resized and matched again." \
+        [format "The narrowest width within %.1f dB of the best trimmed IIP3 (at the worse corner) that holds the" \
+            [dict get $targets mex_tie]] \
+        [format "NF aim of %.1f dB at ss_hot is taken. Mrep follows Mex, and Cex keeps its share of the gate signal." \
+            [dict get $targets nf_db]] ""
+    set rows {}
+    foreach row [dict get $chosen mex rows] {
+        lassign $row nf worse nf_hot iex_tt iex_hot tt hot cold
+        lappend rows [list $nf [format %.2f $tt] [format %.2f $hot] [format %.2f $cold] [format %.3f [expr {$iex_tt * 1e3}]] \
+            [format %.3f [expr {$iex_hot * 1e3}]] [format %.2f $nf_hot] \
+            [expr {$nf == [dict get $design Mex.nf] ? "chosen" : ""}]]
+    }
+    lappend lines {*}[table_rst {"Mex fingers" "trimmed IIP3, tt" "trimmed IIP3, ss_hot" "trimmed IIP3, ff_cold" \
+        "Mex at tt (mA)" "Mex at ss_hot (mA)" "NF at ss_hot (dB)" ""} $rows]
+
+    # the trim points
+    lassign [dict get $trim ceiling] top process temp vdd
+    lappend lines "Trim points" "-----------" "" \
+        "For each process corner at -40, 27 and 85 C at 1.2 V, resistors typical, and each sign-off corner" \
+        "at its own supply, the bias of Mex of highest predicted IIP3, searched from the shortest segment" \
+        [format "0 that can be drawn (%.1f mV above VGS(Mrep)) to the highest bias whose supply holds %.2f mA at" \
+            [expr {[dict get $trim floor] * 1e3}] [expr {[dict get $targets supply] * 1e3}]] \
+        [format "every process corner and temperature at 1.2 and 1.26 V (%.1f mV, set at %s, %s C, %s V)." \
+            [expr {$top * 1e3}] $process $temp $vdd] \
+        "The residual is the IM3 phasor of the lower product with Mex off, referred to the fundamentals" \
+        "(1/V^2, with its angle), and the Mex term is what Mex adds to it at the best bias. The code is the" \
+        "nearest tap of the DAC, and the last column the IIP3 lost there against the best bias." ""
+    set rows {}
+    dict for {name entry} [dict get $trim placed points] {
+        set result [dict get $trim results $name]
+        set at [dict get $result at]
+        set off [dict get $result off]
+        set op [dict get $at op]
+        set residual [dict get $off phasor_low]
+        set term [naklin::network::sub [dict get $at phasor_low] $residual]
+        lappend rows [list $name [format %.3f [dict get $op vgs_rep]] [format %.3f [dict get $op vgs_ex]] \
+            [format %.1f [expr {[dict get $result offset] * 1e3}]] [format %.3f [expr {[dict get $op iex] * 1e3}]] \
+            [format %.3f [expr {[dict get $op supply] * 1e3}]] [format %.2f [dict get $at iip3_dbm]] \
+            [format %.2f [dict get $off iip3_dbm]] \
+            [format "%.3f at %+.0f" [naklin::network::mag $residual] [naklin::im3::degrees $residual]] \
+            [format "%.3f at %+.0f" [naklin::network::mag $term] [naklin::im3::degrees $term]] \
+            [dict get $entry code] [format %.1f [expr {[dict get $entry tap] * 1e3}]] [format %.2f [dict get $entry loss]]]
+    }
+    lappend lines {*}[table_rst {point "VGS(Mrep) (V)" "best VGS of Mex (V)" "above Mrep (mV)" "Mex (mA)" \
+        "supply (mA)" "IIP3 (dBm)" "IIP3, Mex off" "residual" "Mex term" code "tap (mV)" "lost (dB)"} $rows]
+    lappend lines {*}[cold_lines $trim $design $targets $curves]
+
+    # the DAC
+    set window [dict get $trim window]
+    lappend lines "DAC window and string" "---------------------" "" \
+        [format "The window runs from %.1f to %.1f mV above VGS(Mrep): the spread of the best biases (%s lowest," \
+            [expr {[dict get $window low] * 1e3}] [expr {[dict get $window high] * 1e3}] [dict get $window lowest]] \
+        [format "%s highest) with a fifth of it on each side, held by the %s at the low end and the %s at the" \
+            [dict get $window highest] [dict get $window low_set_by] [dict get $window high_set_by]] \
+        "high end. The sixteen taps are placed for the least worst IIP3 lost over the points, and each" \
+        [format "segment is an rppd of %g um wide, none shorter than can be drawn. The worst loss is %.2f dB, at %s." \
+            [dict get $targets dac_w] [lindex [dict get $trim placed worst] 1] [lindex [dict get $trim placed worst] 0]] ""
+    set rows {}
+    set previous ""
+    for {set k 0} {$k < 16} {incr k} {
+        set tap [lindex [dict get $design taps] $k]
+        set ohm [res_of $design Rdac$k typ 27]
+        set users {}
+        dict for {name entry} [dict get $trim placed points] {
+            if {[dict get $entry code] == $k} { lappend users $name }
+        }
+        lappend rows [list $k [format %.1f [expr {$tap * 1e3}]] \
+            [expr {$previous eq "" ? "" : [format %.1f [expr {($tap - $previous) * 1e3}]]}] \
+            [format "%g x %g um" [dict get $design Rdac$k.w] [dict get $design Rdac$k.l]] [format %.0f $ohm] [join $users {, }]]
+        set previous $tap
+    }
+    lappend lines {*}[table_rst {code "tap (mV)" "step (mV)" "segment below" "Ohm" points} $rows]
+
+    # the IM3 model against two-tone runs
+    lappend lines {*}[im3_check_lines [dict get $checks im3] $targets]
+
+    # the drawn gate
+    lappend lines {*}[gate_lines [dict get $checks gate] $targets]
+    return $lines
+}
+
+# Why ff_cold sits low, from the curves: the residual that Mex must cancel there, and Mex's g3
+# per unit current at its bias, against tt.
+proc naklin::size::cold_lines {trim design targets curves} {
+    set finger [dict get $targets finger]
+    set figures [dict create]
+    foreach name {tt ss_hot ff_cold} {
+        set result [dict get $trim results $name]
+        set point [dict get $result point]
+        set tables [dict get $curves [dict get $point process],[dict get $point temp]]
+        set op [dict get $result at op]
+        set vgs [dict get $op vgs_ex]
+        set per_current [expr {[dc $tables $vgs g3_ma_v3_um] / [dc $tables $vgs id_ua_um] * 1e3}]
+        set zero [dict get [zero_of $tables] vgs]
+        dict set figures $name [dict create residual [naklin::network::mag [dict get $result off phasor_low]] \
+            iex [dict get $op iex] offset [dict get $result offset] per_current $per_current \
+            vgs_m [dict get $op vgs_m] zero $zero vgs_ex $vgs vgs_rep [dict get $op vgs_rep]]
+    }
+    set cold [dict get $figures ff_cold]
+    set tt [dict get $figures tt]
+    return [list "Why the ff_cold point sits low. From the curves at each point's operating point:" "" \
+        {*}[table_rst {figure tt ss_hot ff_cold} [list \
+            [concat [list "best bias above VGS(Mrep) (mV)"] [lmap n {tt ss_hot ff_cold} { format %.1f [expr {[dict get $figures $n offset] * 1e3}] }]] \
+            [concat [list "Mex current there (uA)"] [lmap n {tt ss_hot ff_cold} { format %.1f [expr {[dict get $figures $n iex] * 1e6}] }]] \
+            [concat [list "residual with Mex off (1/V^2)"] [lmap n {tt ss_hot ff_cold} { format %.3f [dict get $figures $n residual] }]] \
+            [concat [list "g3 / ID of Mex at its bias (1/V^3)"] [lmap n {tt ss_hot ff_cold} { format %.1f [dict get $figures $n per_current] }]] \
+            [concat [list "Mm's VGS below its g3 zero (mV)"] [lmap n {tt ss_hot ff_cold} { format %.0f [expr {([dict get $figures $n zero] - [dict get $figures $n vgs_m]) * 1e3}] }]]]] \
+        [format "The best bias at ff_cold is %.3f V against %.3f V at tt. VGS(Mrep) accounts for %+.1f mV of the" \
+            [dict get $cold vgs_ex] [dict get $tt vgs_ex] [expr {([dict get $cold vgs_rep] - [dict get $tt vgs_rep]) * 1e3}]] \
+        [format "difference, since Mrep tracks the threshold of Mex, and the offset above it for %+.1f mV." \
+            [expr {([dict get $cold offset] - [dict get $tt offset]) * 1e3}]] \
+        "Mex's g3 per unit of current in weak inversion goes as 1/(n VT)^3, and VT is 20 mV at -40 C" \
+        [format "against 26 mV at 27 C, so at ff_cold each microampere of Mex gives %.1f times the g3 it" \
+            [expr {[dict get $cold per_current] / [dict get $tt per_current]}]] \
+        [format "gives at tt, while the residual there is %.2f times that at tt. Together they leave Mex" \
+            [expr {[dict get $cold residual] / [dict get $tt residual]}]] \
+        [format "drawing %.2f times the current of tt at its best bias at ff_cold, %.1f mV above VGS(Mrep)." \
+            [expr {[dict get $cold iex] / [dict get $tt iex]}] [expr {[dict get $cold offset] * 1e3}]] ""]
+}
+
+# The g3 zero of a table at VSB = 0, where g3 falls through zero, steepest fall first.
+proc naklin::size::zero_of {tables} {
+    set table [dict get $tables dc]
+    set vgs [column $table vgs_v]
+    set g3 [column $table g3_ma_v3_um]
+    set gm_id [column $table gm_id_v]
+    set zero [naklin::characterise::zero_crossing $vgs $g3 $gm_id]
+    if {![dict get $zero found]} { error "[dict get $table path]: g3 never falls through zero" }
+    return $zero
+}
+
+proc naklin::size::im3_check_lines {check targets} {
+    set rows [dict get $check rows]
+    set lines [list "IM3 model against two-tone runs" "--------------------------------" "" \
+        "At tt, two-tone runs of the block (tones at 2.135 and 2.145 GHz, -35 dBm each, 150 ns of" \
+        "settling, 16384 samples over one 200 ns period with the maximum step at an eighth of the sample" \
+        "step, a direct DFT) with Mex off and at biases around the predicted best give the IM3 phasor of" \
+        "the lower product referred to the fundamentals. Beside each, the model's phasor at the same bias." ""]
+    set table {}
+    set pairs {}
+    set fit {}
+    foreach row $rows {
+        set bias [dict get $row bias]
+        set simulated [dict get $row simulated]
+        set predicted [dict get $row predicted]
+        set label [expr {$bias eq "off" ? "Mex off" : [format "%.1f mV above VGS(Mrep), %.3f V" [expr {$bias * 1e3}] [dict get $row vgs_ex]]}]
+        lappend table [list $label \
+            [format "%.3f at %+.0f" [naklin::network::mag [dict get $predicted phasor_low]] [naklin::im3::degrees [dict get $predicted phasor_low]]] \
+            [format "%.3f at %+.0f" [naklin::network::mag [dict get $simulated phasor_low]] [naklin::im3::degrees [dict get $simulated phasor_low]]] \
+            [format %.0f [angle_apart [dict get $predicted phasor_low] [dict get $simulated phasor_low]]] \
+            [format %.2f [dict get $predicted iip3_dbm]] [format %.2f [dict get $simulated iip3_dbm]]]
+        lappend pairs [list $label [dict get $predicted phasor_low] [dict get $simulated phasor_low]]
+        if {$bias ne "off"} {
+            lappend fit [list $bias [dict get $simulated phasor_low] [dict get $simulated phasor_high]]
+        }
+    }
+    lappend lines {*}[table_rst {bias "predicted (1/V^2 at deg)" "simulated" "apart (deg)" "IIP3 predicted (dBm)" "IIP3 simulated"} $table]
+    set limit [dict get $targets im3_angle]
+    if {[catch {angles_agree $pairs $limit} worst]} {
+        lappend lines "The angles do not agree within $limit degrees: $worst."
+    } else {
+        lappend lines [format "The angles agree within %g degrees (at most %.0f, at %s)." $limit [lindex $worst 1] [lindex $worst 0]]
+    }
+    set predicted_best [lindex [lindex $fit 1] 0]
+    lassign [fitted_best $fit] simulated_best edge
+    set apart [expr {abs($simulated_best - $predicted_best) * 1e3}]
+    lappend lines [format "A quadratic through the three simulated phasors of each product puts the best bias at %.1f mV%s," \
+            [expr {$simulated_best * 1e3}] [expr {$edge ? " (an end of the span, so the best may lie beyond it)" : ""}]] \
+        [format "against %.1f mV predicted, %.1f mV apart (limit %.0f mV)." [expr {$predicted_best * 1e3}] $apart \
+            [expr {[dict get $targets im3_bias] * 1e3}]] ""
+    set body [dict get $check diagnostics body phasor_low]
+    set quasistatic [dict get $check diagnostics quasistatic phasor_low]
+    set off [dict get [lindex $rows 0] simulated phasor_low]
+    lappend lines "The model takes each device's nonlinearity from the quasi-static DC tables, with the body of" \
+        "each device on its source. It leaves out the charge nonlinearities (gate and junction capacitances)," \
+        "the gate and channel network that rfmode = 1 adds, and the body of Mcg, which floats at RF on Rsub." \
+        "Two more runs with Mex off show how far the last two alone turn the simulated phasor" \
+        [format "(%.3f at %+.0f degrees as built): with the body of Mcg held to its source at RF by a 1 nF" \
+            [naklin::network::mag $off] [naklin::im3::degrees $off]] \
+        [format "bench capacitor, %.3f at %+.0f degrees, and with rfmode = 0 on every device, %.3f at %+.0f" \
+            [naklin::network::mag $body] [naklin::im3::degrees $body] [naklin::network::mag $quasistatic] \
+            [naklin::im3::degrees $quasistatic]] \
+        "degrees." ""
+    return $lines
+}
+
+proc naklin::size::gate_lines {gate targets} {
+    set lines [list "Drawn gate of Mm" "----------------" "" \
+        "The impedance into the gate of lna_gm at 2.14 GHz, Zg = R + 1 / (j w C), with DEG, mid and gex" \
+        "held at the model's operating point, for the schematic at rfmode = 1 and 0 and for the netlist" \
+        "that ``signoff extract`` writes from the layout (build/extracted/lna_gm.spice)." ""]
+    set rows {}
+    foreach name {tt ss_hot} {
+        foreach variant {rfmode1 rfmode0 extracted} label {"schematic, rfmode = 1" "schematic, rfmode = 0" extracted} {
+            set m [dict get $gate $name measured $variant]
+            lappend rows [list $name $label [format %.3f [dict get $m r_ohm]] [format %.2f [dict get $m c_ff]]]
+        }
+        foreach key {extracted_minus_rfmode1 rfmode1_minus_rfmode0} label {"extracted minus rfmode = 1" "rfmode = 1 minus 0"} {
+            set d [dict get $gate $name differences $key]
+            lappend rows [list $name $label [format %+.3f [dict get $d r_ohm]] [format %+.2f [dict get $d c_ff]]]
+        }
+    }
+    lappend lines {*}[table_rst {corner variant "R (Ohm)" "C (fF)"} $rows]
+    set shift [dict get $gate ss_hot differences extracted_minus_rfmode1]
+    lappend lines [format "With that difference at ss_hot put into the model at the gate of Mm (%+.2f fF to VSS, %+.3f Ohm in" \
+            [dict get $shift c_ff] [dict get $shift r_ohm]] \
+        [format "series), NF at ss_hot moves from %.3f to %.3f dB against the aim of %.1f dB." \
+            [dict get $gate nf_schematic] [dict get $gate nf_extracted] [dict get $targets nf_db]] ""
+    return $lines
+}
+
+# The sparam and supply benches at tt against the model, and with rfmode = 0.
+proc naklin::size::bench_lines {checks figures targets} {
+    set benches [dict get $checks benches]
+    set drawn [dict merge [dict get $benches rfmode1,sparam] [dict get $benches rfmode1,supply]]
+    set quasistatic [dict merge [dict get $benches rfmode0,sparam] [dict get $benches rfmode0,supply]]
+    set code [dict get $checks codes tt]
+    if {[dict get $drawn trim_code] != $code} {
+        error "the benches ran at code [dict get $drawn trim_code] at tt, where the sizing predicts code $code"
+    }
+    set tt [dict get $figures tt]
+    set predicted [dict create s21_db [lindex [dict get $tt s21] 0] s11_db_max [dict get $tt s11] \
+        s22_db_max [dict get $tt s22] idd_ma [lindex [dict get $tt supply] 0]]
+    set lines [list "The benches at tt" "-----------------" "" \
+        "The size step runs the sparam and supply benches of the specification (benches/sparam.sp and" \
+        "benches/supply.sp) at tt through the lines that signoff runs, on the block as drawn, with" \
+        "rfmode = 1 on Mm, Mex and Mcg, and again with rfmode = 0 on every device. The benches set the" \
+        [format "code that this report predicts for tt (%d), and the model is taken at the same code." $code] ""]
+    set rows {}
+    foreach {label key format} {
+        "S21 at 2.14 GHz (dB)" s21_db %.2f
+        "highest S11 in the band (dB)" s11_db_max %.2f
+        "highest S22 in the band (dB)" s22_db_max %.2f
+        "lowest mu from 0.1 to 10 GHz" mu_min %.6f
+        "where mu is lowest (GHz)" mu_min_ghz %.2f
+        "supply, maximum mode (mA)" idd_ma %.3f
+        "supply, attenuation mode (mA)" idd_atten_ma %.4f} {
+        set model [expr {[dict exists $predicted $key] ? [format $format [dict get $predicted $key]] : ""}]
+        set one [dict get $drawn $key]
+        set zero [dict get $quasistatic $key]
+        lappend rows [list $label $model [format $format $one] [format $format $zero] \
+            [format %+.4g [expr {$one - $zero}]]]
+    }
+    lappend lines {*}[table_rst {figure predicted "bench, rfmode = 1" "bench, rfmode = 0" "rfmode 1 minus 0"} $rows]
+
+    set gain [expr {[dict get $predicted s21_db] - [dict get $drawn s21_db]}]
+    lappend lines [format "The model reads S21 %.2f dB %s than the bench (a factor of 2 in the gain would be 3 dB)." \
+        [expr {abs($gain)}] [expr {$gain >= 0 ? "higher" : "lower"}]]
+    foreach key {s11_db_max s22_db_max} port {S11 S22} {
+        set model [dict get $predicted $key]
+        set bench [dict get $drawn $key]
+        if {abs($model - $bench) <= 1.0} continue
+        lappend lines [format "%s differs by %.1f dB, but in linear terms the two reflections differ by only %.3f (%.3f against %.3f)." \
+            $port [expr {abs($model - $bench)}] [expr {abs(10.0 ** ($model / 20.0) - 10.0 ** ($bench / 20.0))}] \
+            [expr {10.0 ** ($model / 20.0)}] [expr {10.0 ** ($bench / 20.0)}]]
+        lappend lines "Far below -10 dB a reflection is the small difference between the port impedance and" \
+            "50 Ohm, so a few ohms between the model and the netlist move it by whole decibels. Which part" \
+            "of the block the model misses here has not been traced."
+    }
+    lappend lines "" \
+        "Magic's extracted netlist carries no rfmode. signoff's pex puts rfmode = 1 and pre_layout = 0 back" \
+        "on each RF finger of the netlist it simulates (seen on lna_gm, see Drawn gate of Mm), so the kit's" \
+        "gate network stays after extraction. What does not come back is the part of the gate that" \
+        "pre_layout = 0 takes off the device and Magic's wiring does not add, which the Drawn gate of Mm" \
+        "table gives as extracted minus rfmode = 1, and which Release 3 stands in for in the extracted" \
+        "netlist alone. An extracted netlist that lost rfmode as well would differ from the schematic by" \
+        "the rfmode 1 minus 0 column above." ""
+    return $lines
+}

@@ -1,0 +1,4 @@
+* no end marker
+* device under test
+Vdd vdd 0 {vdd}
+.end

@@ -1,0 +1,4 @@
+* device under test
+Vdd vdd 0 {vdd}
+* end of device under test
+.end

@@ -13,10 +13,12 @@ machine's `signoff` command.
 make          # builds every layout, the device curves and the sizes, and runs signoff run signoff/lna.toml
 make check    # the same, with the guard-ring check and the tcltest suite before signoff
 make extract  # signoff extract of lna_gm into build/extracted/, which the sizing reads
+make check-dac  # the taps of the trim DAC at tt, and every code through the switch tree
 ```
 
 `make` runs on the default kit, `KIT=ihp-sg13g2`, and `make size` runs `make extract` before
-it sizes. CI runs `.ci/run`, which calls `make check` with an empty HOME, prints
+it sizes. `make check` runs the guard-ring check, `make check-dac` and the tcltest suite before
+signoff. CI runs `.ci/run`, which calls `make check` with an empty HOME, prints
 `signoff/pending` and ends with the line `N passed, N failed` of the tcltest suite. `tclsh tests/all.tcl size` runs only the test
 files whose names start with `size`, and exits with 1 when one of them fails.
 
@@ -44,7 +46,8 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | folder | contents |
 |---|---|
 | `bin/` | `naklin`, the command-line entry of the tool |
-| `design/` | `targets.tcl`, the targets of the sizing, `sizes.tcl`, the device sizes that `naklin size` generates, the hand-written SPICE of each cell and of the signal path, and `curves/`, the device tables that `naklin characterise` generates |
+| `design/` | `targets.tcl`, the targets of the sizing, `sizes.tcl`, the device sizes that `naklin size` generates, the SPICE of each cell and of the top cell `lna`, and `curves/`, the device tables that `naklin characterise` generates |
+| `benches/` | the sparam and supply benches of the specification, plain ngspice decks that signoff runs |
 | `layout/` | the Magic Tcl of each cell, shared helpers, the batch entry, `extblock.py`, the guard-ring list `rings.tcl` and its check `check_guard.tcl` |
 | `naklin/` | the Tcl package, one file a step and its parts (below) |
 | `signoff/` | the locked specification `lna.limits.toml`, `lna.toml` and `pending` |
@@ -56,9 +59,12 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | `characterise.tcl` | the device sweeps and tables of `naklin characterise` |
 | `size.tcl` | the rules of the sizing |
 | `size_model.tcl` | the closed-form model |
-| `size_mex.tcl` | the IM3 analysis of the signal path, the widths of Mm and Mex and the trim over the corner points |
+| `size_mex.tcl` | the IM3 analysis of the block, the widths of Mm and Mex and the trim over the corner points |
 | `size_sim.tcl` | the ngspice checks of the sizing |
-| `size_report.tcl` | the sizing report and `design/sizes.tcl` |
+| `size_report.tcl` | `design/sizes.tcl` and the sizing report's design, corners, aims, noise and supply |
+| `size_report_studies.tcl` | the sizing report's parts on the benches at tt, Mm, Mex, the trim, the DAC, the IM3 model and the drawn gate |
+| `bench.tcl` | reads a bench deck, runs its lines around the block or a stand-in, and reads the figures it prints |
+| `dac_check.tcl` | `naklin dactaps`, the taps of the trim DAC against the string |
 | `im3.tcl` | Volterra IM3 by the method of nonlinear currents |
 | `twotone.tcl` | the coherent two-tone run and its direct DFT |
 | `rf.tcl` | two-port S-parameters and mu |
@@ -79,6 +85,8 @@ The design notes of each step are in `doc/`.
 
 | document | contents |
 |---|---|
+| `doc/lna.md` | the block: cells, pins, bias, trim DAC, steering and supply |
+| `doc/benches.md` | the sparam and supply benches and their checks |
 | `doc/curves.md` | `naklin characterise` and the device tables |
 | `doc/sizing.md` | `naklin size`: the rules, the IM3 model and the sizing of Mex, the trim DAC, the checks against ngspice, the drawn gate of Mm |
 | `doc/rf.md` | two-port S-parameters and mu, `naklin/rf.tcl` |
@@ -87,30 +95,28 @@ The design notes of each step are in `doc/`.
 | `doc/design_review.rst` | the design review table |
 | `doc/sizing_report.rst` | the sizing report that `naklin size` generates |
 
-## Cells built so far
 
-| cell | contents | ports |
-|---|---|---|
-| lna_gm | Mm (64 fingers of 1.8 um) and Mex (24 fingers) in a mirror-symmetric row of Mm's quarter, Mex's half, Mm's half, Mex's half and Mm's quarter (A16 B12 A32 B12 A16), a dummy group at each end, a ptap guard ring on VSS. Mm's source strips go down to the DEG bus, and Mex's to a metal2 bar under each Mex group that drops to the ring on metal1, under the DEG bus | gate, gex, DEG, mid, VSS |
-| lna_cg | Mcg (36 fingers of 1.8 um) in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, w = 0.5 um, l = 9.6 um, 5.0 kOhm in the ngspice run of `tests/rsub.test` at tt) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS |
+## Cells
+
+The block is described in `doc/lna.md`. Only lna_gm and lna_cg are drawn so far, and signoff
+judges the specification on the schematic of `lna` until the rest is drawn in Release 3.
+
+| cell | contents | ports | layout |
+|---|---|---|---|
+| lna_gm | Mm and Mex in a mirror-symmetric row of Mm's quarter, Mex's half, Mm's half, Mex's half and Mm's quarter, a dummy group at each end, a ptap guard ring on VSS. Mm's source strips go down to the DEG bus, and Mex's to a metal2 bar under each Mex group that drops to the ring on metal1, under the DEG bus | gate, gex, DEG, mid, VSS | `layout/lna_gm.tcl` |
+| lna_cg | Mcg in its own p-well over nBuLay, an n-well ring on VDD, an inner ptap ring on bcg, and Rsub (rppd, w = 0.5 um, l = 9.6 um, 5.0 kOhm in the ngspice run of `tests/rsub.test` at tt) from bcg to VSS in its own tie ring | mid, drain, bcg, VDD, VSS | `layout/lna_cg.tcl` |
+| lna_bias | Mb under its replica Mrc, Cb, the EN_MAIN switch and pull-down, Rbias, the second leg and PMOS mirror of the string current, Mrep | IBIAS, EN_MAIN, gate, vbias, is, rep, VDD, VSS | Release 3 |
+| lna_dac | the string of sixteen rppd segments, four inverters, the switch tree of 30 pass devices, Rex and Cex | TRIM0 to TRIM3, rep, is, vdac, gex, gate, VDD, VSS | Release 3 |
+| lna_steer | Ccouple, Msteer, Rsd, the EN_STEER switch and hold-down | drain, VCTRL, EN_STEER, VDD, VSS | Release 3 |
+| lna | the cells, Cin, CGS, RL, Cout, Cadd with Radd, Cdec with Rdec | the pins of the architecture | Release 3 |
 
 The cells are drawn from `design/sizes.tcl`. lna_gm takes Mm in multiples of 4 and Mex in
 multiples of 2, and lna_cg an even Mcg, whose p-well and rings grow with it. A group of an odd
 count in the lna_gm row is mirrored by its partner, drain for drain. In trial builds both cells
 passed Magic's DRC and signoff's drc, lvs and pex with Mcg of 16, 48, 80 and 100 fingers and Mm
-of 48 to 64. At the sizes of `naklin size` (Mm 64, Mex 24 and Mcg 36 fingers), `make check`
-reports 426.51 um2 for lna_gm and 526.59 um2 for lna_cg.
+of 48 to 64. Mm, Mex and Mcg carry `rfmode=1` in the cell SPICE. The kit's netgen setup deletes
+rfmode before comparing, so LVS does not see it.
 
-Mm, Mex and Mcg carry `rfmode=1` in the cell SPICE. The kit's netgen setup deletes rfmode
-before comparing, so LVS does not see it.
-
-The rest of the signal path is in `design/signal_path.spice`, written by hand, for the sizing's
-checks and tests until the top cell exists: Cin, CGS, the mirror of Mm (Mb under a replica of
-Mcg, Mrc, Rbias, and Cb on the gate of Mb), the string of the trim DAC (Mrep, as wide as Mex,
-and sixteen rppd segments, tap k on node tk and tap 15 on IS), Rex from the port VDAC to the
-gate of Mex, Cex, RL, Cout, the damped drain capacitor Cadd with Radd, and the damped
-decoupling of VDD (Cdec and Rdec). The gate of Mcg is VDD. The switch tree that puts a tap on
-VDAC comes with lna_dac, and until then a bench ties VDAC to a tap by its flattened name
-(`xsp.t7`) or drives it. `tests/sizes.test` holds every cell's SPICE and this file equal to
-`design/sizes.tcl`.
-
+The SPICE of every cell is written by hand, except the string and the switch tree of lna_dac,
+which are regular and were typed out by a one-off script. `tests/sizes.test` holds every
+instance to `design/sizes.tcl`.
