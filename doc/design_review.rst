@@ -47,11 +47,13 @@ lands.
      - high
      - GT = Gm^2 Rt Rs with Gm = gm Xc / (2 Rs) and Rt near 1.3 kOhm.
      - ``tests/size.test`` holds the S21 that ``naklin size`` predicts to an ``.ac`` run of
-       the hand-written signal path at tt within 1 dB (12.80 against 12.24 dB in
-       ``make size``), and a gain doubled in the prediction fails it. The planted fault
-       ``s21_doubled`` doubles the predicted power gain and is caught by signoff's rebuilt
-       check. The sizing report also gives S21 by GT = Gm^2 Rt Rs. The sparam bench waits
-       (pending ``naklin:bench:sparam``).
+       the block (``design/lna.spice``) at tt within 1 dB, and a gain doubled in the
+       prediction fails it. The planted fault ``s21_doubled`` doubles the predicted power gain
+       and is caught by that test. ``naklin size`` also runs the sparam bench of the
+       specification at tt and reports it beside the model (sizing report, The benches at tt):
+       12.82 dB predicted against 12.29 dB. signoff's sparam bench on the schematic gives
+       12.29, 11.48 and 12.76 dB at tt, ss_hot and ff_cold in ``signoff run`` of this
+       landing.
    * - DR3
      - ngspice's ``fft`` here pads 13,729 points to 16,384, so tones leak into the IM3 bins
        and a true +5 dBm intercept reads -23.7 dBm.
@@ -75,16 +77,22 @@ lands.
        scratch run of ``signoff sim`` with a short transient deck on lna_gm, the nominal
        run and four mismatch samples took 8.7 s together against 5.6 s for the nominal
        alone, and their logs closed within a second of each other, so bench runs go side
-       by side. The extracted
-       two-tone run is timed with the twotone bench (pending ``naklin:bench:twotone``).
+       by side. In ``make size`` of this landing a two-tone run of the whole schematic lna
+       at tt took 262 to 298 s of wall time, one thread each, with Mex off or held at a bias, against 64 to 73 s for the signal
+       path alone in the landing before, so the DAC, the bias and the steering cells cost
+       some four times the core in a transient. The extracted two-tone run and the budget
+       are timed with the twotone bench (pending ``naklin:bench:twotone``).
    * - DR5
      - LL = 4 nH cannot form the output L-match, and S22 is near -4 dB.
      - medium
      - LL near 9.7 nH, solved with Cout and the drain capacitance in ``naklin size``.
-     - ``naklin size`` solves LL and Cout with the capacitance at the drain (LL 7.24 nH,
-       Cout 0.454 pF and a damped Cadd of 0.268 pF), and its report predicts the highest
-       S22 in the band at each corner (-21.9, -10.9 and -9.1 dB at tt, ss_hot and ff_cold).
-       The comparison with the sparam bench waits (pending ``naklin:bench:sparam``).
+     - ``naklin size`` solves LL and Cout with the capacitance at the drain and the load of
+       the steering branch (LL 9.04 nH, Cout 0.397 pF, a damped Cadd of 0.133 pF), and its
+       report predicts the highest S22 in the band at each corner (-21.2, -11.0 and -9.2 dB at
+       tt, ss_hot and ff_cold). signoff's sparam bench reads -16.63, -10.62 and -10.85 dB. At
+       tt the two reflections differ by 0.060 in magnitude (0.087 against 0.147), which the
+       sizing report gives, and which part of the block the model misses there has not been
+       traced. S22 is a stretch row, and it holds at ss_hot by 0.62 dB.
    * - DR6
      - The noise source at the corner temperature reads NF about 0.45 dB wrong at ss_hot.
      - medium
@@ -154,7 +162,14 @@ lands.
      - The supply bench feeds the VDD pin and the external LL from one 1.2 V source and
        reports its whole current plus the IBIAS reference, counted once. The same holds for
        the attenuation-mode figure.
-     - Not built yet (pending ``naklin:bench:supply``).
+     - ``benches/supply.sp`` feeds the VDD pin and LL from the one source ``Vdd`` and
+       sources IBIAS from ground, so ``idd_ma`` is the current of ``Vdd`` plus IBIAS, counted
+       once, in the maximum and the attenuation mode. ``tests/bench.test`` runs the bench's own
+       lines on a stand-in with known resistor currents through the VDD pin and behind LL at
+       each corner, where the figure equals their sum plus IBIAS within 1e-6, and a variant
+       that feeds LL from a source of its own fails. signoff gives 1.539, 1.537 and 1.549 mA
+       at tt, ss_hot and ff_cold on the schematic, and 0.098, 0.084 and 0.109 mA in the
+       attenuation mode.
    * - M1
      - In the first cut ``mid`` swings more than the gate of Mm, Mm keeps 84 mV of headroom
        at ss_hot, IIP3 is -1.1 dBm at tt and -3.2 dBm at ss_hot, and Mex adds at most
@@ -201,16 +216,14 @@ lands.
      - Mm, Mex and Mcg take rfmode = 1 in the schematic, and the extracted difference is
        measured before the input is laid out (RV1).
      - Mm, Mex and Mcg carry rfmode = 1 in the cells, and ``naklin characterise`` writes
-       Y-parameters at rfmode = 1. The extracted gate study (``naklin/gate.tcl``,
-       ``make extract``, in the sizing report) compares the drawn Mm, as signoff extracts
-       it, with the schematic at tt and ss_hot. In ``make size`` on the committed sources
-       (Mm of 64 fingers) the extracted gate has 48.8 fF less capacitance and 0.34 Ohm less
-       series resistance at tt than the schematic at rfmode = 1 (156.3 against 205.0 fF,
-       2.30 against 2.64 Ohm), and the schematic at rfmode = 0 reads 181.0 fF and 0.87 Ohm.
-       signoff's netlist keeps rfmode = 1 and sets pre_layout = 0 on every finger. In a
-       scratch study on the first sizing (Mm of 48 fingers), pre_layout = 0 alone removed
-       50 fF, the model's own wiring estimate, and Magic's wiring put 13.8 fF back. The
-       sparam run both ways waits for the sparam bench (pending ``naklin:bench:sparam``).
+       Y-parameters at rfmode = 1. ``naklin size`` runs the sparam and supply benches at tt on
+       the block as drawn and with rfmode = 0 (sizing report, The benches at tt): rfmode = 1
+       moves S21 by -0.15 dB, the highest S11 by -1.6 dB and the highest S22 by -1.2 dB, and
+       the supply not at all. The extracted gate study (``naklin/gate.tcl``, ``make
+       extract``) compares the drawn Mm, as signoff extracts it, with the schematic at tt and
+       ss_hot, and signoff's netlist keeps rfmode = 1 and sets pre_layout = 0 on every
+       finger. The report says what that leaves out after extraction, for Release 3 to stand
+       in for.
    * - M6
      - At ss_hot with rfmode = 1, Mex biases from 0.40 to 0.54 V lie within 0.1 dB of the
        best IIP3, the sweep takes 0.406 V, and S21 there is 10.75 dB against 11.23 dB at
@@ -291,10 +304,11 @@ lands.
      - The supply table of the sizing report is now at the top code of the DAC, with the DAC
        counted, at the five process corners at -40, 27 and 85 C and at 1.2 and 1.26 V. The
        sizing bounds the DAC window by the highest bias of Mex whose supply holds 1.9 mA at
-       all thirty points. At the top code ``make size`` gives 1.740 mA predicted and
-       1.710 mA simulated at the worst point (ff, 85 C, 1.26 V). The figure at the trimmed code
-       waits for the trim and the supply bench (pending ``naklin:tool:trim``,
-       ``naklin:bench:supply``).
+       all thirty points. At the top code ``make size`` gives 1.726 mA predicted and
+       1.725 mA simulated at the worst point (ff, 85 C, 1.26 V), on the whole block. The
+       supply bench runs at the code that the sizing predicts for each sign-off corner
+       (1.539, 1.537 and 1.549 mA), and at the trimmed code once the trim search lands
+       (pending ``naklin:tool:trim``).
    * - M13
      - The lowest mu from 0.1 to 10 GHz is 1.0001 at 0.1 GHz, where the DC blocks leave both
        ports nearly lossless, so a bench that rounds mu or works in single precision can
@@ -304,8 +318,10 @@ lands.
        significant digits, and the reserve of 1.02 applies from 1 to 10 GHz only.
      - ``naklin/rf.tcl`` computes S-parameters and mu in double precision, with a tcltest
        on a lossy pad whose mu is known in closed form, and the sizing report gives mu at
-       0.1 GHz with six significant digits. The sparam bench's mu row waits (pending
-       ``naklin:bench:sparam``).
+       0.1 GHz with six significant digits. The sparam bench computes mu in ngspice's double
+       vectors and prints it with ten digits, and its own lines are checked on pads of known
+       mu in ``tests/bench.test``. signoff reads 1.000107, 1.000132 and 1.000086 at 0.1 GHz
+       at tt, ss_hot and ff_cold.
    * - RV1
      - Schematic NF of 2.95 dB at ss_hot leaves a margin of 0.023 in F. About 0.93 Ohm more
        in the input path or 26 fF more on the gate uses it, and signoff's extracted fingers
@@ -347,11 +363,12 @@ lands.
      - Stability comes first. The sizing aims at mu of at least 1.02 from 1 to 10 GHz on the
        schematic, damps the decoupling of the Mcg gate and takes the smallest Mcg that gives
        the headroom.
-     - ``naklin size`` takes Mcg from the headroom rule (36 fingers), and its report gives
-       the lowest mu and its frequency at each sign-off corner. With the aim of RY1 (1.02
-       from 2 to 10 GHz, and below 2 GHz the lower of 1.02 and 1/abs(S22) - 0.002), ``make
-       size`` gives 1.0251, 1.0271 and 1.0223 at tt, ss_hot and ff_cold from 2 to 10 GHz
-       with the worst bond wire, and mu stays above its bound below 2 GHz. The first sizing
+     - ``naklin size`` takes Mcg from the headroom rule (38 fingers), and its report gives
+       the lowest mu and its frequency at each sign-off corner, now on the whole block. With
+       the aim of RY1 (1.02 from 2 to 10 GHz, and below 2 GHz the lower of 1.02 and
+       1/abs(S22) - 0.002), ``make size`` gives 1.0306, 1.0308 and 1.0294 at tt, ss_hot and
+       ff_cold from 2 to 10 GHz with the worst bond wire (0.0106, 0.0108 and 0.0094 above
+       1.02), and mu stays above its bound below 2 GHz. The first sizing
        missed the old aim from 1 GHz (1.0195 at tt and 1.0148 at ff_cold, at 1 GHz, equal
        to the inverse magnitude of S22 there). Three scratch variants of the signal path at the
        three corners with 1 nH of bond wire, not committed, were run first. With Cadd
@@ -359,8 +376,8 @@ lands.
        or 20 Ohm on Cadd moved it to 1 GHz (1.0146 to 1.0253, S21 0.2 to 0.7 dB lower).
        Rdec of 10 or 60 Ohm in place of 20 Ohm gave 1.0099 to 1.0117 and 1.0015 to
        1.0032 near 9.5 GHz, and no Cadd at all gave 1.012 to 1.020 at 1 GHz with S21 near
-       9 dB. The sparam bench's mu row at three corners waits (pending
-       ``naklin:bench:sparam``).
+       9 dB. signoff's sparam bench holds mu_min on the schematic at three corners, where the
+       lowest mu from 0.1 to 10 GHz is 1.000107, 1.000132 and 1.000086 at 0.1 GHz (M13).
    * - RV5
      - Rsub carries no DC, IIP3 is near +4 dBm at every corner, and a well junction of more
        than 15 fF is below 5 kOhm at 2.14 GHz, so the strap leaves IIP3 above 0 dBm and its
@@ -418,14 +435,17 @@ lands.
      - The mirror gets a replica of Mcg on the drain of Mb so that Mm's current does not
        follow ``mid``. The sizing holds at most 1.9 mA at the best code of all fifteen
        corner points at 1.2 and 1.26 V, and ff at 85 C and 1.26 V joins the crossings.
-     - The sizing gives Mm's mirror a replica of Mcg on the drain of Mb, and its report
-       gives the supply at the fifteen corner points at 1.2 and 1.26 V with Mex at its sized
-       bias. In ``make size`` Mm's simulated current runs from 1.372 to 1.487 mA over those
-       thirty points (8%). In a scratch run of an earlier sizing, not committed, the same
+     - lna_bias gives Mm's mirror Mrc, a replica of Mcg, on the drain of Mb, and the sizing
+       report gives the supply and Mm's current of the whole block at the fifteen corner
+       points at 1.2 and 1.26 V with Mex at the top code. In ``make size`` Mm's simulated
+       current runs from 1.419 to 1.560 mA over those thirty points (10%), the highest at ff,
+       85 C, 1.26 V, where the supply is 1.725 mA. At the sign-off corners Mm carries 1.450,
+       1.461 and 1.450 mA at tt, ss_hot and ff_cold, and signoff's supply bench reads 1.539,
+       1.537 and 1.549 mA there. In a scratch run of an earlier sizing, not committed, the same
        mirror moved Mm by 6% over tt, ss_hot, ff_cold and ff at 85 C and 1.26 V, and a plain
        diode mirror by 18%. The replica works in triode here, because the VGS of Mb lies
-       below VDD less the threshold of Mrc, so it follows ``mid`` only in part. The cell, the supply bench and the crossing wait (pending
-       ``naklin:cell:lna_bias``, ``naklin:bench:supply``,
+       below VDD less the threshold of Mrc, so it follows ``mid`` only in part. The layout of
+       lna_bias and the crossing study wait (pending ``naklin:cell:lna_bias``,
        ``naklin:study:corner_crossings``).
    * - T1
      - With rfmode = 1 and the default trapezoidal method, a two-tone run of the signal path
@@ -456,7 +476,7 @@ lands.
      - high
      - Cb, a 2 pF cap_cmim from the gate of Mb to VSS. Mm's width is chosen from the
        residual (M9).
-     - Cb is in ``design/signal_path.spice`` and in the sizing's small-signal model. In
+     - Cb is in ``design/lna_bias.spice`` and in the sizing's small-signal model. In
        two-tone runs of the signal path at tt with Cb, on the committed sizes of the first
        sizing (Mm 48 fingers), the lower and upper IM3 products agreed within 0.2 to 0.4 dB
        at every Mex bias from 0.36 to 0.66 V. With Mex off IIP3 was +5.53 dBm on the lower

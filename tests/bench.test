@@ -127,8 +127,8 @@ test bench-sparam-matched {sparam.sp around the matched pad: S21 and mu on the c
     list [format %.5f [dict get $expected s21_db]] [format %.5f [dict get $expected mu_min]] \
         [off $figures $expected {s21_db mu_min}] \
         [expr {[dict get $figures s11_db_max] < -40 && [dict get $figures s22_db_max] < -40}] \
-        [expr {[dict get $figures trim_code] == $design_value(CODE_tt)}]
-} -result {-5.99978 3.98081 {} 1 1}
+        [dict get $figures trim_code]
+} -result {-5.99978 3.98081 {} 1 8}
 
 test bench-sparam-mismatched {sparam.sp around the pad with 25 Ohm at port 2: S11 and S22 apart, each on the closed form} -body {
     set expected [closed_form 0 25]

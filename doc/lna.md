@@ -46,10 +46,16 @@ corners and Supply):
 
 | point | Mm (mA) |
 |---|---|
-| tt, 27 C, 1.2 V | MM_TT |
-| ss_hot, 85 C, 1.14 V | MM_SS |
-| ff_cold, -40 C, 1.26 V | MM_FF |
-| ff, 85 C, 1.26 V, top code | MM_FF85 |
+| tt, 27 C, 1.2 V | 1.450 |
+| ss_hot, 85 C, 1.14 V | 1.461 |
+| ff_cold, -40 C, 1.26 V | 1.450 |
+| ff, 85 C, 1.26 V, top code (the worst point of design review RW5) | 1.560 |
+
+The sign-off corners run at the code that the sizing predicts for them. Over all thirty process,
+temperature and supply points at the top code Mm runs from 1.419 to 1.560 mA, and the supply
+stays at or below 1.725 mA, inside the 2.0 mA of the specification and the 1.9 mA aim of the
+sizing. Mrc works in triode, because the VGS of Mb lies below VDD less its threshold, so Mm
+follows `mid` in part.
 
 ## Trim DAC
 

@@ -1,6 +1,6 @@
 # Sizing
 
-`naklin size` sizes the signal path from the device curves and `design/targets.tcl`, and writes
+`naklin size` sizes the LNA from the device curves and `design/targets.tcl`, and writes
 `design/sizes.tcl` and the sizing report `doc/sizing_report.rst`, both marked as generated. It
 follows the rules of the architecture (Bias, Trim DAC), in this order.
 
@@ -23,7 +23,9 @@ follows the rules of the architecture (Bias, Trim DAC), in this order.
 5. CGS, LS and LG come from the real-part and resonance conditions at tt. CGS is the value of
    lowest predicted NF at ss_hot, with Mex at a fifth of Mm's current, among those that give
    12 dB of S21 there with Mex at the bottom tap of the DAC, so that every code holds the gain.
-6. LL and Cout match the drain to 50 Ohm at tt. Gain above 12 dB at ss_hot goes into a damped
+6. LL and Cout match the drain to 50 Ohm at tt, with the load that the steering branch puts on
+   the drain in the maximum mode (a series R and C at 2.14 GHz from an ngspice `.ac` of
+   lna_steer at tt, 30.5 fF behind 288 Ohm). Gain above 12 dB at ss_hot goes into a damped
    capacitor at the drain, which lowers LL. The model reads S21 at ss_hot about 0.6 dB above the
    `.ac` run of the netlists, so the gain is sized 1 dB above the aim of 11 dB.
 7. The trim. At each process corner at -40, 27 and 85 C (1.2 V, resistors typical) and at each
@@ -69,9 +71,11 @@ product takes the conjugate, and each term in VDS matches its own hand case.
 
 ## The checks against ngspice
 
-After writing the sizes, the step refuses to go on when the hand-written netlists
-(`design/lna_gm.spice`, `design/lna_cg.spice`, `design/signal_path.spice`) do not hold them,
-and then simulates them:
+After writing the sizes, the step refuses to go on when the netlists of the block
+(`design/lna.spice` and its cells) do not hold them, and then simulates the block in the
+maximum mode. A code is set on TRIM0 to TRIM3. For Mex off or at a given bias, a bench source
+holds `vdac` against the switch tree at code 0, which moves only the string. The switches,
+inverters, the second mirror leg and lna_steer come from fixed sizes in `design/targets.tcl`.
 
 | run | where | what |
 |---|---|---|
@@ -81,6 +85,7 @@ and then simulates them:
 | two-tone, -35 dBm per tone | tt: Mex off and 20 mV either side of the predicted best bias | the IM3 phasors against the model |
 | two-tone, Mex off | tt: the body of Mcg held to its source by a bench capacitor, and rfmode = 0 | what the model leaves out |
 | `.ac` into the gate of lna_gm | tt and ss_hot | the drawn gate of Mm against the schematic |
+| the sparam and supply benches of the specification | tt, rfmode = 1 and 0 | the bench figures against the model, and what rfmode changes |
 
 `make size` builds `make extract` first, because the last run reads the netlist that
 `signoff extract` writes from the layout of lna_gm.
@@ -92,57 +97,34 @@ make update-sizes    # copies them over design/sizes.tcl and doc/sizing_report.r
 
 ## Figures
 
-From `make size` on the committed sources (predicted / simulated, at each corner's code):
+From `make size` on the committed sources, on the whole block (predicted / simulated, at each
+corner's predicted code, 10, 7 and 10):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gm of Mm (mS) | 16.50 / 17.15 | 16.38 / 16.34 | 17.50 / 18.35 |
-| Cgs as Ct (pF) | 0.515 / 0.525 | 0.521 / 0.530 | 0.511 / 0.519 |
-| input real part (Ohm) | 53.0 / 54.4 | 52.8 / 54.6 | 54.0 / 53.8 |
-| headroom of Mm (mV) | 360 / 366 | 268 / 275 | 447 / 456 |
-| S21 (dB) | 12.80 / 12.24 | 12.06 / 11.36 | 13.06 / 12.70 |
-| NF (dB) | 2.24 / 2.27 | 2.63 / 2.65 | 1.77 / 1.83 |
-| supply (mA) | 1.504 / 1.524 | 1.506 / 1.522 | 1.553 / 1.527 |
-| lowest mu, 2 to 10 GHz, worst bond wire (simulated) | 1.0251 | 1.0271 | 1.0223 |
+| gm of Mm (mS) | 15.61 / 16.50 | 15.43 / 15.72 | 16.49 / 17.60 |
+| Cgs as Ct (pF) | 0.485 / 0.492 | 0.492 / 0.499 | 0.479 / 0.485 |
+| input real part (Ohm) | 52.8 / 52.8 | 52.2 / 52.5 | 53.9 / 52.7 |
+| current of Mm (mA) | 1.433 / 1.450 | 1.441 / 1.461 | 1.474 / 1.450 |
+| S21 (dB) | 12.82 / 12.29 | 12.09 / 11.48 | 13.17 / 12.76 |
+| lowest mu, 2 to 10 GHz, worst bond wire (simulated) | 1.0306 | 1.0308 | 1.0294 |
 
-Mm has 64 fingers at 1.432 mA (VGS 0.556 V at tt, 134 mV below its g3 zero), Mex 24 fingers,
-Mcg 36 fingers and LL 9.43 nH. Every aim of the sizing holds in the simulated figures, and mu
-stays above its bound below 2 GHz. At the top code the supply is 1.740 mA predicted and
-1.710 mA simulated at its worst point (ff, 85 C, 1.26 V).
+Mm has 56 fingers at 1.433 mA (VGS 0.565 V at tt, 125 mV below its g3 zero), Mex 24 fingers,
+Mcg 38 fingers and LL 9.04 nH. The load of the steering branch on the drain moved the sizing
+from the one before (Mm 64, Mcg 36, LL 9.43 nH): without it in the model the branch cost
+0.48 dB of S21 at tt in a scratch `.ac` run. The sizing report gives the rest (NF, the supply at
+every point, the trim points and the DAC), and the sparam and supply benches at tt beside the
+model. At tt the model's IM3 phasors lie 71 to 103 degrees from the two-tone runs of the block,
+past the limit of 30 degrees, and the model reads IIP3 with Mex off 1.1 dB above the run (4.58
+against 3.47 dBm). The miss stands in `signoff/pending` (`naklin:study:im3_model`).
 
-The best bias of Mex (V) against the scratch run of the wide-Mm sizing in the architecture
-(Trim DAC), which had Mm 56, Mex 24 and Mcg 80 fingers at more current:
-
-| corner | this sizing | scratch run |
-|---|---|---|
-| tt | 0.380 (23 uA, 30.8 mV above VGS(Mrep)) | 0.516 |
-| ss_hot | 0.390 (17 uA, 23.2 mV above) | 0.578 |
-| ff_cold | 0.363 (19 uA, 18.2 mV above) | 0.358 |
-
-In this sizing Mex is best in weak inversion at every sign-off corner, and the model gives it
-1.5, 0.6 and 1.0 dB of IIP3 over Mex off at tt, ss_hot and ff_cold (4.26, 1.61 and 2.22 dBm).
-The two-tone runs at tt give +0.6 dB (3.30 against 2.68 dBm). The best biases of all eighteen
-points lie from 12 to 65 mV above VGS(Mrep), so the DAC window runs from 2.0 to 75.0 mV, with
-steps of 2 to 10 mV.
-
-At tt the model's IM3 phasors lie 46 to 53 degrees from the simulated ones, past the limit of
-30 degrees, while IIP3 with Mex off agrees within 0.05 dB and the best bias within 7.9 mV (22.9
-against 30.8 mV above VGS(Mrep)). The residual is a near-cancellation of terms two to five times
-its size (Mm's cubic terms against its interaction and VDS terms and Mcg's), so small terms that
-the model leaves out turn it. The two runs of the last table show two of them: holding the body
-of Mcg to its source at RF turns the simulated phasor by 23 degrees toward the model, and
-rfmode = 0 moves it too. The miss stands in `signoff/pending` (`naklin:study:im3_model`).
-
-The drawn gate of Mm, as `signoff extract` writes it, has 48.8 fF less capacitance and
-0.34 Ohm less series resistance at tt than the schematic at rfmode = 1 (156.3 against
-205.0 fF). signoff's netlist keeps rfmode = 1 and sets pre_layout = 0 on every finger, which
-removes the model's own wiring estimate, and Magic's wiring capacitance puts part of it back.
-The plan expected more capacitance after extraction. With that difference put into the model at
-ss_hot, NF moves from 2.614 to 2.611 dB, so the input is not sized again.
+The drawn gate of Mm, as `signoff extract` writes it, is in the sizing report (Drawn gate of
+Mm). signoff's netlist keeps rfmode = 1 and sets pre_layout = 0 on every finger, which removes
+the model's own wiring estimate, and Magic's wiring capacitance puts part of it back.
 
 ## Tests
 
-`tests/size.test` reruns the sizing and compares it with ngspice on the hand-written netlists:
+`tests/size.test` reruns the sizing and compares it with ngspice on the block:
 gm, Cgs and the input real part at tt within 15%, the headroom at ss_hot within 30 mV, and S21
 at tt within 1 dB, which a doubled gain (3 dB) would break. It tests the comparisons (14.9%
 passes and 15.1% fails in both signs, 249 mV of headroom fails and 251 mV passes, the worst of
