@@ -550,8 +550,13 @@ lands.
      - In part. The supply ceiling is the highest Mex bias whose supply holds 1.9 mA at all
        thirty process, temperature and supply points with the DAC counted, and it bounds the
        window from above (M10). The search over sixteen codes and its test on a table where
-       every code fails wait (pending ``naklin:tool:trim``), as do the supply bench and Mb
-       in its cell (pending ``naklin:bench:supply``, ``naklin:cell:lna_bias``).
+       every code fails wait (pending ``naklin:tool:trim``). The supply bench reads 1.539,
+       1.537 and 1.549 mA at the sign-off corners. Mb in lna_bias is still one finger of
+       1.545 um, the width that the mirror ratio needs at 20 uA and L = 0.13 um. Splitting
+       that width into more fingers does not lower its threshold spread, which goes with the
+       gate area, so the fix as written cannot be met without more reference current or
+       another form of mirror, and the row stays open (pending ``naklin:review:RX3``). In the 30 mismatch
+       samples at tt that signoff ran, S21 spread from 11.45 to 13.10 dB.
    * - RX4
      - Every tap lies at or above VGS of a one-finger Mrep at 10 uA, so tap 0 runs a
        24-finger Mex at about 0.24 mA at every corner, while a broad cold peak can need under

@@ -70,23 +70,12 @@ proc naklin::dactaps::outputs {} {
     return $files
 }
 
-# A results file of wrdata: a header and one row, every name once and as a plain number.
-# wrdata puts the scale in front, which is not read.
+# A results file of wrdata, read by the size step's strict reader, and every value finite.
 proc naklin::dactaps::read_results {path} {
-    set text [naklin::text $path "no results file"]
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] != 2} { error "$path: [llength $lines] lines where a header and one row were expected" }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set values [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {[llength $header] != [llength $values]} { error "$path: [llength $values] values under [llength $header] names" }
-    set result [dict create]
-    foreach name [lrange $header 1 end] value [lrange $values 1 end] {
-        if {[dict exists $result $name]} { error "$path: $name appears twice" }
+    set result [naklin::size::read_results $path [names]]
+    dict for {name value} $result {
         if {![naklin::dac::number $value]} { error "$path: $name = '$value' is not a number" }
         dict set result $name [expr {double($value)}]
-    }
-    foreach name [names] {
-        if {![dict exists $result $name]} { error "$path: no $name" }
     }
     return $result
 }

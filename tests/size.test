@@ -78,6 +78,14 @@ test size-proof-s21-doubled {a doubled gain formula is caught by the S21 compari
     naklin::size::near S21 [expr {[dict get [predicted tt] s21_db] + 10.0 * log10(2.0)}] [dict get [simulated tt] s21_db] 1.0
 } -returnCodes error -match glob -result {S21: predicted *}
 
+# The steering branch off: Ccouple in series with Msteer's drain, so its capacitance lies
+# below Ccouple, and Rsd behind it gives a real part.
+test size-steer-load {the steering load is a series R and C with C below Ccouple} -body {
+    lassign [dict get $design steer_load] r c
+    set ccouple [naklin::size::cap_of $design Ccouple typ]
+    list [expr {$r > 0}] [expr {$c > 5e-15 && $c < 0.2 * $ccouple}]
+} -result {1 1}
+
 # the comparisons
 test size-agree-inside {14.9% off passes in both signs} -body {
     list [format %.3f [naklin::size::agree x 1.149 1.0 0.15]] [format %.3f [naklin::size::agree x 0.851 1.0 0.15]]
