@@ -296,32 +296,32 @@ test bench-deck-no-cell {a missing cell netlist fails} -body {
 
 # the printed figures
 test bench-figures {the figures of a log, other lines passed over} -body {
-    naklin::bench::figures $inputs/good.log {trim_code idd_ma idd_atten_ma}
+    naklin::bench::figures $inputs/good_log.txt {trim_code idd_ma idd_atten_ma}
 } -result {trim_code 8 idd_ma 1.5253556888e+00 idd_atten_ma 8.7795408917e-02}
 
 test bench-figures-missing {a name that was not printed fails} -body {
-    naklin::bench::figures $inputs/good.log {trim_code idd_ma idd_standby_ma}
-} -returnCodes error -match glob -result {*/good.log: no idd_standby_ma printed}
+    naklin::bench::figures $inputs/good_log.txt {trim_code idd_ma idd_standby_ma}
+} -returnCodes error -match glob -result {*/good_log.txt: no idd_standby_ma printed}
 
 test bench-figures-repeated {a name printed twice fails} -body {
-    naklin::bench::figures $inputs/repeated.log {trim_code idd_ma}
-} -returnCodes error -match glob -result {*/repeated.log:11: idd_ma printed twice}
+    naklin::bench::figures $inputs/repeated_log.txt {trim_code idd_ma}
+} -returnCodes error -match glob -result {*/repeated_log.txt:11: idd_ma printed twice}
 
 test bench-figures-garbled {a complex value fails} -body {
-    naklin::bench::figures $inputs/garbled.log {trim_code idd_ma}
-} -returnCodes error -match glob -result {*/garbled.log:9: idd_ma = '1.5253556888e+00,0.000000e+00' is not a number}
+    naklin::bench::figures $inputs/garbled_log.txt {trim_code idd_ma}
+} -returnCodes error -match glob -result {*/garbled_log.txt:9: idd_ma = '1.5253556888e+00,0.000000e+00' is not a number}
 
 test bench-figures-empty {a name without a value fails} -body {
-    naklin::bench::figures $inputs/empty_value.log {trim_code idd_ma}
-} -returnCodes error -match glob -result {*/empty_value.log:9: idd_ma = '' is not a number}
+    naklin::bench::figures $inputs/empty_value_log.txt {trim_code idd_ma}
+} -returnCodes error -match glob -result {*/empty_value_log.txt:9: idd_ma = '' is not a number}
 
 test bench-figures-error {an ngspice error in the log fails} -body {
-    naklin::bench::figures $inputs/error.log {trim_code idd_ma}
-} -returnCodes error -match glob -result {*/error.log: error in the log, line 7: Error: no such vector idd}
+    naklin::bench::figures $inputs/error_log.txt {trim_code idd_ma}
+} -returnCodes error -match glob -result {*/error_log.txt: error in the log, line 7: Error: no such vector idd}
 
 test bench-figures-no-log {a missing log fails} -body {
-    naklin::bench::figures $inputs/absent.log {trim_code}
-} -returnCodes error -match glob -result {*/absent.log: no ngspice log}
+    naklin::bench::figures $inputs/absent_log.txt {trim_code}
+} -returnCodes error -match glob -result {*/absent_log.txt: no ngspice log}
 
 # failed runs
 test bench-no-cells {the bench without the cells of the lna fails and names its run folder} -body {
