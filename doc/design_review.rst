@@ -96,9 +96,15 @@ lands.
    * - DR6
      - The noise source at the corner temperature reads NF about 0.45 dB wrong at ss_hot.
      - medium
-     - The source resistor of the noise bench is held at 16.85 C by its instance temperature.
-     - Not built yet: the matched-attenuator check at 27 C and 85 C (pending
-       ``naklin:bench:noise``).
+     - Revised fix (M4): both ports of the noise bench are noiseless (``noisy=0``), and the
+       290 K source term is added in closed form, F = 1 + inoise^2 / (4 k 290 K Rs). The first
+       fix, the source held at 16.85 C by its instance temperature, is not used, because on
+       this ngspice a resistor's ``temp=`` does not set its noise temperature.
+     - ``tests/noise.test`` runs the bench's lines around a matched 6 dB pad at 27 C and 85 C
+       against F = 1 + (L - 1) T / 290 K within 0.01 dB (6.133 and 6.726 dB), and around the
+       pad behind 25 Ohm against its available-gain figure (8.074 and 8.730 dB). The planted
+       faults ``noise_source_hot`` (source noisy at the corner temperature, 6.94 against
+       6.73 dB at 85 C) and ``noise_factor_4`` (11.3 against 6.13 dB at 27 C) make it fail.
    * - DR7
      - At -30 dBm the fifth-order term of Mex is half the residual at the best code, so a
        single-level IIP3 reads about 10 dB high. Newton tolerance is an unproven floor.
@@ -115,8 +121,12 @@ lands.
      - medium
      - None to the design. The sizing report predicts the LS-halved S11 at each corner, and
        a miss is listed.
-     - The sizing report now predicts S11 with LS halved at each corner. The fault itself
-       waits (pending ``naklin:fault:ls_halved``).
+     - The ``[[fault]]`` entry ``ls_halved`` (fails = "spec:s11_max"). In this sizing S11 with
+       LS halved stays further from the limit than the case says: the sizing report (LS
+       halved) predicts -15.50, -16.55 and -14.51 dB at tt, ss_hot and ff_cold, and the sparam
+       bench reads -16.02, -16.46 and -14.58 dB (``signoff sim`` on the patched benches gives
+       the same). The fault is not caught, and signoff cannot judge it while s11_max is open
+       for the missing layout; the miss is listed (pending ``lna:faults:ls_halved``).
    * - R2-1
      - With the fifth-order term at 2% of the third-order term of Mex at -35 dBm, a code
        that leaves a +3% residual has an IM3 slope of 3.56 between -35 and -40 dBm and is
@@ -207,8 +217,8 @@ lands.
        so the DR6 fix reads a 6 dB pad about 0.1 dB high.
      - medium
      - Noiseless ports and the 290 K source term in closed form, in place of the DR6 fix.
-     - Not built yet: the matched-attenuator check at 27 C and 85 C (pending
-       ``naklin:bench:noise``).
+     - The matched-attenuator check of ``tests/noise.test`` at 27 C and 85 C (see DR6); the
+       pad at 85 C reads 6.726 dB, F = 4.705.
    * - M5
      - At rfmode = 0 the gate of Mm (1.6 mA, tt) shows 47 fF and 6 Ohm against 56 fF and
        10 Ohm at rfmode = 1, and the extracted netlist carries no rfmode.
@@ -240,9 +250,9 @@ lands.
      - The revised sizing of M1, aimed at the reserve of RV1.
      - The sizing report predicts S21 and NF with its split at every corner, and
        ``tests/size.test`` holds the predicted S21 to the ``.ac`` at tt tightly enough to
-       catch a factor of 2. At ss_hot ``make size`` gives S21 of 12.06 dB predicted and
-       11.36 dB simulated, NF of 2.63 and 2.65 dB. The benches at three corners wait (pending
-       ``naklin:bench:sparam``, ``naklin:bench:noise``).
+       catch a factor of 2. At ss_hot ``make size`` gives S21 of 12.09 dB predicted and
+       11.48 dB on the sparam bench, NF of 2.659 dB predicted and 2.594 dB on the noise
+       bench. signoff measures both on the schematic at the three sign-off corners.
    * - M8
      - Rsub of 5 kOhm against ``bcg`` tied to VSS moves IIP3 by +0.17 dB or -0.6 dB, because
        neither the device model nor Magic's extraction carries the p-well to nBuLay
@@ -293,8 +303,8 @@ lands.
      - The sizing decouples the Mcg gate with 10 pF of cap_cmim and a 20 Ohm rppd, and its
        report gives the lowest mu from 1 to 10 GHz and its frequency at each sign-off corner
        with 0, 1 and 2 nH of bond wire in the VDD pin. The bond wire moves it by less than
-       1e-4 in ``make size``. The sparam bench waits (pending
-       ``naklin:bench:sparam``).
+       1e-4 in ``make size``. signoff's sparam bench measures mu from 0.1 to 10 GHz on the
+       schematic at three corners (lowest 1.000086 at 0.1 GHz at ff_cold).
    * - M12
      - Mex draws 0.33 mA at its best bias at tt and 0.49 mA at ss_hot, so the wide-Mm
        sizing reaches 2.01 mA at ss_hot once the DAC is counted.
@@ -330,13 +340,14 @@ lands.
      - The sizing aims at NF of at most 2.8 dB and S21 of at least 11 dB at ss_hot on the
        schematic. The drawn Mm is extracted before the input is laid out, and a stand-in
        covers only the measured difference, in the extracted netlist alone.
-     - The sizing report predicts NF with its split and S21 at every corner, and simulates
-       both on the schematic. At ss_hot ``make size`` gives NF of 2.65 dB and S21 of
-       11.36 dB at the predicted code, inside the aims of 2.8 and 11 dB. The extracted gate
-       study found less gate capacitance and resistance on the drawn Mm than on the
-       schematic, where the plan expected more (48.8 fF and 0.34 Ohm less at tt, M5). With that difference in the
-       model at ss_hot NF moves from 2.614 to 2.611 dB. The noise bench waits (pending
-       ``naklin:bench:noise``).
+     - The sizing report predicts NF with its split and S21 at every corner, and runs the
+       noise bench at the three sign-off corners (Noise figure). At ss_hot ``make size`` gives
+       NF of 2.594 dB on the bench at the predicted code, 0.406 dB inside the limit and
+       0.206 dB inside the aim, and the sparam bench gives S21 of 11.48 dB. signoff measures
+       nf_max on the schematic at the three corners (worst 2.594 dB at ss_hot). The extracted
+       gate study found less gate capacitance and resistance on the drawn Mm than on the
+       schematic, where the plan expected more (48.8 fF and 0.34 Ohm less at tt, M5). With
+       that difference in the model at ss_hot NF moves from 2.635 to 2.630 dB.
    * - RV2
      - At one eighth of the sample step and 20 to 30 s per extracted run, ranking every code
        at both levels takes about 560 runs, 1.5 to 2.3 hours on two cores against 60
@@ -491,7 +502,7 @@ lands.
        before the input is laid out (M5, RV1).
      - The extracted gate study measures the gate of Mm as signoff extracts it (M5). It
        found less capacitance than on the schematic, where the plan expected more. The
-       sparam bench on the extracted netlist waits (pending ``naklin:bench:sparam``).
+       sparam bench on the extracted lna waits for its layout (pending ``lna:spec:s21_min``).
    * - T5
      - With the mirror gate decoupled, seven sizings (Mm 48 to 64 fingers, Mex 16 to 32,
        Mcg 38 to 80) reach +5 dBm of trimmed IIP3 at tt and ss_hot within 1.97 mA, and the
@@ -503,8 +514,9 @@ lands.
        ceiling. The NF aim stays, and where the sizing cannot hold it, the report says by how
        much and which part of F - 1 sets it.
      - Not built yet. Mcg still follows the headroom floor, and the sweep between the floor
-       and the stability ceiling waits (pending ``naklin:tool:mcg_sweep``). NF at ss_hot
-       waits for the noise bench (pending ``naklin:bench:noise``).
+       and the stability ceiling waits (pending ``naklin:tool:mcg_sweep``). With Mcg at the
+       headroom floor (38 fingers) the noise bench reads 2.594 dB at ss_hot, inside the aim,
+       and the sizing report gives F - 1 by part, from the model and from the run.
    * - RX1
      - signoff runs each bench on its own per corner and sample, so sparam, noise and supply
        cannot read the code that the twotone run chose. One fixed code misjudges the supply.
@@ -589,8 +601,8 @@ lands.
      - The aim is built into the sizing report (RV4): from 2 to 10 GHz, and below 2 GHz we
        read the plan's rule as the lower of 1.02 and 1/abs(S22) - 0.002, because just below
        the band S22 is small and 1/abs(S22) large, where a literal reading could never be met. The
-       stability ceiling of Mcg is not built yet (pending ``naklin:tool:mcg_sweep``), and the
-       sparam bench waits (pending ``naklin:bench:sparam``).
+       stability ceiling of Mcg is not built yet (pending ``naklin:tool:mcg_sweep``). The
+       sparam bench measures mu on the schematic at three corners.
    * - RY2
      - At ss_hot with the mirror decoupled, the best IIP3 on the first sizing sits at
        0.395 V (S21 10.15 dB) and beats 0.525 V (S21 10.93 dB) by 0.26 dB, more than the tie.

@@ -63,6 +63,36 @@ proc naklin::size::read_corners {path} {
     return $corners
 }
 
+# A bound (min or max) of a [[spec]] row of the specification, found by the row's name.
+proc naklin::size::spec_limit {path row key} {
+    set text [naklin::text $path "no specification"]
+    set rows {}
+    set current ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} { lappend rows $current }
+            set current [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$current eq ""} continue
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> name value]} { error "$path:$number: cannot read '$line'" }
+        dict set current $name [string trim $value {"}]
+    }
+    if {$current ne ""} { lappend rows $current }
+    set matches [lsearch -all -inline -index 1 -exact [lmap r $rows { list $r [expr {[dict exists $r name] ? [dict get $r name] : ""}] }] $row]
+    if {![llength $matches]} { error "$path: no \[\[spec\]\] row named $row" }
+    if {[llength $matches] > 1} { error "$path: two \[\[spec\]\] rows named $row" }
+    set found [lindex $matches 0 0]
+    if {![dict exists $found $key]} { error "$path: the row $row has no $key" }
+    set value [dict get $found $key]
+    if {![string is double -strict $value]} { error "$path:[dict get $found line]: $row $key = '$value' is not a number" }
+    return $value
+}
+
 proc naklin::size::set_cap {design name value} {
     set side [cmim_side $value]
     dict set design $name.w $side
@@ -452,6 +482,8 @@ proc naklin::size::main {arguments} {
         [dict get $options -extracted] $run]
     # the benches of the specification at tt, with rfmode = 1 and 0
     dict set checks benches [bench_study $corners [dict get $options -design] [dict get $options -benches] $run]
+    dict set checks limits [dict create nf_max [spec_limit [dict get $options -spec] nf_max max] \
+        s11_max [spec_limit [dict get $options -spec] s11_max max]]
     write_report [dict get $options -report] $chosen $targets $corners $curves $checks
     puts "size: [dict get $options -out] and [dict get $options -report] written"
     return 0

@@ -228,7 +228,7 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
     set row [list "S21 by GT = Gm^2 Rt Rs with Gm = gm Xc / (2 Rs), without Mex's gain or the loss at mid (dB)"]
     foreach name $names { lappend row [format %.2f [dict get $figures $name gt]] }
     lappend rows $row
-    foreach {label key} {"highest S11 in the band (dB)" s11 "highest S22 in the band (dB)" s22 "highest S11 with LS halved (dB)" s11_halved} {
+    foreach {label key} {"highest S11 in the band (dB)" s11 "highest S22 in the band (dB)" s22} {
         set row [list "$label, predicted"]
         foreach name $names { lappend row [format %.1f [dict get $figures $name $key]] }
         lappend rows $row
@@ -306,18 +306,9 @@ proc naklin::size::write_report {path chosen targets corners curves checks} {
     lappend rows $row
     lappend lines {*}[table_rst [list aim {*}$names] $rows]
 
-    lappend lines "The noise figure splits as follows, as parts of F - 1 at the corner temperature against" \
-        "a source at 290 K (predicted). The gate noise of Mm and Mex is the thermal noise of the real part" \
-        "of their gate admittance. The rest is RL, Rbias and Rex." ""
-    set rows {}
-    foreach part {LG Mm Mex LL Mcg LS rest} {
-        set row [list $part]
-        foreach name $names { lappend row [format %.3f [dict get $figures $name split $part]] }
-        lappend rows $row
-    }
-    lappend lines {*}[table_rst [list "part of F - 1" {*}$names] $rows]
-
+    lappend lines {*}[noise_lines $checks $figures $targets $names]
     lappend lines {*}[bench_lines $checks $figures $targets]
+    lappend lines {*}[ls_halved_lines $checks $figures $names]
     lappend lines {*}[mex_lines $chosen $targets $corners $curves $checks]
 
     # the supply at every process corner

@@ -303,3 +303,133 @@ proc naklin::size::bench_lines {checks figures targets} {
         "the rfmode 1 minus 0 column above." ""
     return $lines
 }
+
+# NF of the model, the sizing's deck and the noise bench at each sign-off corner, with the
+# margins and the split of F - 1 that explains the gap.
+proc naklin::size::noise_lines {checks figures targets names} {
+    set limit [dict get $checks limits nf_max]
+    set aim [dict get $targets nf_db]
+    set benches [dict get $checks benches]
+    foreach name $names {
+        set code [dict get $benches noise,$name trim_code]
+        if {$code != [dict get $checks codes $name]} {
+            error "the noise bench ran at code $code at $name, where the sizing predicts code [dict get $checks codes $name]"
+        }
+    }
+    set lines [list "Noise figure" "------------" "" \
+        "NF at 2.14 GHz in dB at each sign-off corner, at the corner's predicted code: the model, the" \
+        ".noise run of the sizing's own deck, and the noise bench of the specification (benches/noise.sp)" \
+        "through the lines that signoff runs. The margin is to the specification's limit of" \
+        [format "%.1f dB and the reserve to the sizing's aim of %.1f dB on the schematic, which leaves room for" $limit $aim] \
+        "extraction." ""]
+    set rows {}
+    foreach {label key} {"predicted" model "sizing's deck" deck "noise bench" bench "bench minus predicted" gap \
+            "margin to the limit" margin "reserve to the aim" reserve} {
+        set row [list $label]
+        foreach name $names {
+            lassign [dict get $figures $name nf] model deck
+            set bench [dict get $benches noise,$name nf_db]
+            set value [dict get [dict create model $model deck $deck bench $bench gap [expr {$bench - $model}] \
+                margin [expr {$limit - $bench}] reserve [expr {$aim - $bench}]] $key]
+            lappend row [format [expr {$key in {gap margin reserve} ? "%+.3f" : "%.3f"}] $value]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[table_rst [list "NF (dB)" {*}$names] $rows]
+
+    set worst [lindex $names 0]
+    foreach name $names {
+        if {[dict get $benches noise,$name nf_db] > [dict get $benches noise,$worst nf_db]} { set worst $name }
+    }
+    set deck_gap [tcl::mathfunc::max {*}[lmap name $names {
+        expr {abs([dict get $benches noise,$name nf_db] - [lindex [dict get $figures $name nf] 1])} }]]
+    lappend lines [format "The thinnest margin is at %s, %.3f dB. The bench and the sizing's deck run the same block with" \
+            $worst [expr {$limit - [dict get $benches noise,$worst nf_db]}]] \
+        [format "noiseless ports and the same closed-form source term, and differ by at most %.1e dB. They differ" $deck_gap] \
+        "only in their tolerances and in IBIAS, which the bench feeds from ground." ""
+
+    lappend lines "F - 1 splits as follows at the corner temperature against a source at 290 K, predicted by the" \
+        "model and, after the slash, from the contributions of each element in the .noise run of the sizing's" \
+        "deck. The gate noise of Mm and Mex in the model is the thermal noise of the real part of their" \
+        "gate admittance; the kit's devices carry every noise source of the model card. The rest is RL," \
+        "Mb, Rbias and Rex. The last part holds every element that the model leaves out." ""
+    set rows {}
+    set parts {LG Mm Mex LL Mcg LS rest other}
+    foreach part $parts {
+        set row [list [expr {$part eq "other" ? "left out of the model" : $part}]]
+        foreach name $names {
+            set model [expr {[dict exists $figures $name split $part] ? [dict get $figures $name split $part] : 0.0}]
+            set simulated [dict get $checks probe,$name noise_parts]
+            set simulated [expr {[dict exists $simulated $part] ? [dict get $simulated $part] : 0.0}]
+            lappend row [format "%.4f / %.4f" $model $simulated]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[table_rst [list "part of F - 1" {*}$names] $rows]
+
+    foreach name $names {
+        lassign [dict get $figures $name nf] model
+        set bench [dict get $benches noise,$name nf_db]
+        set simulated [dict get $checks probe,$name noise_parts]
+        set differences [dict create]
+        foreach part [lrange $parts 0 end-1] {
+            set predicted [expr {[dict exists $figures $name split $part] ? [dict get $figures $name split $part] : 0.0}]
+            set found [expr {[dict exists $simulated $part] ? [dict get $simulated $part] : 0.0}]
+            dict set differences $part [expr {$found - $predicted}]
+        }
+        set largest [naklin::noise::largest [dict map {part value} $differences { expr {abs($value)} }]]
+        set left [dict create]
+        dict for {element share} [dict get $checks probe,$name noise_elements] {
+            if {[naklin::noise::part_of $element] eq "other"} { dict set left $element $share }
+        }
+        set other [expr {[dict exists $simulated other] ? [dict get $simulated other] : 0.0}]
+        set sentence [format "At %s the bench reads %.3f dB %s than the model. The part of F - 1 where the two differ most is %s, %+.4f in the run against the model," \
+            $name [expr {abs($bench - $model)}] [expr {$bench >= $model ? "higher" : "lower"}] $largest [dict get $differences $largest]]
+        if {[dict size $left]} {
+            set top [naklin::noise::largest $left]
+            append sentence [format " and the elements that the model leaves out add %.4f, the most of it from %s (%.4f)." \
+                $other [naklin::noise::instance $top] [dict get $left $top]]
+        } else {
+            append sentence " and the model leaves out no element that adds noise."
+        }
+        lappend lines $sentence
+    }
+    lappend lines ""
+    return $lines
+}
+
+# The highest S11 in the band with LS halved, predicted and from the sparam bench.
+proc naklin::size::ls_halved_lines {checks figures names} {
+    set limit [dict get $checks limits s11_max]
+    set benches [dict get $checks benches]
+    set lines [list "LS halved" "---------" "" \
+        "The planted fault ls_halved halves LS in the benches. The highest S11 from 2.11 to 2.17 GHz in dB" \
+        "with LS halved, predicted by the model and from the sparam bench with its LS halved, at each" \
+        "corner's predicted code:" ""]
+    set rows {}
+    foreach {label key} {"predicted" s11_halved "sparam bench" bench} {
+        set row [list $label]
+        foreach name $names {
+            lappend row [format %.2f [expr {$key eq "bench" ? [dict get $benches ls_halved,$name s11_db_max] :
+                [dict get $figures $name s11_halved]}]]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[table_rst [list "S11 (dB)" {*}$names] $rows]
+    set failing [lmap name $names {
+        expr {[dict get $benches ls_halved,$name s11_db_max] > $limit ? $name : [continue]}
+    }]
+    if {[llength $failing]} {
+        lappend lines [format "With LS halved the bench passes the specification's %g dB at %s, so the fault should fail spec:s11_max there." \
+            $limit [join $failing {, }]] ""
+    } else {
+        set highest [lindex $names 0]
+        foreach name $names {
+            if {[dict get $benches ls_halved,$name s11_db_max] > [dict get $benches ls_halved,$highest s11_db_max]} { set highest $name }
+        }
+        lappend lines [format "With LS halved S11 stays below the specification's %g dB at every corner, highest %.2f dB at %s," \
+                $limit [dict get $benches ls_halved,$highest s11_db_max] $highest] \
+            "so the fault is not expected to fail spec:s11_max. The design is not retuned to catch it." ""
+    }
+    return $lines
+}

@@ -99,17 +99,24 @@ proc naklin::size::probe_job {design targets corner folder run mex} {
         "let zgate_re = real(zgate)" "let zgate_im = imag(zgate)" \
         "let s21_re = real(s21)" "let s21_im = imag(s21)" \
         "wrdata ac.txt zin_re zin_im zgate_re zgate_im s21_re s21_im" \
-        "noise v(rfout) Vp1 lin 1 $f0 $f0" \
+        "noise v(rfout) Vp1 lin 1 $f0 $f0 1" \
         [format "let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * %.7g * 290 * $rs))" $boltzmann] \
-        "wrdata noise.txt nf_db"]
-    return [dict create folder $run deck [deck $design $targets $corner $folder $analysis 0.0 $mex] outputs {op.txt ac.txt noise.txt}]
+        "wrdata noise.txt nf_db" \
+        "set filetype=ascii" "write noise.raw"]
+    return [dict create folder $run deck [deck $design $targets $corner $folder $analysis 0.0 $mex] \
+        outputs {op.txt ac.txt noise.txt noise.raw}]
 }
 
-proc naklin::size::probe_results {run} {
+proc naklin::size::probe_results {run rs} {
     set op [read_results [file join $run op.txt] {gm_m vdsat_m im iex v_mid v_deg supply}]
     set ac [read_results [file join $run ac.txt] {zin_re zin_im zgate_re zgate_im s21_re s21_im}]
     set noise [read_results [file join $run noise.txt] nf_db]
-    return [dict merge $op $ac $noise]
+    set contributions [naklin::noise::contributions [file join $run noise.raw] $rs]
+    if {abs([dict get $contributions nf_db] - [dict get $noise nf_db]) > 1e-6} {
+        error "$run: NF of the contributions [dict get $contributions nf_db] dB, of the run [dict get $noise nf_db] dB"
+    }
+    return [dict merge $op $ac $noise [dict create noise_parts [dict get $contributions parts] \
+        noise_elements [dict get $contributions elements]]]
 }
 
 # Predicted against simulated: the relative difference, or an error past the limit.
@@ -196,7 +203,7 @@ proc naklin::size::simulate {design targets corners folder run codes} {
     }
     dict for {key folder_run} $runs {
         if {[string match probe,* $key]} {
-            dict set results $key [probe_results $folder_run]
+            dict set results $key [probe_results $folder_run [dict get $targets rs]]
         } else {
             dict set results $key [read_results [file join $folder_run op.txt] {supply im iex v_mid}]
         }
@@ -332,7 +339,8 @@ proc naklin::size::port_gap {result below aim allowance} {
 
 # The sparam and supply benches of the specification on the block at tt, as drawn (rfmode = 1
 # on Mm, Mex and Mcg) and with rfmode = 0 on every device, through the same lines that
-# signoff runs.
+# signoff runs; the noise bench at every sign-off corner; and the sparam bench with LS halved
+# at every sign-off corner, the figure that the planted fault ls_halved must move.
 proc naklin::size::bench_study {corners folder benches run} {
     variable cells
     set corner [corner_named $corners tt]
@@ -348,20 +356,44 @@ proc naklin::size::bench_study {corners folder benches run} {
         close $handle
     }
     set names [dict create sparam {s21_db s11_db_max s22_db_max mu_min mu_min_ghz trim_code} \
-        supply {idd_ma idd_atten_ma trim_code}]
+        supply {idd_ma idd_atten_ma trim_code} noise {nf_db trim_code}]
     set jobs {}
     set keys {}
     foreach {variant netlists} [list rfmode1 $folder rfmode0 $quasistatic] {
-        dict for {bench expected} $names {
+        foreach bench {sparam supply} {
             set deck [naklin::bench::deck [naklin::bench::read [file join $benches $bench.sp]] $corner \
                 [naklin::bench::design_cells $netlists]]
-            lappend jobs [naklin::bench::job [file join [dict get $run work] bench_${bench}_$variant] $deck $expected]
+            lappend jobs [naklin::bench::job [file join [dict get $run work] bench_${bench}_$variant] $deck \
+                [dict get $names $bench]]
             lappend keys $variant,$bench
         }
+    }
+    set halved [ls_halved [naklin::bench::read [file join $benches sparam.sp]]]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lappend jobs [naklin::bench::job [file join [dict get $run work] bench_noise_$name] \
+            [naklin::bench::deck [naklin::bench::read [file join $benches noise.sp]] $corner \
+                [naklin::bench::design_cells $folder]] [dict get $names noise]]
+        lappend keys noise,$name
+        lappend jobs [naklin::bench::job [file join [dict get $run work] bench_ls_halved_$name] \
+            [naklin::bench::deck $halved $corner [naklin::bench::design_cells $folder]] [dict get $names sparam]]
+        lappend keys ls_halved,$name
     }
     set result [dict create]
     foreach key $keys figures [naklin::bench::measure $jobs [dict get $run jobs] [dict get $run kit]] {
         dict set result $key $figures
     }
     return $result
+}
+
+# A bench with LS halved in its literal .param line.
+proc naklin::size::ls_halved {bench} {
+    set block [dict get $bench block]
+    if {![regexp -line -nocase {^(\.param\s.*\mls\s*=\s*)(\S+)(.*)$} $block -> before value after]} {
+        error "[dict get $bench path]: no literal .param ls"
+    }
+    set halved [format %.6g [expr {[naklin::spice::number $value] / 2.0}]]
+    set line [string cat $before $halved $after]
+    regsub -line -nocase {^\.param\s.*\mls\s*=.*$} $block [string map {\\ \\\\ & \\&} $line] block
+    return [dict replace $bench block $block]
 }

@@ -215,9 +215,10 @@ test bench-design {sparam.sp and supply.sp on the design at tt print every figur
         [regexp {^[0-9]\.[0-9]{5,}} [dict get $sparam_figures mu_min]]
 } -result [list $design_value(CODE_tt) $design_value(CODE_tt) 1]
 
-test bench-same-block {both benches hold the same device under test} -body {
-    expr {[dict get $sparam block] eq [dict get $supply block]}
-} -result 1
+test bench-same-block {the three benches hold the same device under test} -body {
+    set noise [naklin::bench::read $root/benches/noise.sp]
+    list [expr {[dict get $sparam block] eq [dict get $supply block]}] [expr {[dict get $sparam block] eq [dict get $noise block]}]
+} -result {1 1}
 
 # the literal values
 proc sizes_values {} {
@@ -227,9 +228,10 @@ proc sizes_values {} {
         code_tt $value(CODE_tt) code_ss_hot $value(CODE_ss_hot) code_ff_cold $value(CODE_ff_cold)
 }
 
-test bench-values {LG, LS, LL, IBIAS and the trim codes of both benches equal design/sizes.tcl} -body {
+test bench-values {LG, LS, LL, IBIAS and the trim codes of the three benches equal design/sizes.tcl} -body {
     concat [naklin::bench::compare_values $root/benches/sparam.sp [sizes_values]] \
-        [naklin::bench::compare_values $root/benches/supply.sp [sizes_values]]
+        [naklin::bench::compare_values $root/benches/supply.sp [sizes_values]] \
+        [naklin::bench::compare_values $root/benches/noise.sp [sizes_values]]
 } -result {}
 
 # values of the case files

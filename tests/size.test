@@ -35,7 +35,7 @@ proc predicted {name} {
 
 proc simulated {name} {
     global work design targets
-    set probe [naklin::size::probe_results $work/probe_$name]
+    set probe [naklin::size::probe_results $work/probe_$name [dict get $targets rs]]
     set zgate [list [dict get $probe zgate_re] [dict get $probe zgate_im]]
     dict set probe ct [naklin::size::gate_capacitance $zgate [dict get $design LS] [dict get $targets f0]]
     dict set probe s21_db [naklin::size::db [expr {hypot([dict get $probe s21_re], [dict get $probe s21_im])}]]

@@ -47,7 +47,7 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 |---|---|
 | `bin/` | `naklin`, the command-line entry of the tool |
 | `design/` | `targets.tcl`, the targets of the sizing, `sizes.tcl`, the device sizes that `naklin size` generates, the SPICE of each cell and of the top cell `lna`, and `curves/`, the device tables that `naklin characterise` generates |
-| `benches/` | the sparam and supply benches of the specification, plain ngspice decks that signoff runs |
+| `benches/` | the sparam, noise and supply benches of the specification, plain ngspice decks that signoff runs |
 | `layout/` | the Magic Tcl of each cell, shared helpers, the batch entry, `extblock.py`, the guard-ring list `rings.tcl` and its check `check_guard.tcl` |
 | `naklin/` | the Tcl package, one file a step and its parts (below) |
 | `signoff/` | the locked specification `lna.limits.toml`, `lna.toml` and `pending` |
@@ -61,13 +61,14 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | `size_model.tcl` | the closed-form model |
 | `size_mex.tcl` | the IM3 analysis of the block, the widths of Mm and Mex and the trim over the corner points |
 | `size_sim.tcl` | the ngspice checks of the sizing |
-| `size_report.tcl` | `design/sizes.tcl` and the sizing report's design, corners, aims, noise and supply |
-| `size_report_studies.tcl` | the sizing report's parts on the benches at tt, Mm, Mex, the trim, the DAC, the IM3 model and the drawn gate |
+| `size_report.tcl` | `design/sizes.tcl` and the sizing report's design, corners, aims and supply |
+| `size_report_studies.tcl` | the sizing report's parts on the noise figure, the benches at tt, LS halved, Mm, Mex, the trim, the DAC, the IM3 model and the drawn gate |
 | `bench.tcl` | reads a bench deck, runs its lines around the block or a stand-in, and reads the figures it prints |
 | `dac_check.tcl` | `naklin dactaps`, the taps of the trim DAC against the string |
 | `im3.tcl` | Volterra IM3 by the method of nonlinear currents |
 | `twotone.tcl` | the coherent two-tone run and its direct DFT |
 | `rf.tcl` | two-port S-parameters and mu |
+| `noise.tcl` | reads the noise contributions of a `.noise` run and sums them by part of the sizing's model |
 | `dac.tcl` | the DAC window and taps |
 | `gate.tcl` | the drawn gate of Mm against the schematic |
 | `network.tcl` | complex arithmetic and the nodal solver of the small-signal network |
@@ -86,7 +87,7 @@ The design notes of each step are in `doc/`.
 | document | contents |
 |---|---|
 | `doc/lna.md` | the block: cells, pins, bias, trim DAC, steering and supply |
-| `doc/benches.md` | the sparam and supply benches and their checks |
+| `doc/benches.md` | the sparam, noise and supply benches and their checks |
 | `doc/curves.md` | `naklin characterise` and the device tables |
 | `doc/sizing.md` | `naklin size`: the rules, the IM3 model and the sizing of Mex, the trim DAC, the checks against ngspice, the drawn gate of Mm |
 | `doc/rf.md` | two-port S-parameters and mu, `naklin/rf.tcl` |

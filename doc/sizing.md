@@ -79,13 +79,15 @@ inverters, the second mirror leg and lna_steer come from fixed sizes in `design/
 
 | run | where | what |
 |---|---|---|
-| operating point, `.ac` and `.noise` at 2.14 GHz | each sign-off corner, Mex on its predicted code | gm, Cgs, input real part, headroom, S21, NF, supply |
+| operating point, `.ac` and `.noise` at 2.14 GHz | each sign-off corner, Mex on its predicted code | gm, Cgs, input real part, headroom, S21, NF and each element's part of F - 1, supply |
 | `.op` | 30 process, temperature and supply points, Mex on the top code | supply and Mm's current |
 | S-parameters, 0.1 to 10 GHz, 0, 1 and 2 nH of bond wire in VDD | each sign-off corner, its predicted code | mu and S22 |
 | two-tone, -35 dBm per tone | tt: Mex off and 20 mV either side of the predicted best bias | the IM3 phasors against the model |
 | two-tone, Mex off | tt: the body of Mcg held to its source by a bench capacitor, and rfmode = 0 | what the model leaves out |
 | `.ac` into the gate of lna_gm | tt and ss_hot | the drawn gate of Mm against the schematic |
 | the sparam and supply benches of the specification | tt, rfmode = 1 and 0 | the bench figures against the model, and what rfmode changes |
+| the noise bench of the specification | each sign-off corner | NF against the model and the sizing's own run, the margin to the specification's limit and the reserve to the aim |
+| the sparam bench with LS halved | each sign-off corner | the highest S11 in the band, which the planted fault ls_halved moves |
 
 `make size` builds `make extract` first, because the last run reads the netlist that
 `signoff extract` writes from the layout of lna_gm.
@@ -107,14 +109,18 @@ corner's predicted code, 10, 7 and 10):
 | input real part (Ohm) | 52.8 / 52.8 | 52.2 / 52.5 | 53.9 / 52.7 |
 | current of Mm (mA) | 1.433 / 1.450 | 1.441 / 1.461 | 1.474 / 1.450 |
 | S21 (dB) | 12.82 / 12.29 | 12.09 / 11.48 | 13.17 / 12.76 |
+| NF, noise bench (dB) | 2.265 / 2.232 | 2.659 / 2.594 | 1.801 / 1.808 |
 | lowest mu, 2 to 10 GHz, worst bond wire (simulated) | 1.0306 | 1.0308 | 1.0294 |
 
 Mm has 56 fingers at 1.433 mA (VGS 0.565 V at tt, 125 mV below its g3 zero), Mex 24 fingers,
 Mcg 38 fingers and LL 9.04 nH. The load of the steering branch on the drain moved the sizing
 from the one before (Mm 64, Mcg 36, LL 9.43 nH): without it in the model the branch cost
-0.48 dB of S21 at tt in a scratch `.ac` run. The sizing report gives the rest (NF, the supply at
+0.48 dB of S21 at tt in a scratch `.ac` run. The sizing report gives the rest (the split of NF, the supply at
 every point, the trim points and the DAC), and the sparam and supply benches at tt beside the
-model. At tt the model's IM3 phasors lie 71 to 103 degrees from the two-tone runs of the block,
+model. The noise bench leaves 0.406 dB to the specification's 3.0 dB and 0.206 dB to the aim
+of 2.8 dB at ss_hot, the thinnest margin. The model reads NF 0.065 dB above the bench there: it
+puts 0.085 of F - 1 in RL, Mb, Rbias and Rex where the run finds 0.035, and it leaves out
+elements that add 0.031, the most of it from the EN_MAIN switch in the bias path (Men_p). At tt the model's IM3 phasors lie 71 to 103 degrees from the two-tone runs of the block,
 past the limit of 30 degrees, and the model reads IIP3 with Mex off 1.1 dB above the run (4.58
 against 3.47 dBm). The miss stands in `signoff/pending` (`naklin:study:im3_model`).
 
