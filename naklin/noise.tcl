@@ -122,7 +122,7 @@ proc naklin::noise::contributions {path rs} {
         nf_db [expr {10.0 * log10(1.0 + $inoise ** 2 / (4.0 * $boltzmann * $t0 * $rs))}]]
 }
 
-# The element of largest share in a dict of element and share.
+# The key of the largest value in a dict, the first of equal ones.
 proc naklin::noise::largest {elements} {
     if {![dict size $elements]} { error "no elements to choose from" }
     set best ""

@@ -33,27 +33,36 @@ proc naklin::size::read_targets {path} {
 }
 
 # The [[corner]] tables of the specification.
-proc naklin::size::read_corners {path} {
-    set text [naklin::text $path "no specification"]
-    set corners {}
-    set corner ""
+# The [[table]] blocks of a TOML file, each a dict of its keys and the line it starts on.
+# A value is a quoted string, a number, or a list or inline table kept as written.
+proc naklin::size::read_blocks {path table missing} {
+    set text [naklin::text $path $missing]
+    set blocks {}
+    set block ""
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
         if {[string match {\[*} $line]} {
-            if {$corner ne ""} { lappend corners $corner }
-            set corner [expr {$line eq {[[corner]]} ? [dict create res typ cap typ] : ""}]
+            if {$block ne ""} { lappend blocks $block }
+            set block [expr {$line eq "\[\[$table\]\]" ? [dict create line $number] : ""}]
             continue
         }
-        if {$corner eq ""} continue
-        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|([-0-9.eE+]+))$} $line -> key text value]} {
+        if {$block eq ""} continue
+        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|([-0-9.eE+]+|true|false)|(\[.*\]|\{.*\}))$} $line -> key text value raw]} {
             error "$path:$number: cannot read '$line'"
         }
-        dict set corner $key [expr {$text ne "" ? $text : $value}]
+        dict set block $key [expr {$text ne "" ? $text : $value ne "" ? $value : $raw}]
     }
-    if {$corner ne ""} { lappend corners $corner }
+    if {$block ne ""} { lappend blocks $block }
+    return $blocks
+}
+
+proc naklin::size::read_corners {path} {
+    set corners [lmap block [read_blocks $path corner "no specification"] {
+        dict remove [dict merge [dict create res typ cap typ] $block] line
+    }]
     if {![llength $corners]} { error "$path: no \[\[corner\]\]" }
     foreach corner $corners {
         foreach key {name process vdd temp} {
@@ -65,28 +74,12 @@ proc naklin::size::read_corners {path} {
 
 # A bound (min or max) of a [[spec]] row of the specification, found by the row's name.
 proc naklin::size::spec_limit {path row key} {
-    set text [naklin::text $path "no specification"]
-    set rows {}
-    set current ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} continue
-        if {[string match {\[*} $line]} {
-            if {$current ne ""} { lappend rows $current }
-            set current [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$current eq ""} continue
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> name value]} { error "$path:$number: cannot read '$line'" }
-        dict set current $name [string trim $value {"}]
-    }
-    if {$current ne ""} { lappend rows $current }
-    set matches [lsearch -all -inline -index 1 -exact [lmap r $rows { list $r [expr {[dict exists $r name] ? [dict get $r name] : ""}] }] $row]
-    if {![llength $matches]} { error "$path: no \[\[spec\]\] row named $row" }
-    if {[llength $matches] > 1} { error "$path: two \[\[spec\]\] rows named $row" }
-    set found [lindex $matches 0 0]
+    set rows [lmap block [read_blocks $path spec "no specification"] {
+        expr {[dict exists $block name] && [dict get $block name] eq $row ? $block : [continue]}
+    }]
+    if {![llength $rows]} { error "$path: no \[\[spec\]\] row named $row" }
+    if {[llength $rows] > 1} { error "$path: two \[\[spec\]\] rows named $row" }
+    set found [lindex $rows 0]
     if {![dict exists $found $key]} { error "$path: the row $row has no $key" }
     set value [dict get $found $key]
     if {![string is double -strict $value]} { error "$path:[dict get $found line]: $row $key = '$value' is not a number" }

@@ -337,10 +337,8 @@ proc naklin::size::noise_lines {checks figures targets names} {
     }
     lappend lines {*}[table_rst [list "NF (dB)" {*}$names] $rows]
 
-    set worst [lindex $names 0]
-    foreach name $names {
-        if {[dict get $benches noise,$name nf_db] > [dict get $benches noise,$worst nf_db]} { set worst $name }
-    }
+    set worst [naklin::noise::largest [dict create {*}[concat {*}[lmap name $names {
+        list $name [dict get $benches noise,$name nf_db] }]]]]
     set deck_gap [tcl::mathfunc::max {*}[lmap name $names {
         expr {abs([dict get $benches noise,$name nf_db] - [lindex [dict get $figures $name nf] 1])} }]]
     lappend lines [format "The thinnest margin is at %s, %.3f dB. The bench and the sizing's deck run the same block with" \
@@ -423,10 +421,8 @@ proc naklin::size::ls_halved_lines {checks figures names} {
         lappend lines [format "With LS halved the bench passes the specification's %g dB at %s, so the fault should fail spec:s11_max there." \
             $limit [join $failing {, }]] ""
     } else {
-        set highest [lindex $names 0]
-        foreach name $names {
-            if {[dict get $benches ls_halved,$name s11_db_max] > [dict get $benches ls_halved,$highest s11_db_max]} { set highest $name }
-        }
+        set highest [naklin::noise::largest [dict create {*}[concat {*}[lmap name $names {
+            list $name [dict get $benches ls_halved,$name s11_db_max] }]]]]
         lappend lines [format "With LS halved S11 stays below the specification's %g dB at every corner, highest %.2f dB at %s," \
                 $limit [dict get $benches ls_halved,$highest s11_db_max] $highest] \
             "so the fault is not expected to fail spec:s11_max. The design is not retuned to catch it." ""

@@ -16,9 +16,9 @@ test spec-limit-no-row {a row that is not there fails} -body {
     naklin::size::spec_limit $limits nf_typ max
 } -returnCodes error -match glob -result {*/lna.limits.toml: no \[\[spec\]\] row named nf_typ}
 
-test spec-limit-garbled {a bound that is not a number fails with the row's line} -body {
+test spec-limit-garbled {a bound that is not a number fails with its line} -body {
     naklin::size::spec_limit $inputs/limits_garbled.toml nf_max max
-} -returnCodes error -match glob -result {*/limits_garbled.toml:8: nf_max max = '3.O' is not a number}
+} -returnCodes error -match glob -result {*/limits_garbled.toml:11: cannot read 'max = 3.O'}
 
 test spec-limit-twice {two rows of one name fail} -body {
     naklin::size::spec_limit $inputs/limits_twice.toml nf_max max
