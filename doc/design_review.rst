@@ -65,8 +65,8 @@ lands.
        products by a direct DFT in Tcl. ``tests/twotone.test`` runs a cubic amplifier of known
        intercept (+5.00 dBm) through the whole path at -35 and -40 dBm with both signs of a3
        and reads IIP3 within 0.003 dB. It refuses a 199 ns window, 16383 or 16385 samples and
-       frequencies off the grid. The twotone bench itself waits (pending
-       ``naklin:bench:twotone``).
+       frequencies off the grid. The twotone bench (``naklin trim``) uses the same path; it is
+       built, but not yet a bench of ``signoff/lna.toml`` (pending ``naklin:bench:twotone``).
    * - DR4
      - The plan counted 264 two-tone runs at 5 s, against some 360 to 440 runs near 8 s.
      - high
@@ -80,8 +80,10 @@ lands.
        by side. In ``make size`` of this landing a two-tone run of the whole schematic lna
        at tt took 262 to 298 s of wall time, one thread each, with Mex off or held at a bias, against 64 to 73 s for the signal
        path alone in the landing before, so the DAC, the bias and the steering cells cost
-       some four times the core in a transient. The extracted two-tone run and the budget
-       are timed with the twotone bench (pending ``naklin:bench:twotone``).
+       some four times the core in a transient. One run on the extracted lna_gm and lna_cg
+       took 2119 s of CPU, and the three corners of the twotone bench 190 CPU minutes. The
+       budget table (doc/twotone.md) sums to about 2800 CPU minutes against 120, so it is not
+       met (pending ``naklin:budget:twotone``).
    * - DR5
      - LL = 4 nH cannot form the output L-match, and S22 is near -4 dB.
      - medium
@@ -112,9 +114,12 @@ lands.
      - Search at -35 dBm, repeat the chosen code at -40 dBm, report the lower intercept,
        and repeat once with reltol ten times tighter and the step halved. R2-1 changes how
        the slope is used.
-     - In part. The direct DFT and the cubic check at -35 and -40 dBm are built (DR3). The
-       search at -35 dBm, the repeat of the chosen code at -40 dBm and the repeat with reltol
-       ten times tighter wait (pending ``naklin:bench:twotone``).
+     - The search ranks at -35 dBm and runs the tied codes at -40 dBm, and the lower
+       intercept is reported (``tests/trim.test``). The bench halves the step once more on
+       the chosen code at tt and fails on a move of 0.5 dB or more; on the schematic it moved
+       0.012 dB. reltol is not tightened in that run, because the issue's scratch runs showed
+       the floor set by the step and not by reltol. The bench is not yet in signoff (pending
+       ``naklin:bench:twotone``).
    * - DR8
      - LS halved still leaves S11 near -11 dB at tt and -12.7 dB at ff_cold, so only ss_hot
        may fail.
@@ -136,8 +141,9 @@ lands.
      - A code is never refused for its slope. The search keeps the lower of the two
        intercepts for every code it tries, and the 3 +/- 0.3 slope check applies only to a
        code well away from the null (an edge code), where it proves the bench itself.
-     - Not built yet: the trim search and its tcltests, with a near-null case whose slope
-       lies outside 3 +/- 0.3 that must still be chosen (pending ``naklin:review:R2-1``).
+     - ``tests/trim.test`` (trim-slope-never-refuses): a near-null code whose slope between
+       -35 and -40 dBm is 3.48 is still chosen. The twotone bench checks 3 +/- 0.3 only on an
+       edge code at tt (3.078 and 3.094 on code 15 in signoff sim on the schematic).
    * - R2-2
      - The corner crossings get one run of the shortest bench, which is the DC supply bench,
        so S11, S21, NF and the trimmed IIP3 are never seen at ss -40 C, ff 85 C or with the
@@ -241,8 +247,9 @@ lands.
      - medium
      - Codes within 0.1 dB of the best are tied, and the tie goes to the middle of the tied
        run.
-     - Not built yet: a search tcltest on a made-up plateau in both orders (pending
-       ``naklin:tool:trim``).
+     - ``tests/trim.test`` (trim-tie-middle): a made-up plateau of four codes, whose middle
+       falls between two codes, goes to the higher of the two in either order. On the
+       schematic the tied runs were codes 0 to 4 at tt and 6 to 12 at ss_hot.
    * - M7
      - The first cut gives S21 of 8.3 dB at ss_hot with LL at 9.7 nH. At 19.8 nH S21
        passes, but NF is 3.14 dB and IIP3 -5.8 dBm there.
@@ -317,8 +324,8 @@ lands.
        all thirty points. At the top code ``make size`` gives 1.726 mA predicted and
        1.725 mA simulated at the worst point (ff, 85 C, 1.26 V), on the whole block. The
        supply bench runs at the code that the sizing predicts for each sign-off corner
-       (1.539, 1.537 and 1.549 mA), and at the trimmed code once the trim search lands
-       (pending ``naklin:tool:trim``).
+       (1.539, 1.537 and 1.549 mA), and at the trimmed code once the twotone bench is in
+       signoff (pending ``naklin:bench:twotone``).
    * - M13
      - The lowest mu from 0.1 to 10 GHz is 1.0001 at 0.1 GHz, where the DC blocks leave both
        ports nearly lossless, so a bench that rounds mu or works in single precision can
@@ -356,8 +363,11 @@ lands.
      - Rank at -35 dBm with a step proven against one eighth, run both levels on the tied
        codes only, give a mismatch sample its corner's code and one either side, prove the
        floor at tt only and the settling time once. No sample or corner is dropped.
-     - Not built yet: the timing of one extracted run and the budget table (pending
-       ``naklin:bench:twotone``).
+     - The bench ranks at a quarter of the sample step (proven within 0.05 dB of one eighth
+       at codes 6 and 10), proves the floor at tt only and keeps the 150 ns settle, because
+       100 ns moved the upper IM3 product by 0.2 dB at code 2. A mismatch sample starts from
+       its corner's code with one neighbour. One extracted run took 2119 s of CPU. The budget
+       is not met (pending ``naklin:budget:twotone``).
    * - RV3
      - Mex at 150 uA keeps about 3 mS with Mm off, so the attenuation mode is only about
        14 dB below maximum, and a weak steering branch leaves the range row failing.
@@ -415,8 +425,10 @@ lands.
        sample), the code-table check scans all sixteen codes at tt only, only the output
        node is saved, one extracted run is timed first, and every consumer goes in one
        budget table.
-     - Not built yet (pending ``naklin:bench:twotone``, ``naklin:tool:trim``,
-       ``naklin:tool:codetable``).
+     - The search and the bench are built, and one budget table counts every consumer
+       (doc/twotone.md). The broad peaks made the search far dearer than four runs a corner
+       (18, 22 and 6 evaluations), and the table is not met (pending
+       ``naklin:budget:twotone``, ``naklin:tool:codetable``).
    * - RW3
      - Mex draws under 20 uA at the ff_cold optimum and 0.49 mA at the ss_hot one, so about
        119 mV of spread survives any threshold tracking. With the margins the window is at
@@ -549,7 +561,9 @@ lands.
        alone, g2 alone in both signs, the conjugate at the difference frequency) and each
        VDS term to its own hand case. ``tests/size_mex.test`` checks the fit of the best
        bias from three simulated phasors with the upper product larger and with the lower
-       larger. The search waits for the twotone bench (pending ``naklin:tool:trim``).
+       larger. The trim search (``naklin/trim.tcl``) predicts the code from the simulated
+       phasor of the lower product; ranking all sixteen codes and both products waits for the
+       code table (pending ``naklin:tool:codetable``).
    * - RX3
      - Mb is one 1.39 um finger whose threshold spread of about 9 mV moves Mm by about 10%.
        With the spread of Mrep the sigma of the supply is near 0.15 mA, so about four samples
@@ -561,8 +575,9 @@ lands.
        is drawn with enough fingers to match.
      - In part. The supply ceiling is the highest Mex bias whose supply holds 1.9 mA at all
        thirty process, temperature and supply points with the DAC counted, and it bounds the
-       window from above (M10). The search over sixteen codes and its test on a table where
-       every code fails wait (pending ``naklin:tool:trim``). The supply bench reads 1.539,
+       window from above (M10). The search fails on a failed or missing run
+       (``tests/trim.test``); ranking all sixteen codes and a failing figure where every code
+       fails wait for the code table (pending ``naklin:tool:codetable``). The supply bench reads 1.539,
        1.537 and 1.549 mA at the sign-off corners. Mb in lna_bias is still one finger of
        1.545 um, the width that the mirror ratio needs at 20 uA and L = 0.13 um. Splitting
        that width into more fingers does not lower its threshold spread, which goes with the

@@ -46,6 +46,8 @@ source [file join [file dirname [info script]] noise.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] im3.tcl]
 source [file join [file dirname [info script]] twotone.tcl]
+source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] twotone_bench.tcl]
 source [file join [file dirname [info script]] gate.tcl]
 source [file join [file dirname [info script]] dac.tcl]
 source [file join [file dirname [info script]] dac_check.tcl]
@@ -61,7 +63,7 @@ source [file join [file dirname [info script]] size_report_studies.tcl]
 
 # The command line: naklin STEP ?-option value ...?
 proc naklin::main {arguments} {
-    set steps {characterise size dactaps}
+    set steps {characterise size dactaps trim}
     set step [lindex $arguments 0]
     if {$step ni $steps} {
         puts stderr "usage: naklin [join $steps |] ?-option value ...?"

@@ -16,6 +16,9 @@ make extract  # signoff extract of lna_gm into build/extracted/, which the sizin
 make check-dac  # the taps of the trim DAC at tt, and every code through the switch tree
 ```
 
+`tclsh bin/naklin trim` is the twotone bench, Naklin's trim search, which signoff runs as a
+`command` bench with its own environment (doc/twotone.md).
+
 `make` runs on the default kit, `KIT=ihp-sg13g2`, and `make size` runs `make extract` before
 it sizes. `make check` runs the guard-ring check, `make check-dac` and the tcltest suite before
 signoff. CI runs `.ci/run`, which calls `make check` with an empty HOME, prints
@@ -67,6 +70,8 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | `dac_check.tcl` | `naklin dactaps`, the taps of the trim DAC against the string |
 | `im3.tcl` | Volterra IM3 by the method of nonlinear currents |
 | `twotone.tcl` | the coherent two-tone run and its direct DFT |
+| `trim.tcl` | the trim search over the sixteen codes |
+| `twotone_bench.tcl` | `naklin trim`, the twotone bench that runs the search on the block signoff hands over |
 | `rf.tcl` | two-port S-parameters and mu |
 | `noise.tcl` | reads the noise contributions of a `.noise` run and sums them by part of the sizing's model |
 | `dac.tcl` | the DAC window and taps |
@@ -91,7 +96,7 @@ The design notes of each step are in `doc/`.
 | `doc/curves.md` | `naklin characterise` and the device tables |
 | `doc/sizing.md` | `naklin size`: the rules, the IM3 model and the sizing of Mex, the trim DAC, the checks against ngspice, the drawn gate of Mm |
 | `doc/rf.md` | two-port S-parameters and mu, `naklin/rf.tcl` |
-| `doc/twotone.md` | the coherent two-tone run and its direct DFT, `naklin/twotone.tcl` |
+| `doc/twotone.md` | the coherent two-tone run and its direct DFT, the trim search, the twotone bench, its settle and step, and its cost |
 | `doc/guard_rings.md` | the guard-ring check |
 | `doc/design_review.rst` | the design review table |
 | `doc/sizing_report.rst` | the sizing report that `naklin size` generates |
