@@ -9,7 +9,8 @@ CELLS := lna_cg lna_gm
 GDS := $(CELLS:%=build/gds/%.gds)
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout extract curves update-curves size update-sizes check-guard check-dac test signoff check clean kit
+.PHONY: all layout extract curves update-curves size update-sizes check-guard check-dac test signoff check clean kit \
+	twotone-proof
 
 all: layout curves size signoff
 
@@ -67,6 +68,12 @@ check-guard: layout
 check-dac: kit
 	tclsh bin/naklin dactaps -design design -sizes design/sizes.tcl -work build/dactaps \
 	    -out build/dactaps/report.txt -kit $(KIT)
+
+# The two-tone proofs of the method and the settle, and the side-by-side cost, written to
+# doc/twotone_proof.md. A study outside CI of some four and a half CPU hours, whose runs stay in
+# build/proof and are not run again while their decks are unchanged.
+twotone-proof: kit
+	tclsh bin/naklin proof -work build/proof -out doc/twotone_proof.md -jobs $(JOBS) -kit $(KIT)
 
 test:
 	tclsh tests/all.tcl

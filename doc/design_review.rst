@@ -12,8 +12,11 @@ the trim next to nothing to trim, and medium otherwise. T1 to T5, RX1 to RX5 and
 RY5 are the cases of the third part of the design review (Review after the first sizing).
 T1 to T5 come from simulations and timing runs of the first sizing made outside the
 project, RX1 to RX5 from a reading of the revised plan against the requirements, and RY1 to
-RY5 from a reading of the decoupling of the mirror gate and the new rule for Mcg. Their
-severities are the ones that part gives. Where the part that a case concerns is not built
+RY5 from a reading of the decoupling of the mirror gate and the new rule for Mcg. S1, S2,
+RZ2 and RZ5 come from the fourth part (Review after the whole LNA and the first twotone
+bench): S1 and S2 from scratch runs of the project's two-tone deck, RZ2 and RZ5 from a
+reading of the revised plan; the rest of that part waits for the issues that take it. Their
+severities are the ones those parts give. Where the part that a case concerns is not built
 yet, its rule is written here and the case stands in ``signoff/pending`` until the part
 lands.
 
@@ -60,11 +63,11 @@ lands.
      - high
      - 16384 samples over exactly one 200 ns period and a direct DFT of the six bins.
      - The two-tone run (``naklin/twotone.tcl``) drives two tones of -35 dBm each behind
-       50 Ohm, settles 150 ns and writes exactly 16384 samples over one 200 ns period with a
-       maximum step of one eighth of the sample step. Naklin takes the tones and the IM3
-       products by a direct DFT in Tcl. ``tests/twotone.test`` runs a cubic amplifier of known
-       intercept (+5.00 dBm) through the whole path at -35 and -40 dBm with both signs of a3
-       and reads IIP3 within 0.003 dB. It refuses a 199 ns window, 16383 or 16385 samples and
+       50 Ohm and writes exactly 16384 samples a 200 ns period, for each of the windows that
+       it averages (S1, S2). Naklin takes the tones and the IM3 products by a direct DFT in
+       Tcl. ``tests/twotone_run.test`` runs a cubic amplifier of known intercept (+5.00 dBm)
+       through the whole path at -35 and -40 dBm with both signs of a3 and reads IIP3 within
+       0.03 dB. ``tests/twotone.test`` refuses a 199 ns window, 16383 or 16385 samples and
        frequencies off the grid. The twotone bench (``naklin trim``) uses the same path; it is
        built, but not yet a bench of ``signoff/lna.toml`` (pending ``naklin:bench:twotone``).
    * - DR4
@@ -215,9 +218,11 @@ lands.
        would pass a wrong figure.
      - medium
      - Every reported figure uses a maximum step of one eighth of the sample step, and the
-       floor run halves it again.
-     - Not built yet: the floor run of the chosen code at tt and the budget table (pending
-       ``naklin:bench:twotone``).
+       floor run halves it again. Since S2 every run uses trap with trtol = 1000 at half the
+       sample step, proven against gear at a sixteenth; the floor run halves that step.
+     - The twotone bench's floor run at tt (``floor_db``, 0.048 dB on code 2 in
+       ``signoff sim``) and the floor proof of ``make twotone-proof`` (S2). The bench is not
+       yet a ``[[bench]]`` of ``signoff/lna.toml`` (pending ``naklin:bench:twotone``).
    * - M4
      - A 50 Ohm source with ``temp=16.85`` shows the noise of 317 K at 27 C and 85 C alike,
        so the DR6 fix reads a 6 dB pad about 0.1 dB high.
@@ -281,10 +286,11 @@ lands.
        32 to 96 fingers at a fixed total gate capacitance, the highest trimmed IIP3 at the
        worst sign-off corner among widths that keep the headroom floor and the NF aim. In
        ``make size`` on the committed sources that is 64 fingers, VGS 0.556 V at tt, 134 mV
-       below the g3 zero. The sizing report compares the model with two-tone runs at tt:
-       with Mex off IIP3 is 2.73 dBm predicted and 2.68 dBm simulated, the phasors lie 46 to
-       53 degrees apart against a limit of 30, and the best bias 7.9 mV apart against a
-       limit of 20 mV (pending ``naklin:study:im3_model``). The IIP3 with Mex off on the
+       below the g3 zero. The sizing report of this landing's ``make size`` compares the
+       model with two-tone runs at tt: with Mex off IIP3 is 4.58 dBm predicted and 3.48 dBm
+       simulated, the phasors lie 70 to 102 degrees apart against a limit of 30, and the best
+       bias 20.0 mV apart, at an end of the span run, against a limit of 20 mV (pending
+       ``naklin:study:im3_model``). The IIP3 with Mex off on the
        whole LNA at every corner waits for ``naklin:bench:twotone``.
    * - M10
      - With the wide Mm, IIP3 falls 1 to 2 dB per 10 mV either side of its peak at tt, so
@@ -363,11 +369,13 @@ lands.
      - Rank at -35 dBm with a step proven against one eighth, run both levels on the tied
        codes only, give a mismatch sample its corner's code and one either side, prove the
        floor at tt only and the settling time once. No sample or corner is dropped.
-     - The bench ranks at a quarter of the sample step (proven within 0.05 dB of one eighth
-       at codes 6 and 10), proves the floor at tt only and keeps the 150 ns settle, because
-       100 ns moved the upper IM3 product by 0.2 dB at code 2. A mismatch sample starts from
-       its corner's code with one neighbour. One extracted run took 2119 s of CPU. The budget
-       is not met (pending ``naklin:budget:twotone``).
+     - The bench runs one grade for ranking and report (trap at half the sample step, 20 ns
+       of settle, seven weighted windows; S1, S2), so no code runs twice at -35 dBm, proves the
+       floor at tt only, and a mismatch sample starts from its corner's code with one
+       neighbour. A run of the schematic at tt costs 51 s of CPU against 186 s on the first
+       grade, and the three corners 34 minutes against 190. The estimate of all two-tone
+       consumers falls from about 2800 to about 520 CPU minutes, still over the budget
+       (pending ``naklin:budget:twotone``).
    * - RV3
      - Mex at 150 uA keeps about 3 mS with Mm off, so the attenuation mode is only about
        14 dB below maximum, and a weak steering branch leaves the range row failing.
@@ -659,6 +667,70 @@ lands.
      - Not built yet. The device tables now have a VDS axis and the IM3 model takes its
        terms (RX2), but Mcg still follows the headroom floor. The sweep waits (pending
        ``naklin:tool:mcg_sweep``).
+   * - S1
+     - At tt, code 6, one run to 550 ns: once the tones start, the gate of Mm drifts up by
+       about 39 uV with a time constant near 145 ns, and the IM3 bins pick up that drift with
+       an error that rotates with the window's start at 10 MHz (+0.74, +0.37 and +0.19 dB at
+       starts of 80, 180 and 280 ns, near zero at 50, 150, 250 and 350 ns). The 150 ns settle
+       was proven at one start and sits on a zero there.
+     - high
+     - The settle is proven at every window start, every 6.25 ns over one beat period, on
+       the committed block and on a variant with a null (RZ2). The plain mean of four windows
+       25 ns apart that the review allowed held only from 220 ns at ss_hot on code 9 and from
+       320 ns on the variant at ss_hot, because the rotating terms also shrink along the
+       record. The bench takes that mean twice over instead: seven windows 25 ns apart
+       weighted 1, 2, 3, 4, 3, 2, 1 over 16, which also cancels a linear change of those
+       terms, and settles 20 ns.
+     - ``make twotone-proof`` (``doc/twotone_proof.md``, the run of 2026-12-24): the weighted
+       windows hold from 20 ns, the first start that the records hold, at all fourteen runs
+       (worst 0.043 dB, and 128.9 dB under the tone on the variant at ss_hot).
+       ``tests/twotone_run.test``: a cubic with a drifting gain read from every start over one
+       beat period (weighted 0.035 dB, four windows 0.13 dB, one window 1.30 dB);
+       ``tests/twotone.test``: a term that grows linearly, which cancels only in the weighted
+       mean.
+   * - S2
+     - Gear at half the sample step moved the upper IM3 product by 0.29 to 0.39 dB whether the
+       points were put on the grid linearly, by cubic interpolation or by an integral on the
+       raw points, because its error control chose uneven steps. At the full sample step both
+       products read 28 dB high.
+     - high
+     - Every two-tone run uses ``method=trap trtol=1000`` at half the sample step. The run
+       checks that every raw step inside the record is the maximum step, and reads the
+       method and trtol back from its deck. The floor proof (the step halved once more) stays.
+     - ``make twotone-proof`` (``doc/twotone_proof.md``, the run of 2026-12-24): on the
+       weighted windows at every start from 20 to 120 ns, trap at half the step lies within
+       0.062 dB of gear at a sixteenth at tt (codes 2, 6 and 10), 0.046 dB of gear at an
+       eighth at ss_hot (code 9) and 0.011 dB at ff_cold (code 0), and at least 130 dB under
+       the tone on the variant and on the deeper products; the step halved once more moves
+       IM3 by at most 0.063 dB, but 0.41 dB on the variant at -40 dBm, where its products lie
+       112 to 118 dB under the tones. ``tests/twotone_run.test``: a pulse edge inside the record
+       fails the run as not uniform, and a deck without method or trtol, or with another
+       method, fails.
+   * - RZ2
+     - The settle, the step grade and the timing came from a block whose IM3 lies 79 dB under
+       the tones. At a deep null (+16.7 dBm) it lies about 103 dB under while the drift stays,
+       so the same absolute error weighs 16 to 24 dB more.
+     - high
+     - Every proof runs again on a scratch variant with a null (CGS 0.44 pF, LS 1.93 nH,
+       LG 7.87 nH, ``vdac`` from a DC source, never the committed design), at its best bias,
+       at tt and ss_hot, at -35 and -40 dBm. A product less than 85 dB under its tone is held
+       within 0.1 dB of its reference, a deeper one by its error vector, at least 125 dB under
+       the tone.
+     - ``make twotone-proof``: the variant's best bias is 0.5255 V at tt (+17.73 dBm, the
+       products 106 dB under the tones) and 0.5320 V at ss_hot (+7.88 dBm, 86 dB under);
+       its settle and method proofs are in ``doc/twotone_proof.md``. ``tests/proof.test``
+       holds both rules just inside and just past their limits, and the variant copy.
+   * - RZ5
+     - The settle rule was stated in two places, one of them still saying it was proven once
+       at 150 ns. Two windows 50 ns apart cancel the near tone's 10 MHz term and leave the far
+       tone's 20 MHz term whole.
+     - medium
+     - The settle and the averaging are stated once, in ``doc/twotone.md`` (The method and
+       the settle), and the bench takes four starts 25 ns apart, twice over (S1).
+     - The table of starts in ``doc/twotone_proof.md``: two windows 50 ns apart held only
+       from 126 to 526 ns on the committed block and nowhere inside the record on the variant
+       at ss_hot at -35 dBm. ``tests/twotone.test``: two windows cancel a term 10 MHz away and
+       not one 20 MHz away.
 
 Layout faults of the first cells
 --------------------------------

@@ -165,13 +165,44 @@ proc naklin::size::zero_of {tables} {
     return $zero
 }
 
+# The two-tone bench's grade in words, from its defaults.
+proc naklin::size::twotone_grade {} {
+    dict with naklin::twotone::defaults {}
+    set integration [expr {$method eq "trap" ? "the trapezoidal method with trtol = [format %g $trtol]" : "gear"}]
+    set text [format "tones at %.3f and %.3f GHz, %g dBm each, %s at 1/%g of the sample step, %g ns of settling, " \
+        [expr {$f1 / 1e9}] [expr {$f2 / 1e9}] $power_dbm $integration $divisor [expr {$settle * 1e9}]]
+    set count [llength [naklin::twotone::weights $naklin::twotone::defaults]]
+    if {$count == 1} {
+        append text [format "one window of %d samples over %g ns" $samples [expr {$period * 1e9}]]
+    } else {
+        append text [format "the referred bins of %d windows of %d samples over %g ns, %g ns apart, weighted as the mean of %d taken %d times over" \
+            $count $samples [expr {$period * 1e9}] [expr {$spacing * 1e9}] $windows $order]
+    }
+    return "$text, a direct DFT"
+}
+
+# Lines of at most width characters from a paragraph of words.
+proc naklin::size::wrap {text {width 95}} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } else {
+            if {$line eq ""} { set line $word } else { append line " " $word }
+        }
+    }
+    if {$line ne ""} { lappend lines $line }
+    return $lines
+}
+
 proc naklin::size::im3_check_lines {check targets} {
     set rows [dict get $check rows]
     set lines [list "IM3 model against two-tone runs" "--------------------------------" "" \
-        "At tt, two-tone runs of the block (tones at 2.135 and 2.145 GHz, -35 dBm each, 150 ns of" \
-        "settling, 16384 samples over one 200 ns period with the maximum step at an eighth of the sample" \
-        "step, a direct DFT) with Mex off and at biases around the predicted best give the IM3 phasor of" \
-        "the lower product referred to the fundamentals. Beside each, the model's phasor at the same bias." ""]
+        {*}[wrap "At tt, two-tone runs of the block ([twotone_grade]) with Mex off and at biases\
+        around the predicted best give the IM3 phasor of the lower product referred to the\
+        fundamentals. Beside each, the model's phasor at the same bias."] ""]
     set table {}
     set pairs {}
     set fit {}

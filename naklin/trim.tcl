@@ -1,14 +1,14 @@
 namespace eval naklin::trim {
     namespace import ::naklin::network::sub ::naklin::network::mul ::naklin::network::conj \
         ::naklin::network::mag2 ::naklin::network::scale
-    variable defaults [dict create codes 16 tie 0.1 most 8 spread 3 rank_level -35 check_level -40 \
-        rank_divisor 8 report_divisor 8]
+    variable defaults [dict create codes 16 tie 0.1 most 8 spread 3 rank_level -35 check_level -40]
 }
 
 # The trim search. evaluate is a command prefix that takes a list of requests, each a dict of
-# code, level (dBm a tone) and divisor (of the sample step), and returns one record for each, in
-# order: a dict with at least iip3 (dBm, the larger IM3 product) and phasor (the IM3 at
-# 2 f1 - f2 against the fundamentals, {re im}). It must fail when a run fails.
+# code and level (dBm a tone), and returns one record for each, in order: a dict with at least
+# iip3 (dBm, the larger IM3 product) and phasor (the IM3 at 2 f1 - f2 against the
+# fundamentals, {re im}). It must fail when a run fails. Every run is of one grade, proven to
+# rank and to report, so no code runs twice at the ranking level.
 proc naklin::trim::search {evaluate start {options {}}} {
     set settings [settings $options]
     dict with settings {}
@@ -41,21 +41,12 @@ proc naklin::trim::search {evaluate start {options {}}} {
         set state [rank $state [lrange $needed 0 $room-1]]
     }
 
-    # the tied codes at both levels, the lower intercept of each deciding
-    set requests {}
-    foreach code $run {
-        foreach level [list $rank_level $check_level] {
-            if {$level == $rank_level && $rank_divisor == $report_divisor} continue
-            lappend requests [dict create code $code level $level divisor $report_divisor]
-        }
-    }
-    set records [call $state $requests]
+    # the tied codes at the check level too, the lower intercept of each deciding
+    set requests [lmap code $run { dict create code $code level $check_level }]
     set reported [dict create]
-    foreach code $run {
-        if {$rank_divisor == $report_divisor} { dict set reported $code $rank_level [dict get $state rank $code] }
-    }
-    foreach request $requests record $records {
-        dict set reported [dict get $request code] [dict get $request level] $record
+    foreach code $run { dict set reported $code $rank_level [dict get $state rank $code] }
+    foreach request $requests record [call $state $requests] {
+        dict set reported [dict get $request code] $check_level $record
     }
     set lower [dict create]
     foreach code $run {
@@ -71,7 +62,7 @@ proc naklin::trim::search {evaluate start {options {}}} {
 proc naklin::trim::settings {options} {
     variable defaults
     set settings [naklin::options trim $defaults $options]
-    foreach key {codes most spread rank_divisor report_divisor} {
+    foreach key {codes most spread} {
         set value [dict get $settings $key]
         if {![string is integer -strict $value] || $value < 1} { error "trim: $key '$value' is not a positive count" }
     }
@@ -86,9 +77,7 @@ proc naklin::trim::settings {options} {
 # Evaluates codes at the ranking level and step, and counts them.
 proc naklin::trim::rank {state codes} {
     set settings [dict get $state settings]
-    set requests [lmap code $codes {
-        dict create code $code level [dict get $settings rank_level] divisor [dict get $settings rank_divisor]
-    }]
+    set requests [lmap code $codes { dict create code $code level [dict get $settings rank_level] }]
     foreach code $codes record [call $state $requests] {
         dict set state rank $code $record
     }

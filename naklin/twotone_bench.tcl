@@ -12,7 +12,7 @@ proc naklin::trim::main {arguments} {
     namespace upvar ::naklin::twotone_bench environment environment
     global env
     set options [naklin::options trim [dict create -bench benches/sparam.sp -sizes design/sizes.tcl \
-        -settle 150e-9 -rank_divisor 4 -report_divisor 8 -jobs 4 -sample_jobs 1 -kit $naklin::ngspice::kit] $arguments]
+        -settle [dict get $naklin::twotone::defaults settle] -jobs 4 -sample_jobs 1 -kit $naklin::ngspice::kit] $arguments]
     foreach name $environment {
         if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set; signoff runs this bench" }
     }
@@ -29,8 +29,7 @@ proc naklin::trim::main {arguments} {
         folder [file join $env(SIGNOFF_DIR) runs] settle [dict get $options -settle] \
         jobs [dict get $options [expr {$sample ? "-sample_jobs" : "-jobs"}]] kit [dict get $options -kit]]
     file mkdir [dict get $context folder]
-    set search [dict create rank_divisor [dict get $options -rank_divisor] \
-        report_divisor [dict get $options -report_divisor] spread [expr {$sample ? 1 : 3}]]
+    set search [dict create spread [expr {$sample ? 1 : 3}]]
     set result [search [list naklin::twotone_bench::evaluate $context] $value(CODE_$corner) $search]
 
     set code [dict get $result code]
@@ -39,13 +38,12 @@ proc naklin::trim::main {arguments} {
         trim_bounded [dict get $result bounded] trim_evaluations [dict get $result evaluations]]
     set failures {}
     if {!$sample} {
-        set divisor [dict get $options -report_divisor]
-        set requests [list [dict create code $code level -35 divisor $divisor mex off]]
+        set requests [list [dict create code $code level -35 mex off]]
         if {$corner eq "tt"} {
             set edge [expr {$code < 8 ? 15 : 0}]
-            lappend requests [dict create code $edge level -35 divisor $divisor] \
-                [dict create code $edge level -40 divisor $divisor] \
-                [dict create code $code level -35 divisor [expr {2 * $divisor}]]
+            set finer [expr {2 * [dict get $naklin::twotone::defaults divisor]}]
+            lappend requests [dict create code $edge level -35] [dict create code $edge level -40] \
+                [dict create code $code level -35 divisor $finer]
         }
         set records [naklin::twotone_bench::evaluate $context $requests]
         lappend figures iip3_mex_off_dbm [dict get [lindex $records 0] iip3]
@@ -57,11 +55,21 @@ proc naklin::trim::main {arguments} {
             lappend failures {*}[naklin::twotone_bench::judge $slope_low $slope_high $floor]
         }
     }
+    lappend figures {*}[naklin::twotone_bench::cost [dict get $context folder]]
     foreach {name number} $figures {
         puts [format "%s = %s" $name [expr {[string is integer -strict $number] ? $number : [format %.6f $number]}]]
     }
     if {[llength $failures]} { error [join $failures "; "] }
     return 0
+}
+
+# The count of runs in the bench's run folder and their CPU seconds, from their logs.
+proc naklin::twotone_bench::cost {folder} {
+    set runs [lsort [glob -nocomplain -type d -directory $folder *]]
+    if {![llength $runs]} { error "$folder: no two-tone run" }
+    set cpu 0.0
+    foreach run $runs { set cpu [expr {$cpu + [dict get [naklin::twotone::usage $run] cpu_s]}] }
+    return [list twotone_runs [llength $runs] twotone_cpu_s $cpu]
 }
 
 # The IM3 slopes of both products between -35 and -40 dBm on one code, in dB per dB.
@@ -104,19 +112,20 @@ proc naklin::twotone_bench::circuit {context code mex} {
     return $lines
 }
 
-# Runs each request as its own ngspice process and returns its figures: the intercept of the
-# larger IM3 product as iip3, the lower product's referred phasor, both IM3 powers, and the level.
+# Runs each request as its own ngspice process on the two-tone grade, or on a finer step where
+# the request names its divisor, and returns its figures: the intercept of the larger IM3
+# product as iip3, the lower product's referred phasor, both IM3 powers, and the level.
 proc naklin::twotone_bench::evaluate {context requests} {
     set jobs {}
     set runs {}
     foreach request $requests {
         set code [dict get $request code]
         set level [dict get $request level]
-        set divisor [dict get $request divisor]
+        set divisor [expr {[dict exists $request divisor] ? [dict get $request divisor] : [dict get $naklin::twotone::defaults divisor]}]
         set mex [expr {[dict exists $request mex] ? [dict get $request mex] : "on"}]
         set name [format "c%02d_%s_d%d_%s" $code [string map {- m} $level] $divisor $mex]
         set folder [file join [dict get $context folder] $name]
-        set settings [dict create f1 2.135e9 f2 2.145e9 power_dbm $level settle [dict get $context settle] divisor $divisor]
+        set settings [dict create power_dbm $level settle [dict get $context settle] divisor $divisor]
         lappend jobs [naklin::twotone::job $folder "lna twotone $name" [circuit $context $code $mex] port1 port2 \
             [dict get $context temp] $settings]
         lappend runs $folder $settings $level

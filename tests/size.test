@@ -243,4 +243,13 @@ test size-missing-curves {a missing curve table fails} -body {
 } -returnCodes error -match glob -result {*nmos_l130_tt_27.csv: no table}
 
 removeDirectory size_work
+# the report's words on the two-tone grade
+test size-wrap {a paragraph wrapped at its width, a number kept as written, and nothing gives nothing} -body {
+    list [naklin::size::wrap "one two three four 1.50" 9] [naklin::size::wrap ""]
+} -result {{{one two} three {four 1.50}} {}}
+
+test size-twotone-grade {the grade in words follows the bench's defaults} -body {
+    naklin::size::twotone_grade
+} -match glob -result {tones at 2.135 and 2.145 GHz, -35 dBm each, the trapezoidal method with trtol = 1000 at 1/2 of the sample step, 20 ns of settling, the referred bins of 7 windows of 16384 samples over 200 ns, 25 ns apart, weighted as the mean of 4 taken 2 times over, a direct DFT}
+
 cleanupTests

@@ -16,7 +16,10 @@ proc table {a b {fifth {0 0}} {floor 0.02}} {
 
 proc evaluate {table requests} {
     global calls
-    lappend calls {*}[lmap request $requests { list [dict get $request code] [dict get $request level] [dict get $request divisor] }]
+    lappend calls {*}[lmap request $requests {
+        if {[dict size $request] != 2} { error "a request other than code and level: $request" }
+        list [dict get $request code] [dict get $request level]
+    }]
     lmap request $requests {
         set entry [dict get $table [dict get $request code]]
         dict create phasor [dict get $entry phasor] \
@@ -69,14 +72,21 @@ test trim-search-sample {a sample that starts next to its null needs few runs} -
     list [dict get $result code] [dict get $result evaluations]
 } -result {6 4}
 
-test trim-search-levels {the tied codes run at -40 dBm at the report step, and the lower intercept is reported} -body {
+test trim-search-levels {the tied codes run at -40 dBm, the lower intercept is reported, and no code runs twice at -35 dBm} -body {
     set table [table {-1.0 0.3} {0.16 -0.02} {-0.8 6}]
-    set result [search $table 10 {rank_divisor 4}]
+    set result [search $table 10]
     set code [dict get $result code]
+    set ranked [lmap call $::calls { expr {[lindex $call 1] == -35 ? [lindex $call 0] : [continue]} }]
+    set checked [lmap call $::calls { expr {[lindex $call 1] == -40 ? [lindex $call 0] : [continue]} }]
     list $code [format %.3f [dict get $result iip3]] \
         [format %.3f [expr {min([dict get $table $code iip3_35], [dict get $table $code iip3_40])}]] \
-        [lsort -unique [lmap call $::calls { lrange $call 1 2 }]]
-} -result {6 18.834 18.834 {{-35 4} {-35 8} {-40 8}}}
+        [expr {[llength $ranked] == [llength [lsort -unique $ranked]]}] \
+        [expr {[lsort -integer $checked] eq [dict get $result tied]}] [dict get $result evaluations] [llength $::calls]
+} -result {6 18.834 18.834 1 1 5 5}
+
+test trim-search-grade {the search takes no step divisor of its own} -body {
+    search [dict get $tables null_6] 10 {rank_divisor 4}
+} -returnCodes error -match glob -result {trim: unknown option rank_divisor (known: *)}
 
 # A plateau from 5 to 8 within 0.1 dB. The middle is 6.5, so 6 and 7 are equally near, and
 # the higher figure decides, in either order.

@@ -46,14 +46,16 @@ test trim-bench-corner {at tt on the stand-in: the code next to the null, its in
         [format %.2f [hand_iip3 -2000.0]] [expr {abs([dict get $figures iip3_mex_off_dbm] - [hand_iip3 -2000.0]) < 0.1}] \
         [dict get $figures slope_code] [expr {abs([dict get $figures slope_low] - 3.0) < 0.05}] \
         [expr {abs([dict get $figures slope_high] - 3.0) < 0.05}] [expr {[dict get $figures floor_db] < 0.05}] \
-        [dict get $figures trim_bounded]
-} -result {0 6 3.02 1 -10.20 1 15 1 1 1 1}
+        [dict get $figures trim_bounded] \
+        [expr {[dict get $figures twotone_runs] - [dict get $figures trim_evaluations]}] [expr {[dict get $figures twotone_cpu_s] > 0}]
+} -result {0 6 3.02 1 -10.20 1 15 1 1 1 1 4 1}
 
 test trim-bench-sample {a mismatch sample prints its code and intercept, without Mex off and the proofs} -body {
     lassign [trim sample $inputs/stand_in_lna.spice 3] status output
     set figures [printed $output]
-    list $status [dict get $figures trim_code] [dict exists $figures iip3_mex_off_dbm] [dict exists $figures floor_db]
-} -result {0 6 0 0}
+    list $status [dict get $figures trim_code] [dict exists $figures iip3_mex_off_dbm] [dict exists $figures floor_db] \
+        [expr {[dict get $figures twotone_runs] == [dict get $figures trim_evaluations]}]
+} -result {0 6 0 0 1}
 
 test trim-bench-failed-run {a netlist that ngspice cannot read fails the bench} -body {
     lassign [trim garbled $inputs/garbled_lna.spice] status output
@@ -93,5 +95,30 @@ test trim-bench-block {the benches' block at a code, and gex held at VSS with Me
 test trim-bench-block-changed {a block that sets the code in fewer places fails} -body {
     naklin::twotone_bench::circuit [dict create block "Vcode code 0 {corner_code(vdd)}" header h netlist n] 3 on
 } -returnCodes error -result {the bench's block sets the code in 1 places, 5 were expected}
+
+proc cost_folder {name logs} {
+    global work cases
+    set folder [file join $work cost_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set index 0
+    foreach log $logs {
+        file mkdir [file join $folder run[incr index]]
+        file copy [file join $cases twotone $log.txt] [file join $folder run$index ngspice.log]
+    }
+    return $folder
+}
+
+test trim-bench-cost {the runs of a bench and the sum of their CPU} -body {
+    naklin::twotone_bench::cost [cost_folder two {usage_good usage_good}]
+} -result {twotone_runs 2 twotone_cpu_s 0.527494}
+
+test trim-bench-cost-empty {a bench folder without runs fails} -body {
+    naklin::twotone_bench::cost [cost_folder none {}]
+} -returnCodes error -match glob -result {*cost_none: no two-tone run}
+
+test trim-bench-cost-garbled {a run whose log gives no CPU fails} -body {
+    naklin::twotone_bench::cost [cost_folder garbled {usage_good usage_no_time}]
+} -returnCodes error -match glob -result {*run2/ngspice.log: no total analysis time}
 
 cleanupTests

@@ -14,6 +14,7 @@ make          # builds every layout, the device curves and the sizes, and runs s
 make check    # the same, with the guard-ring check and the tcltest suite before signoff
 make extract  # signoff extract of lna_gm into build/extracted/, which the sizing reads
 make check-dac  # the taps of the trim DAC at tt, and every code through the switch tree
+make twotone-proof  # the two-tone method and settle proofs, a study outside CI (doc/twotone_proof.md)
 ```
 
 `tclsh bin/naklin trim` is the twotone bench, Naklin's trim search, which signoff runs as a
@@ -23,7 +24,9 @@ make check-dac  # the taps of the trim DAC at tt, and every code through the swi
 it sizes. `make check` runs the guard-ring check, `make check-dac` and the tcltest suite before
 signoff. CI runs `.ci/run`, which calls `make check` with an empty HOME, prints
 `signoff/pending` and ends with the line `N passed, N failed` of the tcltest suite. `tclsh tests/all.tcl size` runs only the test
-files whose names start with `size`, and exits with 1 when one of them fails.
+files whose names start with `size`, and exits with 1 when one of them fails. A test case that
+fails and stays in has a row `naklin:test:NAME` in `signoff/pending`: the suite prints it as a
+listed miss and does not count it, and counts it as failed once it passes, until its row goes.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason,
@@ -72,6 +75,9 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | `twotone.tcl` | the coherent two-tone run and its direct DFT |
 | `trim.tcl` | the trim search over the sixteen codes |
 | `twotone_bench.tcl` | `naklin trim`, the twotone bench that runs the search on the block signoff hands over |
+| `twotone_proof.tcl` | `naklin proof`, the runs of the two-tone proofs on the block and a variant with a null, and the side-by-side cost |
+| `twotone_proof_judge.tcl` | the rules of those proofs: windows at every start judged against their reference, the least settle of each scheme, the method and the floor |
+| `twotone_proof_report.tcl` | the tables of those proofs |
 | `rf.tcl` | two-port S-parameters and mu |
 | `noise.tcl` | reads the noise contributions of a `.noise` run and sums them by part of the sizing's model |
 | `dac.tcl` | the DAC window and taps |
@@ -96,7 +102,8 @@ The design notes of each step are in `doc/`.
 | `doc/curves.md` | `naklin characterise` and the device tables |
 | `doc/sizing.md` | `naklin size`: the rules, the IM3 model and the sizing of Mex, the trim DAC, the checks against ngspice, the drawn gate of Mm |
 | `doc/rf.md` | two-port S-parameters and mu, `naklin/rf.tcl` |
-| `doc/twotone.md` | the coherent two-tone run and its direct DFT, the trim search, the twotone bench, its settle and step, and its cost |
+| `doc/twotone.md` | the coherent two-tone run and its direct DFT, the trim search, the twotone bench, its method, settle and cost |
+| `doc/twotone_proof.md` | the tables that `make twotone-proof` generates: the method against gear, the settle at every window start, the side-by-side cost |
 | `doc/guard_rings.md` | the guard-ring check |
 | `doc/design_review.rst` | the design review table |
 | `doc/sizing_report.rst` | the sizing report that `naklin size` generates |

@@ -120,9 +120,9 @@ every point, the trim points and the DAC), and the sparam and supply benches at 
 model. The noise bench leaves 0.406 dB to the specification's 3.0 dB and 0.206 dB to the aim
 of 2.8 dB at ss_hot, the thinnest margin. The model reads NF 0.065 dB above the bench there: it
 puts 0.085 of F - 1 in RL, Mb, Rbias and Rex where the run finds 0.035, and it leaves out
-elements that add 0.031, the most of it from the EN_MAIN switch in the bias path (Men_p). At tt the model's IM3 phasors lie 71 to 103 degrees from the two-tone runs of the block,
+elements that add 0.031, the most of it from the EN_MAIN switch in the bias path (Men_p). At tt the model's IM3 phasors lie 70 to 102 degrees from the two-tone runs of the block,
 past the limit of 30 degrees, and the model reads IIP3 with Mex off 1.1 dB above the run (4.58
-against 3.47 dBm). The miss stands in `signoff/pending` (`naklin:study:im3_model`).
+against 3.48 dBm). The miss stands in `signoff/pending` (`naklin:study:im3_model`).
 
 The drawn gate of Mm, as `signoff extract` writes it, is in the sizing report (Drawn gate of
 Mm). signoff's netlist keeps rfmode = 1 and sets pre_layout = 0 on every finger, which removes
