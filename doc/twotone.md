@@ -10,9 +10,10 @@ the tones and the IM3 products from a direct DFT with a rectangular window. We n
 ngspice's `fft` here, because this build has no FFTW and pads to the next power of two, which
 smears the tones into the IM3 bins (design review, DR3).
 
-The bins are the mean of four windows of one period each, 2048 samples (25 ns) apart, each
-window's bins turned back to the start of the first (The method and the settle). The record
-therefore runs from the settle time for 200 + 75 ns.
+The bins are a weighted mean of seven windows of one period each, 2048 samples (25 ns) apart,
+each window's bins turned back to the start of the first, with weights 1, 2, 3, 4, 3, 2, 1 over
+16: the mean of four windows taken twice over (The method and the settle). The record therefore
+runs from the 20 ns settle for 200 + 150 ns.
 
 | proc | returns |
 |---|---|
@@ -21,7 +22,8 @@ therefore runs from the settle time for 200 + 75 ns.
 | `naklin::twotone::steps folder ?options?` | the count, least and most of the raw steps inside the record; with trap every step must be the maximum step |
 | `naklin::twotone::method folder ?options?` | the method that the deck really set, from its last `.options` value, with trtol for trap |
 | `naklin::twotone::dft values period frequencies ?samples?` | the complex amplitude at each frequency, the peak of a cosine with its phase at the first sample |
-| `naklin::twotone::average each frequencies spacing` | the mean of the bins of several windows, each turned back to the first window's start |
+| `naklin::twotone::weights settings` | the weight of each window of the record |
+| `naklin::twotone::average each frequencies spacing ?weights?` | the weighted mean of the bins of several windows, each turned back to the first window's start |
 | `naklin::twotone::analyse folder ?options?` | the method, the steps, and `v1`, `v2`, `v_low`, `v_high`, their powers in dBm into 50 Ohm, `iip3_low_dbm`, `iip3_high_dbm`, `iip3_dbm` (the lower), `iip3_side`, `phasor_low` and `phasor_high` |
 | `naklin::twotone::usage folder` | the CPU seconds and the transient time points of a run, from its log |
 
@@ -31,7 +33,7 @@ therefore runs from the settle time for 200 + 75 ns.
 | `f1`, `f2` | 2.135 and 2.145 GHz |
 | `settle`, `period` | 20 ns, 200 ns |
 | `samples` | 16384 a period |
-| `windows`, `spacing` | 4 windows, 25 ns apart |
+| `windows`, `spacing`, `order` | 4 windows 25 ns apart, whose mean is taken twice over (order 2, seven windows); order 1 is the plain mean |
 | `method`, `trtol` | trap with trtol = 1000, or gear (maxord 2), which only the proofs use |
 | `divisor` | 2, the maximum step is the sample step divided by this |
 | `reltol`, `vntol`, `abstol` | 1e-5, 1e-9 V, 1e-15 A |
@@ -104,7 +106,11 @@ run is the mean of four windows at the last start that fits the trap record (745
 windows 100 ns earlier than that read within 0.002 dB of it, or at least 152 dB under the
 tone. A measurement holds where each product lies within 0.1 dB of its reference, or, for a
 product more than 85 dB under its tone, where the error vector (the complex difference) lies
-at least 125 dB under the tone.
+at least 125 dB under the tone. So a product D dB under its tone, with D above 85, is known only
+to within 20 log10(1 + 10^((D - 125) / 20)) dB, 0.83 dB at D = 105, and its intercept to half of
+that: an IIP3 read from such a product is reported with that floor. The committed block's
+products lie 72 to 80 dB under the tones at -35 dBm at the sign-off corners, inside the power
+rule.
 
 **The settle.** The least settle of a scheme is the first start from which it holds at every
 start over the next 100 ns (one beat period). From the table of starts:
