@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 JOBS ?= $(shell nproc)
 
 .PHONY: all layout extract curves update-curves size update-sizes check-guard check-dac test signoff check clean kit \
-	twotone-proof
+	twotone-proof twotone-proof-chosen leverage-study
 
 all: layout curves size signoff
 
@@ -41,9 +41,10 @@ update-curves: curves
 	rm -f design/curves/*.csv
 	cp build/curves/*.csv design/curves/
 
-# The sizing reads the curves just built, and its checks simulate the hand-written netlists
-# in design/, which must hold the sizes it writes. signoff's rebuilt check holds the sizes
-# and the report equal to the committed ones.
+# The sizing reads the curves just built and the leverage study's choices, and stops where the
+# sizes it would write differ from the study's candidate. Its checks simulate the hand-written
+# netlists in design/, which must hold the sizes it writes. signoff's rebuilt check holds the
+# sizes and the report equal to the committed ones.
 size: curves extract
 	tclsh bin/naklin size -curves build/curves -out build/size/sizes.tcl -report build/size/sizing_report.rst \
 	    -work build/size/runs -jobs $(JOBS) -kit $(KIT)
@@ -74,6 +75,19 @@ check-dac: kit
 # build/proof and are not run again while their decks are unchanged.
 twotone-proof: kit
 	tclsh bin/naklin proof -work build/proof -out doc/twotone_proof.md -jobs $(JOBS) -kit $(KIT)
+
+# The same proofs on the block that the leverage study chose, at its best biases at tt and
+# ss_hot (design review RZ2), written to doc/twotone_proof_chosen.md.
+twotone-proof-chosen: kit
+	tclsh bin/naklin proof -chosen design/leverage.tcl -work build/proof_chosen -out doc/twotone_proof_chosen.md \
+	    -jobs $(JOBS) -kit $(KIT)
+
+# The leverage study of the gate drive, Mcg and Mex's width, written to doc/leverage.md and to
+# design/leverage.tcl, which the sizing reads. A study outside CI of some two CPU hours, whose
+# runs stay in build/leverage and are not run again while their decks are unchanged.
+leverage-study: curves extract
+	tclsh bin/naklin leverage -curves build/curves -work build/leverage -out doc/leverage.md \
+	    -choices design/leverage.tcl -jobs $(JOBS) -kit $(KIT)
 
 test:
 	tclsh tests/all.tcl

@@ -1,7 +1,7 @@
 * lna noise figure against the 50 Ohm source at 290 K, maximum gain
 
 * device under test
-.param lg=11.18n ls=1.253n ll=9.038n ibias=20u
+.param lg=9.302n ls=1.658n ll=9.173n ibias=20u
 Vdd vdd 0 {vdd}
 
 * The reference is sourced from ground, not from Vdd, so the supply figures add it once.
@@ -16,7 +16,7 @@ Vctrl vctrl 0 0
 * value(CODE_...) of design/sizes.tcl. The deck knows its corner only by the supply, which
 * differs at each. The TRIM pins are plain sources, because B sources with floor() left two
 * mismatch samples at tt without an operating point.
-.param code_tt=10 code_ss_hot=7 code_ff_cold=10
+.param code_tt=12 code_ss_hot=12 code_ff_cold=10
 .func corner_code(v) {v < 1.17 ? code_ss_hot : v > 1.23 ? code_ff_cold : code_tt}
 .func trim_bit(c, k) {floor(c / pow(2, k)) - 2 * floor(c / pow(2, k + 1))}
 Vcode code 0 {corner_code(vdd)}

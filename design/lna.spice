@@ -8,12 +8,12 @@ Xsteer drain VCTRL EN_STEER VDD VSS lna_steer
 
 * input
 XCin RFIN gate cap_cmim w=57.68u l=57.68u
-XCGS gate DEG cap_cmim w=11.495u l=11.495u
+XCGS gate DEG cap_cmim w=14.555u l=14.555u
 
 * output, with the damped capacitor at the drain
 XRL LOAD drain VSS rppd w=40u l=0.5u b=0
-XCout drain RFOUT cap_cmim w=16.225u l=16.225u
-XCadd drain cadd cap_cmim w=9.355u l=9.355u
+XCout drain RFOUT cap_cmim w=16.065u l=16.065u
+XCadd drain cadd cap_cmim w=9.285u l=9.285u
 XRadd cadd VSS VSS rppd w=40u l=0.5u b=0
 
 * The gate of Mcg is VDD, so one damped decoupling serves both.

@@ -5,7 +5,7 @@
 * mirror of Mm. Mrc, a replica of Mcg with its gate on VDD, holds the drain of Mb near `mid`,
 * so that Mm's current does not follow `mid`. Cb keeps the RF that leaks back through Rbias
 * off the mirror.
-XMb nrep IBIAS VSS VSS sg13_lv_nmos w=1.545u l=0.13u
+XMb nrep IBIAS VSS VSS sg13_lv_nmos w=1.46u l=0.13u
 XMrc IBIAS VDD nrep VSS sg13_lv_nmos w=0.5u l=0.13u
 XCb IBIAS VSS cap_cmim w=36.46u l=36.46u
 
@@ -18,7 +18,7 @@ XMpull vbias en_main_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XRbias vbias gate VSS rppd w=0.5u l=19.19u b=0
 
 * string current: a second leg as Mb, under the replica Mrc2, and a 2:1 PMOS mirror
-XMb2 nrep2 IBIAS VSS VSS sg13_lv_nmos w=1.545u l=0.13u
+XMb2 nrep2 IBIAS VSS VSS sg13_lv_nmos w=1.46u l=0.13u
 XMrc2 pd VDD nrep2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpd pd pd VDD VDD sg13_lv_pmos w=4u l=1u m=2
 XMps is pd VDD VDD sg13_lv_pmos w=4u l=1u

@@ -5,21 +5,21 @@
 
 * string, tap k on node tk and tap 15 on is
 XRdac0 rep t0 VSS rppd w=1u l=0.505u b=0
-XRdac1 t0 t1 VSS rppd w=1u l=3.6u b=0
-XRdac2 t1 t2 VSS rppd w=1u l=0.505u b=0
-XRdac3 t2 t3 VSS rppd w=1u l=0.505u b=0
-XRdac4 t3 t4 VSS rppd w=1u l=2.535u b=0
-XRdac5 t4 t5 VSS rppd w=1u l=0.505u b=0
-XRdac6 t5 t6 VSS rppd w=1u l=0.505u b=0
-XRdac7 t6 t7 VSS rppd w=1u l=1.565u b=0
-XRdac8 t7 t8 VSS rppd w=1u l=0.695u b=0
-XRdac9 t8 t9 VSS rppd w=1u l=1.18u b=0
-XRdac10 t9 t10 VSS rppd w=1u l=0.695u b=0
-XRdac11 t10 t11 VSS rppd w=1u l=1.665u b=0
-XRdac12 t11 t12 VSS rppd w=1u l=1.18u b=0
-XRdac13 t12 t13 VSS rppd w=1u l=1.665u b=0
-XRdac14 t13 t14 VSS rppd w=1u l=4.08u b=0
-XRdac15 t14 is VSS rppd w=1u l=3.89u b=0
+XRdac1 t0 t1 VSS rppd w=1u l=3.855u b=0
+XRdac2 t1 t2 VSS rppd w=1u l=3.855u b=0
+XRdac3 t2 t3 VSS rppd w=1u l=3.855u b=0
+XRdac4 t3 t4 VSS rppd w=1u l=3.855u b=0
+XRdac5 t4 t5 VSS rppd w=1u l=3.855u b=0
+XRdac6 t5 t6 VSS rppd w=1u l=3.855u b=0
+XRdac7 t6 t7 VSS rppd w=1u l=3.855u b=0
+XRdac8 t7 t8 VSS rppd w=1u l=3.855u b=0
+XRdac9 t8 t9 VSS rppd w=1u l=3.855u b=0
+XRdac10 t9 t10 VSS rppd w=1u l=3.855u b=0
+XRdac11 t10 t11 VSS rppd w=1u l=3.855u b=0
+XRdac12 t11 t12 VSS rppd w=1u l=3.855u b=0
+XRdac13 t12 t13 VSS rppd w=1u l=3.855u b=0
+XRdac14 t13 t14 VSS rppd w=1u l=3.855u b=0
+XRdac15 t14 is VSS rppd w=1u l=3.855u b=0
 
 * complements of the code
 XMinv0n trim0_b TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -12,10 +12,11 @@ the trim next to nothing to trim, and medium otherwise. T1 to T5, RX1 to RX5 and
 RY5 are the cases of the third part of the design review (Review after the first sizing).
 T1 to T5 come from simulations and timing runs of the first sizing made outside the
 project, RX1 to RX5 from a reading of the revised plan against the requirements, and RY1 to
-RY5 from a reading of the decoupling of the mirror gate and the new rule for Mcg. S1, S2,
-RZ2 and RZ5 come from the fourth part (Review after the whole LNA and the first twotone
-bench): S1 and S2 from scratch runs of the project's two-tone deck, RZ2 and RZ5 from a
-reading of the revised plan; the rest of that part waits for the issues that take it. Their
+RY5 from a reading of the decoupling of the mirror gate and the new rule for Mcg. S1 to S3,
+RZ2 to RZ5 come from the fourth part (Review after the whole LNA and the first twotone
+bench): S1 to S3 from scratch runs of the project's two-tone deck and a walk between two
+sizings, RZ2 to RZ5 from a reading of the revised plan; S4 and RZ1 wait for the issues that
+take them. Their
 severities are the ones those parts give. Where the part that a case concerns is not built
 yet, its rule is written here and the case stands in ``signoff/pending`` until the part
 lands.
@@ -533,10 +534,11 @@ lands.
      - Mcg is chosen with Mm from the residual, between the headroom floor and the stability
        ceiling. The NF aim stays, and where the sizing cannot hold it, the report says by how
        much and which part of F - 1 sets it.
-     - Not built yet. Mcg still follows the headroom floor, and the sweep between the floor
-       and the stability ceiling waits (pending ``naklin:tool:mcg_sweep``). With Mcg at the
-       headroom floor (38 fingers) the noise bench reads 2.594 dB at ss_hot, inside the aim,
-       and the sizing report gives F - 1 by part, from the model and from the run.
+     - ``doc/leverage.md`` (the run of 2026-12-25): at the committed step the study sweeps Mcg
+       from the headroom floor (42 fingers) to the stability ceiling (98); Mcg of 70 and 98
+       gave Mex more leverage but broke the supply at the best bias, so Mcg stays at 42, where
+       the noise bench reads 2.687 dB at ss_hot, inside the aim. The sizing report gives F - 1
+       by part, from the model and from the run.
    * - RX1
      - signoff runs each bench on its own per corner and sample, so sparam, noise and supply
        cannot read the code that the twotone run chose. One fixed code misjudges the supply.
@@ -624,8 +626,9 @@ lands.
      - The aim is built into the sizing report (RV4): from 2 to 10 GHz, and below 2 GHz we
        read the plan's rule as the lower of 1.02 and 1/abs(S22) - 0.002, because just below
        the band S22 is small and 1/abs(S22) large, where a literal reading could never be met. The
-       stability ceiling of Mcg is not built yet (pending ``naklin:tool:mcg_sweep``). The
-       sparam bench measures mu on the schematic at three corners.
+       leverage study finds the stability ceiling of Mcg by simulation at the committed step
+       (98 fingers, ``doc/leverage.md``). The sparam bench measures mu on the schematic at
+       three corners.
    * - RY2
      - At ss_hot with the mirror decoupled, the best IIP3 on the first sizing sits at
        0.395 V (S21 10.15 dB) and beats 0.525 V (S21 10.93 dB) by 0.26 dB, more than the tie.
@@ -664,9 +667,9 @@ lands.
      - medium
      - Mcg is chosen from a short simulated sweep of Mcg alone at a fixed current of Mm and
        the best code.
-     - Not built yet. The device tables now have a VDS axis and the IM3 model takes its
-       terms (RX2), but Mcg still follows the headroom floor. The sweep waits (pending
-       ``naklin:tool:mcg_sweep``).
+     - The leverage study sweeps Mcg in two-tone runs of the whole block at the committed
+       step, from the headroom floor to the stability ceiling (42, 70 and 98 fingers,
+       ``doc/leverage.md``), and the sizing takes its choice.
    * - S1
      - At tt, code 6, one run to 550 ns: once the tones start, the gate of Mm drifts up by
        about 39 uV with a time constant near 145 ns, and the IM3 bins pick up that drift with
@@ -720,6 +723,56 @@ lands.
        products 106 dB under the tones) and 0.5320 V at ss_hot (+7.88 dBm, 86 dB under);
        its settle and method proofs are in ``doc/twotone_proof.md``. ``tests/proof.test``
        holds both rules just inside and just past their limits, and the variant copy.
+   * - S3
+     - On the committed sizes the trim had nothing to trim: with the gate of Mex swept from 0.30
+       to 0.65 V the IM3 phase stayed within 169 to 206 degrees at tt, the best was 0.3 dB over
+       Mex off at tt and 1.0 dB under it at ss_hot, and the IM3 model that placed the window was
+       71 to 103 degrees off. Moving only LG, LS and CGS to a hand sizing's gave a deep null.
+     - high
+     - ``naklin leverage`` (``make leverage-study``) chooses CGS, the S21 that the drain network
+       keeps at ss_hot, Mcg, Mex's width and the DAC window from two-tone runs of the whole
+       block at tt and ss_hot, each candidate built by the size step's closed form, and
+       ``naklin size`` writes exactly the candidate it ran (RZ4). Our runs found the null needs
+       the drain network as well as the gate drive: with the drain solved for the closed form's
+       12 dB no gate drive from 0.225 to 0.52 pF gained 1 dB at both corners, and the hand
+       input on the closed form's drain (LL 14.2 nH, no Cadd) lost its null (+7.1 dBm at best
+       against +17.5 dBm on the committed drain, scratch runs of this issue). Trading drain gain
+       brings the null back, and the S21 that it costs is what limits it. The committed step
+       (CGS 0.32 pF, the drain kept at 10.5 dB predicted, Mcg 42, Mex 24) has Mex worth 1.58 dB
+       at tt and 0.92 dB at ss_hot, +8.81 and +4.72 dBm, against 0.3 and -1.0 dB before.
+     - ``doc/leverage.md`` (the run of 2026-12-25). The aim of 3 dB of Mex at tt is missed and
+       stays listed (``naklin:study:trim_gain``). The model now checks direction only, and is 57
+       to 75 degrees off the runs of the committed block (sizing report, ``naklin:study:im3_model``).
+   * - RZ3
+     - Every sizing with a null read 2.80 to 3.00 dB of NF at ss_hot, so a filter at the 2.8 dB
+       aim keeps only steps without a null.
+     - high
+     - A step counts only where Mex gains at least 1 dB over Mex off at tt and at ss_hot. Of
+       those, the study takes the highest trimmed IIP3 at the worse corner that meets S21 of
+       10 dB at ss_hot (the specification's limit) and 11.1 dB at tt (that limit and the spread
+       of the 30 mismatch samples, which broke s21_mc on a first choice), the supply of 1.9 mA at
+       the best bias, the mu aim with 0 to 2 nH of bond wire, and NF of 3.0 dB less the
+       extraction shift measured on lna_gm (-0.016 dB) and 0.05 dB for the input routing. Where
+       no step that counts meets them, it commits the best step whose only refusal is Mex's
+       gain and says so, as it did in this run. The aims of 11 dB and 2.8 dB are reported as
+       shortfalls: 10.53 dB and 2.706 dB at ss_hot at the committed step.
+     - ``tests/leverage.test``: the best step under the bounds wins in both orders, each bound
+       refuses a higher step and is named, a step with 0.9 dB of Mex gain does not count, the
+       worse corner ranks whichever it is, the fallback commit names its rule, and a missing,
+       garbled or doubled sweep line fails.
+       The judgement table of ``doc/leverage.md``.
+   * - RZ4
+     - The null needs the gate drive within about 1 dB, the closed form was 1.4 dB off in Xc on
+       the first cut, and Mm's and Mex's widths came from a model 71 to 103 degrees off, so the
+       written block could land outside the null and nothing compared it with what a study ran.
+     - medium
+     - The study commits its choices and the chosen candidate's device values in
+       ``design/leverage.tcl``. ``naklin size`` builds from the choices by its closed form and
+       stops, naming each value, where what it would write differs. Mm's width comes from its
+       current, and no width from the IM3 model.
+     - ``tests/leverage_run.test``: the study's file with one finger more on Mcg stops ``naklin
+       size`` and names Mcg.nf. signoff's rebuilt check holds ``design/sizes.tcl`` to what
+       ``make size`` writes.
    * - RZ5
      - The settle rule was stated in two places, one of them still saying it was proven once
        at 150 ns. Two windows 50 ns apart cancel the near tone's 10 MHz term and leave the far

@@ -51,7 +51,11 @@ source [file join [file dirname [info script]] twotone_bench.tcl]
 source [file join [file dirname [info script]] twotone_proof.tcl]
 source [file join [file dirname [info script]] twotone_proof_judge.tcl]
 source [file join [file dirname [info script]] twotone_proof_report.tcl]
+source [file join [file dirname [info script]] twotone_proof_chosen.tcl]
 source [file join [file dirname [info script]] gate.tcl]
+source [file join [file dirname [info script]] leverage.tcl]
+source [file join [file dirname [info script]] leverage_rules.tcl]
+source [file join [file dirname [info script]] leverage_report.tcl]
 source [file join [file dirname [info script]] dac.tcl]
 source [file join [file dirname [info script]] dac_check.tcl]
 source [file join [file dirname [info script]] characterise.tcl]
@@ -66,7 +70,7 @@ source [file join [file dirname [info script]] size_report_studies.tcl]
 
 # The command line: naklin STEP ?-option value ...?
 proc naklin::main {arguments} {
-    set steps {characterise size dactaps trim proof}
+    set steps {characterise size leverage dactaps trim proof}
     set step [lindex $arguments 0]
     if {$step ni $steps} {
         puts stderr "usage: naklin [join $steps |] ?-option value ...?"

@@ -163,16 +163,18 @@ proc naklin::size::g3_zero {folder} {
     error "$path: no g3 zero at tt, 27 C for l = 0.13 um"
 }
 
-# The sizing, rule by rule. Returns the design and the figures the report needs.
+# The sizing, rule by rule, on the inputs that the leverage study commits (inputs: cgs, mcg,
+# mex and s21_aim, the predicted S21 at ss_hot that the drain network keeps, and for the trim
+# window and best_NAME of each sign-off corner; any left out falls back to the closed form). Returns the design and the figures the report needs.
 # The sizing at the largest current of Mm that holds the supply aim at every process
 # corner and temperature at 1.2 and 1.26 V, with Mex at its bias and the DAC counted.
-proc naklin::size::choose {targets corners curves folder run} {
+proc naklin::size::choose {targets corners curves folder run {inputs {}}} {
     set overhead [expr {[dict get $targets ibias] + [dict get $targets dac]}]
     set current [expr {([dict get $targets supply] - $overhead) / (1.0 + [dict get $targets mex_share])}]
     set aim [dict get $targets supply]
     set found 0
     for {set pass 1} {$pass <= 6} {incr pass} {
-        set chosen [choose_at $targets $corners $curves $folder $run $current]
+        set chosen [choose_at $targets $corners $curves $folder $run $current $inputs]
         set worst [lindex [lsort -real -index 3 [supply_table [dict get $chosen design] $targets $curves]] end]
         if {[lindex $worst 3] <= $aim} { set found 1; break }
         set current [expr {$current * (1.0 - ([lindex $worst 3] - $aim) / [lindex $worst 3]) - 1e-6}]
@@ -182,16 +184,10 @@ proc naklin::size::choose {targets corners curves folder run} {
             [expr {[lindex $worst 3] * 1e3}] {*}[lrange $worst 0 2]]
     }
 
-    # Mm's width from the residual, then Mex's width, each followed by the whole sizing again
-    set mm [choose_mm [dict get $chosen design] $targets $curves $corners $current]
-    set chosen [choose_at $targets $corners $curves $folder $run $current [dict get $mm nf]]
-    set mex [choose_mex [dict get $chosen design] $targets $curves $corners]
-    set chosen [choose_at $targets $corners $curves $folder $run $current [dict get $mm nf] [dict get $mex nf]]
-
-    # the trim over the corner points, and the DAC string
-    set trim [trim [dict get $chosen design] $targets $curves $corners]
+    # the DAC string over the window
+    set trim [trim [dict get $chosen design] $targets $corners $inputs]
     dict set chosen design [dict get $trim design]
-    return [dict merge $chosen [dict create worst $worst passes $pass mm $mm mex $mex trim $trim]]
+    return [dict merge $chosen [dict create worst $worst passes $pass trim $trim inputs $inputs]]
 }
 
 # Predicted supply at every process corner and temperature at 1.2 and 1.26 V, with the
@@ -212,7 +208,7 @@ proc naklin::size::supply_table {design targets curves {mex ""}} {
     return $rows
 }
 
-proc naklin::size::choose_at {targets corners curves folder run current {mm_nf ""} {mex_nf ""}} {
+proc naklin::size::choose_at {targets corners curves folder run current {inputs {}}} {
     set finger [dict get $targets finger]
     set length [dict get $targets length]
     set nominal [corner_named $corners tt]
@@ -227,12 +223,11 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
     set vgs [expr {$zero - [dict get $targets mm_below_zero]}]
     set density [expr {[dc $tt $vgs id_ua_um] * 1e-6}]
     set nf [expr {4 * max(1, round($current / ($density * $finger) / 4.0))}]
-    if {$mm_nf ne ""} { set nf $mm_nf }
     dict set design Mm.w $finger
     dict set design Mm.nf $nf
 
     # Mex at a fifth of Mm's current, its bias a tap above the replica Mrep
-    set nex [expr {$mex_nf eq "" ? [dict get $targets mex_fingers] : $mex_nf}]
+    set nex [expr {[dict exists $inputs mex] ? [dict get $inputs mex] : [dict get $targets mex_fingers]}]
     set wex [expr {$nex * $finger}]
     dict set design Mex.w $finger
     dict set design Mex.nf $nex
@@ -277,25 +272,31 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
     # Mcg from the headroom, Mb for the current, twice, since each moves `mid`
     dict set design mirror 1.0
     foreach pass {1 2} {
-        dict set design Mcg.nf [choose_mcg $design $targets $curves $corners]
+        dict set design Mcg.nf [expr {[dict exists $inputs mcg] ? [dict get $inputs mcg] : [choose_mcg $design $targets $curves $corners]}]
         dict set design Mb.w [choose_mb $design $targets $curves $nominal $current]
         dict set design mirror [calibrate_mirror $design $targets $curves $nominal $run]
         dict set design Mb.w [choose_mb $design $targets $curves $nominal $current]
     }
     dict set design Mb2.w [dict get $design Mb.w]
 
-    # CGS for the lowest NF at ss_hot with the gain aim met there, then LS, LG, LL and Cout. The
-    # gain is taken with Mex at the bottom of the DAC, so that every code holds the aim, and the
-    # noise with Mex at its design bias.
+    # CGS for the lowest NF at ss_hot with the gain aim met there, or as the study chose it,
+    # then LS, LG, LL and Cout. The gain is taken with Mex at the bottom of the DAC, so that
+    # every code holds the aim, and the noise with Mex at its design bias.
     set hot [corner_named $corners ss_hot]
     set bottom [list offset [dac_floor $targets]]
-    set aim [expr {[dict get $targets s21_db] + [dict get $targets s21_reserve]}]
+    set aim [expr {[dict exists $inputs s21_aim] ? [dict get $inputs s21_aim] : [dict get $targets s21_db] + [dict get $targets s21_reserve]}]
     set best ""
     set scan {}
     set step 50e-15
     set candidates {}
-    for {set k 1} {$k <= 16} {incr k} { lappend candidates [expr {$k * $step}] }
-    foreach pass {coarse fine} {
+    if {[dict exists $inputs cgs]} {
+        set candidates [list [dict get $inputs cgs]]
+        set passes {given}
+    } else {
+        for {set k 1} {$k <= 16} {incr k} { lappend candidates [expr {$k * $step}] }
+        set passes {coarse fine}
+    }
+    foreach pass $passes {
         foreach cgs $candidates {
             set trial [match [set_cap $design CGS $cgs] $targets $curves $nominal]
             set nf_db [dict get [evaluate $trial $targets $curves $hot] noise nf_db]
@@ -324,9 +325,12 @@ proc naklin::size::choose_at {targets corners curves folder run current {mm_nf "
         if {$low >= 20e-15} { set design [match [set_drain $design $targets $low] $targets $curves $nominal] }
     }
 
-    # the headroom again with the final inductors
+    # the headroom again with the final inductors; a Mcg that the study chose must hold it
     set check [choose_mcg $design $targets $curves $corners]
     if {$check > [dict get $design Mcg.nf]} {
+        if {[dict exists $inputs mcg]} {
+            error "Mcg of [dict get $inputs mcg] fingers is below the headroom floor of $check fingers"
+        }
         dict set design Mcg.nf $check
         set design [match $design $targets $curves $nominal]
     }
@@ -431,7 +435,7 @@ proc naklin::size::main {arguments} {
     set options [naklin::options size [dict create -curves design/curves -targets design/targets.tcl \
         -spec signoff/lna.limits.toml -design design -out design/sizes.tcl \
         -report doc/sizing_report.rst -work build/size -jobs 1 -kit $naklin::ngspice::kit \
-        -extracted build/extracted/lna_gm.spice -benches benches] $arguments]
+        -extracted build/extracted/lna_gm.spice -benches benches -leverage design/leverage.tcl] $arguments]
     set folder [dict get $options -curves]
     set targets [read_targets [dict get $options -targets]]
     set corners [read_corners [dict get $options -spec]]
@@ -443,7 +447,8 @@ proc naklin::size::main {arguments} {
     }
 
     set run [dict create work [dict get $options -work] jobs [dict get $options -jobs] kit [dict get $options -kit]]
-    set chosen [choose $targets $corners $curves $folder $run]
+    set study [read_study [dict get $options -leverage]]
+    set chosen [choose $targets $corners $curves $folder $run [dict get $study inputs]]
     set design [dict get $chosen design]
     file mkdir [file dirname [dict get $options -out]] [file dirname [dict get $options -report]]
     set trim [dict get $chosen trim]
@@ -452,6 +457,12 @@ proc naklin::size::main {arguments} {
         dict set codes [dict get $corner name] [code_of $trim [dict get $corner name]]
     }
     write_sizes [dict get $options -out] $design $targets $codes
+
+    # The written block must be the one that the study ran (design review RZ4).
+    set differences [against_study [dict get $options -out] $study]
+    if {[llength $differences]} {
+        error "the sizes differ from the leverage study's candidate in [dict get $options -leverage]:\n  [join $differences "\n  "]"
+    }
 
     # The checks simulate the hand-written netlists, so they must hold the new sizes.
     set differences [naklin::sizes::compare [naklin::sizes::read [dict get $options -out]] \
@@ -463,9 +474,9 @@ proc naklin::size::main {arguments} {
     set checks [simulate $design $targets $corners [dict get $options -design] $run $codes]
     dict set checks codes $codes
 
-    # the IM3 model against two-tone runs at tt, around the predicted best bias
+    # the IM3 model against two-tone runs at tt, around the study's best bias there
     set nominal [corner_named $corners tt]
-    set best [dict get $trim results tt offset]
+    set best [dict get $study inputs best_tt]
     set spread [dict get $targets im3_check_spread]
     dict set checks im3 [im3_check $design $targets $curves $nominal [dict get $options -design] $run \
         [list [expr {$best - $spread}] $best [expr {$best + $spread}]]]
@@ -495,4 +506,49 @@ proc naklin::size::design_instances {folder} {
         if {[string tolower [dict get $instance model]] in $cells} { dict unset all $name }
     }
     return $all
+}
+
+# The leverage study's choices (its inputs of the sizing) and the chosen candidate's device
+# values and values, from the file that `naklin leverage` writes.
+proc naklin::size::read_study {path} {
+    set choices [naklin::array_of $path choice "no leverage study"]
+    set inputs [dict create]
+    foreach key {cgs mcg mex s21_aim window best_tt best_ss_hot best_ff_cold} {
+        if {![dict exists $choices $key]} { error "$path: no choice($key)" }
+        foreach number [dict get $choices $key] {
+            if {![string is double -strict $number]} { error "$path: choice($key) = '[dict get $choices $key]' is not a number" }
+        }
+        dict set inputs $key [dict get $choices $key]
+    }
+    if {[llength [dict get $inputs window]] != 2} { error "$path: choice(window) is not two ends" }
+    foreach key {mcg mex} {
+        if {![string is integer -strict [dict get $inputs $key]]} { error "$path: choice($key) is not a count of fingers" }
+    }
+    return [dict create path $path inputs $inputs sizes [naklin::sizes::read $path] \
+        values [naklin::array_of $path value "no leverage study"]]
+}
+
+# Every size and value of a written sizes file against the study's candidate, each named where
+# it differs or where one side lacks it.
+proc naklin::size::against_study {path study} {
+    set written [dict create size [naklin::sizes::read $path] value [naklin::array_of $path value "no sizes file"]]
+    set theirs [dict create size [dict get $study sizes] value [dict get $study values]]
+    set flat [dict create]
+    foreach side {written theirs} {
+        dict for {device params} [dict get [set $side] size] {
+            dict for {param number} $params { dict set flat $device.$param $side $number }
+        }
+        dict for {name number} [dict get [set $side] value] { dict set flat $name $side $number }
+    }
+    set differences {}
+    foreach name [lsort -dictionary [dict keys $flat]] {
+        set entry [dict get $flat $name]
+        if {![dict exists $entry written]} { lappend differences "$name: [dict get $entry theirs] in the study, not written here"; continue }
+        if {![dict exists $entry theirs]} { lappend differences "$name: [dict get $entry written] here, not in the study"; continue }
+        set a [dict get $entry written]
+        set b [dict get $entry theirs]
+        if {![string is double -strict $b]} { lappend differences "$name: '$b' in the study is not a number"; continue }
+        if {abs($a - $b) > 1e-9 * max(abs($a), abs($b))} { lappend differences "$name: $a here, $b in the study" }
+    }
+    return $differences
 }

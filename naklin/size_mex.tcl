@@ -169,155 +169,70 @@ proc naklin::size::supply_ceiling {design targets curves} {
     return $ceiling
 }
 
-# The trimmed IIP3 of a design at one sign-off corner: the best over the bias of Mex up to
-# the ceiling, searched coarsely, with NF and S21 there and IIP3 with Mex off.
-proc naklin::size::trimmed {design targets curves corner ceiling} {
-    set point [point [dict get $corner name] [dict get $corner process] [dict get $corner temp] \
-        [dict get $corner vdd] [dict get $corner res] [dict get $corner cap]]
-    set best [best_bias $design $targets $curves $point [list 0.0 $ceiling] 0.020]
-    set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
-    set op [dict get $best at op]
-    return [dict create offset [dict get $best offset] iip3 [dict get $best at iip3_dbm] \
-        off [dict get $best off iip3_dbm] iex [dict get $op iex] s21 [dict get $best at s21_db] \
-        nf [dict get [noise $design $targets $tables $op $corner] nf_db] headroom [dict get $op headroom]]
-}
-
-# Mm's width at the fixed current. The residual IM3 with Mex off turns with the width, and the
-# width is chosen where Mex cancels most of it: the highest trimmed IIP3 at the worst sign-off
-# corner, among widths that keep the headroom floor and the NF aim at ss_hot (or, where none
-# holds the NF aim, among those that keep the floor). Each candidate keeps the total gate
-# capacitance of the base design (CGS gives way to Mm's own), its mirror and its Mcg, and is
-# matched again.
-proc naklin::size::choose_mm {design targets curves corners current} {
-    set finger [dict get $targets finger]
-    set nominal [corner_named $corners tt]
-    set tt [dict get $curves tt,27]
-    set f0 [dict get $targets f0]
-    set w0 [expr {2.0 * acos(-1) * $f0}]
-    set base [dict get $design Mm.nf]
-    set op [operating_point $design $targets $tt 1.2 typ 27]
-    set per_finger [expr {[lindex [ymatrix $tt [expr {[dict get $op im] / ($base * $finger)}] $finger $f0 $f0] 0 1] / $w0}]
-    set ceiling [lindex [supply_ceiling $design $targets $curves] 0]
-    set rows {}
-    set best ""
-    for {set nf [dict get $targets mm_nf_min]} {$nf <= [dict get $targets mm_nf_max]} {incr nf [dict get $targets mm_nf_step]} {
-        set trial $design
-        dict set trial Mm.nf $nf
-        set cgs [expr {[cap_of $design CGS typ] - ($nf - $base) * $per_finger}]
-        set trial [set_cap $trial CGS [expr {max($cgs, 50e-15)}]]
-        dict set trial Mb.w [choose_mb $trial $targets $curves $nominal $current]
-        if {[catch {match $trial $targets $curves $nominal} matched]} {
-            lappend rows [list $nf "" "" "" "" "" "" "no match: $matched"]
-            continue
-        }
-        set trial $matched
-        set figures {}
-        foreach corner $corners {
-            dict set figures [dict get $corner name] [trimmed $trial $targets $curves $corner $ceiling]
-        }
-        set worst [tcl::mathfunc::min {*}[lmap corner $corners { dict get $figures [dict get $corner name] iip3 }]]
-        set headroom [tcl::mathfunc::min {*}[lmap corner $corners { dict get $figures [dict get $corner name] headroom }]]
-        set floor [expr {$headroom >= [dict get $targets headroom]}]
-        set quiet [expr {[dict get $figures ss_hot nf] <= [dict get $targets nf_db]}]
-        set vgs [dict get [operating_point $trial $targets $tt 1.2 typ 27] vgs_m]
-        lappend rows [list $nf $vgs [dict get $figures tt off] [dict get $figures tt iip3] \
-            [dict get $figures ss_hot off] [dict get $figures ss_hot iip3] [dict get $figures ff_cold off] \
-            [dict get $figures ff_cold iip3] [dict get $figures ss_hot nf] \
-            [expr {$floor ? "" : [format "headroom %.0f mV" [expr {$headroom * 1e3}]]}]]
-        if {$floor} { lappend candidates [list $nf $worst $quiet] }
-    }
-    if {![info exists candidates]} {
-        error "no width of Mm from [dict get $targets mm_nf_min] to [dict get $targets mm_nf_max] fingers keeps the headroom"
-    }
-    set quiet [lmap entry $candidates { expr {[lindex $entry 2] ? $entry : [continue]} }]
-    if {[llength $quiet]} { set candidates $quiet }
-    set best [lindex [lsort -real -decreasing -index 1 [lsort -integer -index 0 $candidates]] 0]
-    return [dict create nf [lindex $best 0] rows $rows quiet [llength $quiet]]
-}
-
-# Mex's width, judged on noise and linearity together: the narrowest width whose trimmed IIP3
-# at the worst sign-off corner lies within the tie of the best width's, among widths that hold
-# the NF aim at ss_hot at their best bias, or the quietest of those within the tie where none
-# does. Mrep follows Mex and Cex keeps its share of the gate signal.
-proc naklin::size::choose_mex {design targets curves corners} {
-    set finger [dict get $targets finger]
-    set nominal [corner_named $corners tt]
-    set tt [dict get $curves tt,27]
-    set f0 [dict get $targets f0]
-    set w0 [expr {2.0 * acos(-1) * $f0}]
-    set ceiling [lindex [supply_ceiling $design $targets $curves] 0]
-    set rows {}
-    foreach nf [dict get $targets mex_candidates] {
-        set trial $design
-        dict set trial Mex.nf $nf
-        dict set trial Mrep.nf $nf
-        set cgg [expr {[lindex [ymatrix_at $tt [dict get [operating_point $design $targets $tt 1.2 typ 27] vgs_ex] \
-            [expr {$nf * $finger}] $f0 $f0] 0 1] / $w0}]
-        set share [dict get $targets cex_share]
-        set trial [match [set_cap $trial Cex [expr {$share / (1.0 - $share) * $cgg}]] $targets $curves $nominal]
-        set figures {}
-        foreach corner $corners {
-            dict set figures [dict get $corner name] [trimmed $trial $targets $curves $corner $ceiling]
-        }
-        lappend rows [list $nf [tcl::mathfunc::min {*}[lmap corner $corners { dict get $figures [dict get $corner name] iip3 }]] \
-            [dict get $figures ss_hot nf] [dict get $figures tt iex] [dict get $figures ss_hot iex] \
-            [dict get $figures tt iip3] [dict get $figures ss_hot iip3] [dict get $figures ff_cold iip3]]
-    }
-    set top [tcl::mathfunc::max {*}[lmap row $rows { lindex $row 1 }]]
-    set tie [dict get $targets mex_tie]
-    set near [lmap row $rows { expr {[lindex $row 1] >= $top - $tie ? $row : [continue]} }]
-    set quiet [lmap row $near { expr {[lindex $row 2] <= [dict get $targets nf_db] ? $row : [continue]} }]
-    if {[llength $quiet]} {
-        set chosen [lindex [lsort -integer -index 0 $quiet] 0]
-    } else {
-        set chosen [lindex [lsort -real -index 2 $near] 0]
-    }
-    return [dict create nf [lindex $chosen 0] rows $rows]
-}
-
-# The trim: the best bias of Mex at every point up to the supply ceiling, the DAC window over
-# them with its margins, the sixteen taps and the segments of the string. The window cannot
-# reach below the shortest segment 0 that can be drawn, so the search starts there.
-proc naklin::size::trim {design targets curves corners} {
+# The DAC string: sixteen taps in fifteen equal steps over the window that the leverage study
+# placed on the simulated best biases (offsets above VGS(Mrep) at typical resistors, 27 C), or,
+# before a study has run, fifteen steps of 10 mV from the lowest tap that can be drawn. Each
+# sign-off corner's code is the tap nearest its best bias at the corner's resistors, the
+# lower on a tie.
+proc naklin::size::trim {design targets corners inputs} {
     set is [dict get $targets is]
-    set ceiling [supply_ceiling $design $targets $curves]
-    set top [lindex $ceiling 0]
     set floor [dac_floor $targets]
-    set points {}
-    set results [dict create]
-    foreach point [trim_points $corners] {
-        set best [best_bias $design $targets $curves $point [list $floor $top] 0.010]
-        lappend points [dict create name [dict get $point name] offset [dict get $best offset] curve [dict get $best curve]]
-        dict set results [dict get $point name] [dict merge $best [dict create point $point]]
+    if {[dict exists $inputs window]} {
+        lassign [dict get $inputs window] low high
+        foreach end [list $low $high] {
+            if {![string is double -strict $end]} { error "the window end '$end' is not a number" }
+        }
+        if {$low < $floor - 1e-12} {
+            error [format "the window starts at %.1f mV, below the lowest tap that can be drawn (%.1f mV)" \
+                [expr {$low * 1e3}] [expr {$floor * 1e3}]]
+        }
+        if {$high <= $low} { error "the window has no width: [list $low $high]" }
+    } else {
+        set low $floor
+        set high [expr {$floor + 15 * 0.010}]
     }
-    set window [naklin::dac::window $points 0.2 $floor $top]
-    set placed [naklin::dac::taps $points $window]
-
-    # no segment shorter than the shortest that can be drawn
-    set taps [keep_apart [dict get $placed taps] $floor]
-    set table [naklin::dac::codes $points $taps]
-    set worst ""
-    dict for {name entry} $table {
-        if {$worst eq "" || [dict get $entry loss] > [lindex $worst 1]} { set worst [list $name [dict get $entry loss]] }
-    }
-    set placed [dict create taps $taps points $table worst $worst]
-    set ohms [naklin::dac::resistors $taps $is]
+    set wanted {}
+    for {set k 0} {$k < 16} {incr k} { lappend wanted [expr {$low + ($high - $low) * $k / 15.0}] }
     set k 0
-    foreach ohm $ohms {
+    foreach ohm [naklin::dac::resistors $wanted $is] {
         set design [set_res $design Rdac$k $ohm [dict get $targets dac_w]]
         incr k
     }
     set taps {}
     for {set k 0} {$k < 16} {incr k} { lappend taps [expr {$is * [string_below $design $k typ 27.0]}] }
     dict set design taps $taps
-    return [dict create design $design ceiling $ceiling floor $floor points $points results $results \
-        window $window placed $placed]
+
+    set codes [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![dict exists $inputs best_$name]} {
+            if {[dict exists $inputs window]} { error "the study gives no best bias at $name" }
+            dict set codes $name 0
+            continue
+        }
+        dict set codes $name [nearest_code [dict get $inputs best_$name] \
+            [lmap tap $taps { expr {$tap * [string_factor $targets [dict get $corner res] [dict get $corner temp]]} }]]
+    }
+    return [dict create design $design floor $floor window [list $low $high] taps $taps codes $codes]
 }
 
-# The code of a point in a placed DAC.
+# The index of the tap nearest a bias, the lower on a tie.
+proc naklin::size::nearest_code {bias taps} {
+    if {![string is double -strict $bias]} { error "the bias '$bias' is not a number" }
+    set code ""
+    set k 0
+    foreach tap $taps {
+        if {$code eq "" || abs($tap - $bias) < abs([lindex $taps $code] - $bias) - 1e-12} { set code $k }
+        incr k
+    }
+    if {$code eq ""} { error "no taps" }
+    return $code
+}
+
+# The code of a sign-off corner in a placed DAC.
 proc naklin::size::code_of {trim name} {
-    if {![dict exists $trim placed points $name]} { error "the trim has no point $name" }
-    return [dict get $trim placed points $name code]
+    if {![dict exists $trim codes $name]} { error "the trim has no corner $name" }
+    return [dict get $trim codes $name]
 }
 
 # Taps moved apart where they lie closer than the least step, upward from the first and, if

@@ -1,111 +1,52 @@
-# The report's part on Mm's width, Mex, the trim, the DAC and the checks of the IM3 model and
-# of the drawn gate.
+# The report's part on the leverage study's inputs, the DAC string and the checks of the IM3
+# model and of the drawn gate.
 proc naklin::size::mex_lines {chosen targets corners curves checks} {
     set design [dict get $chosen design]
     set trim [dict get $chosen trim]
+    set inputs [dict get $chosen inputs]
     set lines {}
 
-    # width of Mm
-    lappend lines "Width of Mm" "-----------" "" \
-        "The IM3 of the signal path comes from a Volterra analysis (method of nonlinear currents) of the" \
-        "small-signal circuit at the tones, at their difference (10 MHz) and at twice each tone. Mm, Mex," \
-        "Mcg and the mirror's diode Mb each carry every Taylor coefficient of their drain current in VGS" \
-        "and VDS to third order, from the tables with a VDS axis, at their own operating point. The" \
-        "residual is the IM3 with Mex off. At the fixed current, each width of Mm turns the residual" \
-        "differently against the term that Mex adds, and the width of highest trimmed IIP3 at the worst" \
-        "sign-off corner is taken among those that keep the headroom floor and the NF aim at ss_hot." \
-        "Each candidate keeps the total gate capacitance (CGS gives way) and is matched again. The" \
-        "trimmed IIP3 is the best over the bias of Mex up to the supply ceiling (below). IIP3 in dBm," \
-        "predicted, with the larger of the two IM3 products." ""
-    set rows {}
-    foreach row [dict get $chosen mm rows] {
-        lassign $row nf vgs off_tt tt off_hot hot off_cold cold nf_hot note
-        if {$vgs eq ""} {
-            lappend rows [list $nf "" "" "" "" "" "" "" "" $note]
-            continue
-        }
-        lappend rows [list $nf [format %.3f $vgs] [format %.2f $off_tt] [format %.2f $tt] [format %.2f $off_hot] \
-            [format %.2f $hot] [format %.2f $off_cold] [format %.2f $cold] [format %.2f $nf_hot] \
-            [expr {$nf == [dict get $design Mm.nf] ? "chosen" : $note}]]
+    # the study's inputs
+    lappend lines "Inputs from the leverage study" "------------------------------" "" \
+        {*}[wrap "The leverage study (doc/leverage.md, design/leverage.tcl) chose the gate drive, Mcg, Mex's width\
+        and the DAC window from two-tone runs of the whole block at tt and ss_hot over each, and committed the\
+        device values of the candidate it ran. The size step builds the block from those inputs by its closed\
+        form and stops where what it would write differs from that candidate (design review RZ4). No width comes\
+        from the IM3 model: Mm's comes from its current and its VGS below the g3 zero, and the model is kept as a\
+        check of direction (below)."] ""
+    set rows [list [list CGS [format "%.3f pF" [expr {[dict get $inputs cgs] * 1e12}]]] \
+        [list Mcg "[dict get $inputs mcg] fingers"] [list "Mex and Mrep" "[dict get $inputs mex] fingers"] \
+        [list "predicted S21 at ss_hot that the drain network keeps" [format "%.1f dB" [dict get $inputs s21_aim]]] \
+        [list "DAC window" [format "%.1f to %.1f mV above VGS(Mrep), typical resistors at 27 C" \
+            {*}[lmap v [dict get $inputs window] { expr {$v * 1e3} }]]]]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lappend rows [list "best bias at $name" [format "%.1f mV above VGS(Mrep), code %d" \
+            [expr {[dict get $inputs best_$name] * 1e3}] [code_of $trim $name]]]
     }
-    lappend lines {*}[table_rst {"Mm fingers" "VGS at tt (V)" "IIP3, Mex off, tt" "trimmed, tt" \
-        "Mex off, ss_hot" "trimmed, ss_hot" "Mex off, ff_cold" "trimmed, ff_cold" "NF at ss_hot (dB)" ""} $rows]
-
-    # width of Mex
-    lappend lines "Width of Mex" "------------" "" \
-        "Mex is judged on noise and linearity together, each width at its best bias at each sign-off corner," \
-        "on the design sized with the chosen Mm and Mex of the first guess, Cex resized and matched again." \
-        [format "The narrowest width within %.1f dB of the best trimmed IIP3 (at the worse corner) that holds the" \
-            [dict get $targets mex_tie]] \
-        [format "NF aim of %.1f dB at ss_hot is taken. Mrep follows Mex, and Cex keeps its share of the gate signal." \
-            [dict get $targets nf_db]] ""
-    set rows {}
-    foreach row [dict get $chosen mex rows] {
-        lassign $row nf worse nf_hot iex_tt iex_hot tt hot cold
-        lappend rows [list $nf [format %.2f $tt] [format %.2f $hot] [format %.2f $cold] [format %.3f [expr {$iex_tt * 1e3}]] \
-            [format %.3f [expr {$iex_hot * 1e3}]] [format %.2f $nf_hot] \
-            [expr {$nf == [dict get $design Mex.nf] ? "chosen" : ""}]]
-    }
-    lappend lines {*}[table_rst {"Mex fingers" "trimmed IIP3, tt" "trimmed IIP3, ss_hot" "trimmed IIP3, ff_cold" \
-        "Mex at tt (mA)" "Mex at ss_hot (mA)" "NF at ss_hot (dB)" ""} $rows]
-
-    # the trim points
-    lassign [dict get $trim ceiling] top process temp vdd
-    lappend lines "Trim points" "-----------" "" \
-        "For each process corner at -40, 27 and 85 C at 1.2 V, resistors typical, and each sign-off corner" \
-        "at its own supply, the bias of Mex of highest predicted IIP3, searched from the shortest segment" \
-        [format "0 that can be drawn (%.1f mV above VGS(Mrep)) to the highest bias whose supply holds %.2f mA at" \
-            [expr {[dict get $trim floor] * 1e3}] [expr {[dict get $targets supply] * 1e3}]] \
-        [format "every process corner and temperature at 1.2 and 1.26 V (%.1f mV, set at %s, %s C, %s V)." \
-            [expr {$top * 1e3}] $process $temp $vdd] \
-        "The residual is the IM3 phasor of the lower product with Mex off, referred to the fundamentals" \
-        "(1/V^2, with its angle), and the Mex term is what Mex adds to it at the best bias. The code is the" \
-        "nearest tap of the DAC, and the last column the IIP3 lost there against the best bias." ""
-    set rows {}
-    dict for {name entry} [dict get $trim placed points] {
-        set result [dict get $trim results $name]
-        set at [dict get $result at]
-        set off [dict get $result off]
-        set op [dict get $at op]
-        set residual [dict get $off phasor_low]
-        set term [naklin::network::sub [dict get $at phasor_low] $residual]
-        lappend rows [list $name [format %.3f [dict get $op vgs_rep]] [format %.3f [dict get $op vgs_ex]] \
-            [format %.1f [expr {[dict get $result offset] * 1e3}]] [format %.3f [expr {[dict get $op iex] * 1e3}]] \
-            [format %.3f [expr {[dict get $op supply] * 1e3}]] [format %.2f [dict get $at iip3_dbm]] \
-            [format %.2f [dict get $off iip3_dbm]] \
-            [format "%.3f at %+.0f" [naklin::network::mag $residual] [naklin::im3::degrees $residual]] \
-            [format "%.3f at %+.0f" [naklin::network::mag $term] [naklin::im3::degrees $term]] \
-            [dict get $entry code] [format %.1f [expr {[dict get $entry tap] * 1e3}]] [format %.2f [dict get $entry loss]]]
-    }
-    lappend lines {*}[table_rst {point "VGS(Mrep) (V)" "best VGS of Mex (V)" "above Mrep (mV)" "Mex (mA)" \
-        "supply (mA)" "IIP3 (dBm)" "IIP3, Mex off" "residual" "Mex term" code "tap (mV)" "lost (dB)"} $rows]
-    lappend lines {*}[cold_lines $trim $design $targets $curves]
+    lappend lines {*}[table_rst {input value} $rows]
 
     # the DAC
-    set window [dict get $trim window]
-    lappend lines "DAC window and string" "---------------------" "" \
-        [format "The window runs from %.1f to %.1f mV above VGS(Mrep): the spread of the best biases (%s lowest," \
-            [expr {[dict get $window low] * 1e3}] [expr {[dict get $window high] * 1e3}] [dict get $window lowest]] \
-        [format "%s highest) with a fifth of it on each side, held by the %s at the low end and the %s at the" \
-            [dict get $window highest] [dict get $window low_set_by] [dict get $window high_set_by]] \
-        "high end. The sixteen taps are placed for the least worst IIP3 lost over the points, and each" \
-        [format "segment is an rppd of %g um wide, none shorter than can be drawn. The worst loss is %.2f dB, at %s." \
-            [dict get $targets dac_w] [lindex [dict get $trim placed worst] 1] [lindex [dict get $trim placed worst] 0]] ""
+    lassign [dict get $trim window] low high
+    lappend lines "DAC string" "----------" "" \
+        {*}[wrap [format "The sixteen taps cover the study's window in fifteen equal steps of %.2f mV, each segment an\
+        rppd of %g um wide. Each sign-off corner's code is the tap nearest its best bias, the taps scaled by the\
+        string's rppd at the corner." [expr {($high - $low) / 15.0 * 1e3}] [dict get $targets dac_w]]] ""
     set rows {}
     set previous ""
     for {set k 0} {$k < 16} {incr k} {
         set tap [lindex [dict get $design taps] $k]
         set ohm [res_of $design Rdac$k typ 27]
         set users {}
-        dict for {name entry} [dict get $trim placed points] {
-            if {[dict get $entry code] == $k} { lappend users $name }
+        foreach corner $corners {
+            if {[code_of $trim [dict get $corner name]] == $k} { lappend users [dict get $corner name] }
         }
         lappend rows [list $k [format %.1f [expr {$tap * 1e3}]] \
             [expr {$previous eq "" ? "" : [format %.1f [expr {($tap - $previous) * 1e3}]]}] \
             [format "%g x %g um" [dict get $design Rdac$k.w] [dict get $design Rdac$k.l]] [format %.0f $ohm] [join $users {, }]]
         set previous $tap
     }
-    lappend lines {*}[table_rst {code "tap (mV)" "step (mV)" "segment below" "Ohm" points} $rows]
+    lappend lines {*}[table_rst {code "tap (mV)" "step (mV)" "segment below" "Ohm" corners} $rows]
 
     # the IM3 model against two-tone runs
     lappend lines {*}[im3_check_lines [dict get $checks im3] $targets]
@@ -113,56 +54,6 @@ proc naklin::size::mex_lines {chosen targets corners curves checks} {
     # the drawn gate
     lappend lines {*}[gate_lines [dict get $checks gate] $targets]
     return $lines
-}
-
-# Why ff_cold sits low, from the curves: the residual that Mex must cancel there, and Mex's g3
-# per unit current at its bias, against tt.
-proc naklin::size::cold_lines {trim design targets curves} {
-    set finger [dict get $targets finger]
-    set figures [dict create]
-    foreach name {tt ss_hot ff_cold} {
-        set result [dict get $trim results $name]
-        set point [dict get $result point]
-        set tables [dict get $curves [dict get $point process],[dict get $point temp]]
-        set op [dict get $result at op]
-        set vgs [dict get $op vgs_ex]
-        set per_current [expr {[dc $tables $vgs g3_ma_v3_um] / [dc $tables $vgs id_ua_um] * 1e3}]
-        set zero [dict get [zero_of $tables] vgs]
-        dict set figures $name [dict create residual [naklin::network::mag [dict get $result off phasor_low]] \
-            iex [dict get $op iex] offset [dict get $result offset] per_current $per_current \
-            vgs_m [dict get $op vgs_m] zero $zero vgs_ex $vgs vgs_rep [dict get $op vgs_rep]]
-    }
-    set cold [dict get $figures ff_cold]
-    set tt [dict get $figures tt]
-    return [list "Why the ff_cold point sits low. From the curves at each point's operating point:" "" \
-        {*}[table_rst {figure tt ss_hot ff_cold} [list \
-            [concat [list "best bias above VGS(Mrep) (mV)"] [lmap n {tt ss_hot ff_cold} { format %.1f [expr {[dict get $figures $n offset] * 1e3}] }]] \
-            [concat [list "Mex current there (uA)"] [lmap n {tt ss_hot ff_cold} { format %.1f [expr {[dict get $figures $n iex] * 1e6}] }]] \
-            [concat [list "residual with Mex off (1/V^2)"] [lmap n {tt ss_hot ff_cold} { format %.3f [dict get $figures $n residual] }]] \
-            [concat [list "g3 / ID of Mex at its bias (1/V^3)"] [lmap n {tt ss_hot ff_cold} { format %.1f [dict get $figures $n per_current] }]] \
-            [concat [list "Mm's VGS below its g3 zero (mV)"] [lmap n {tt ss_hot ff_cold} { format %.0f [expr {([dict get $figures $n zero] - [dict get $figures $n vgs_m]) * 1e3}] }]]]] \
-        [format "The best bias at ff_cold is %.3f V against %.3f V at tt. VGS(Mrep) accounts for %+.1f mV of the" \
-            [dict get $cold vgs_ex] [dict get $tt vgs_ex] [expr {([dict get $cold vgs_rep] - [dict get $tt vgs_rep]) * 1e3}]] \
-        [format "difference, since Mrep tracks the threshold of Mex, and the offset above it for %+.1f mV." \
-            [expr {([dict get $cold offset] - [dict get $tt offset]) * 1e3}]] \
-        "Mex's g3 per unit of current in weak inversion goes as 1/(n VT)^3, and VT is 20 mV at -40 C" \
-        [format "against 26 mV at 27 C, so at ff_cold each microampere of Mex gives %.1f times the g3 it" \
-            [expr {[dict get $cold per_current] / [dict get $tt per_current]}]] \
-        [format "gives at tt, while the residual there is %.2f times that at tt. Together they leave Mex" \
-            [expr {[dict get $cold residual] / [dict get $tt residual]}]] \
-        [format "drawing %.2f times the current of tt at its best bias at ff_cold, %.1f mV above VGS(Mrep)." \
-            [expr {[dict get $cold iex] / [dict get $tt iex]}] [expr {[dict get $cold offset] * 1e3}]] ""]
-}
-
-# The g3 zero of a table at VSB = 0, where g3 falls through zero, steepest fall first.
-proc naklin::size::zero_of {tables} {
-    set table [dict get $tables dc]
-    set vgs [column $table vgs_v]
-    set g3 [column $table g3_ma_v3_um]
-    set gm_id [column $table gm_id_v]
-    set zero [naklin::characterise::zero_crossing $vgs $g3 $gm_id]
-    if {![dict get $zero found]} { error "[dict get $table path]: g3 never falls through zero" }
-    return $zero
 }
 
 # The two-tone bench's grade in words, from its defaults.
@@ -201,8 +92,8 @@ proc naklin::size::im3_check_lines {check targets} {
     set rows [dict get $check rows]
     set lines [list "IM3 model against two-tone runs" "--------------------------------" "" \
         {*}[wrap "At tt, two-tone runs of the block ([twotone_grade]) with Mex off and at biases\
-        around the predicted best give the IM3 phasor of the lower product referred to the\
-        fundamentals. Beside each, the model's phasor at the same bias."] ""]
+        around the leverage study's best give the IM3 phasor of the lower product referred to the\
+        fundamentals. Beside each, the model's phasor at the same bias. The model checks direction only."] ""]
     set table {}
     set pairs {}
     set fit {}
@@ -233,7 +124,7 @@ proc naklin::size::im3_check_lines {check targets} {
     set apart [expr {abs($simulated_best - $predicted_best) * 1e3}]
     lappend lines [format "A quadratic through the three simulated phasors of each product puts the best bias at %.1f mV%s," \
             [expr {$simulated_best * 1e3}] [expr {$edge ? " (an end of the span, so the best may lie beyond it)" : ""}]] \
-        [format "against %.1f mV predicted, %.1f mV apart (limit %.0f mV)." [expr {$predicted_best * 1e3}] $apart \
+        [format "against %.1f mV in the leverage study, %.1f mV apart (limit %.0f mV)." [expr {$predicted_best * 1e3}] $apart \
             [expr {[dict get $targets im3_bias] * 1e3}]] ""
     set body [dict get $check diagnostics body phasor_low]
     set quasistatic [dict get $check diagnostics quasistatic phasor_low]

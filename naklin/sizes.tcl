@@ -51,3 +51,25 @@ proc naklin::sizes::compare {sizes instances} {
     }
     return $differences
 }
+
+# A netlist's text with the w, l and m of every instance X<device> that the sizes hold set to
+# them. An instance that the sizes give more than one finger must already carry m=.
+proc naklin::sizes::apply {sizes text} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^X(\S+)\s} $line -> device] && [dict exists $sizes $device]} {
+            dict for {param value} [dict get $sizes $device] {
+                set key [dict get {w w l l nf m} $param]
+                set written [expr {$param eq "nf" ? [format %d [expr {round($value)}]] : "[format %.10g $value]u"}]
+                if {![regsub "\\s$key=\\S+" $line " $key=$written" line]} {
+                    if {$param eq "nf" && $value == 1} continue
+                    error "line $number: X$device has no $key= to set to $written"
+                }
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}

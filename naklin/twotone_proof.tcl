@@ -22,8 +22,9 @@ namespace eval naklin::proof {
 # not changed and whose outputs are whole is not run again.
 proc naklin::proof::main {arguments} {
     set options [naklin::options proof [dict create -design design -bench benches/sparam.sp \
-        -work build/proof -out build/proof/report.md -jobs 4 \
+        -work build/proof -out build/proof/report.md -jobs 4 -chosen "" \
         -kit $naklin::ngspice::kit] $arguments]
+    if {[dict get $options -chosen] ne ""} { return [chosen_main $options] }
     dict with options {}
     set -work [file normalize ${-work}]
     file mkdir ${-work}
@@ -66,19 +67,23 @@ proc naklin::proof::netlist {files path} {
     return $path
 }
 
-# A scratch copy of the design with the hand sizing's CGS, and lna_dac without its switch tree
-# and inverters, its vdac held by a DC source at the parameter mex_bias. Never the design.
-proc naklin::proof::variant {design folder} {
+# A scratch copy of the design with the hand sizing's CGS (or the design's own, where cgs is
+# ""), and lna_dac without its switch tree and inverters, its vdac held by a DC source at the
+# parameter mex_bias. Never the design.
+proc naklin::proof::variant {design folder {cgs default}} {
     variable variant
     file mkdir $folder
-    set side [naklin::size::cmim_side [dict get $variant cgs]]
+    if {$cgs eq "default"} { set cgs [dict get $variant cgs] }
     set files {}
     foreach path [lsort [glob -directory $design lna*.spice]] {
         set text [naklin::text $path "no cell netlist"]
         switch -- [file tail $path] {
             lna.spice {
-                set count [regsub -line {^(XCGS gate DEG cap_cmim) w=\S+ l=\S+$} $text "\\1 w=${side}u l=${side}u" text]
-                if {$count != 1} { error "$path: no line XCGS to change" }
+                if {$cgs ne ""} {
+                    set side [naklin::size::cmim_side $cgs]
+                    set count [regsub -line {^(XCGS gate DEG cap_cmim) w=\S+ l=\S+$} $text "\\1 w=${side}u l=${side}u" text]
+                    if {$count != 1} { error "$path: no line XCGS to change" }
+                }
             }
             lna_dac.spice {
                 set lines {}
@@ -94,7 +99,7 @@ proc naklin::proof::variant {design folder} {
         }
         set copy [file join $folder [file tail $path]]
         set handle [open $copy w]
-        puts -nonewline $handle "* scratch copy for naklin proof: [file tail $path] of the null variant\n$text"
+        puts -nonewline $handle "* scratch copy for naklin proof: [file tail $path] with vdac from a DC source\n$text"
         close $handle
         lappend files $copy
     }
@@ -134,7 +139,7 @@ proc naklin::proof::circuit {context kind corner setting} {
     set code [expr {$kind eq "committed" ? $setting : 0}]
     set context [dict create block $block header $header netlist [dict get $context netlists $kind]]
     set lines [naklin::twotone_bench::circuit $context $code on]
-    if {$kind eq "variant"} { lappend lines [format ".param mex_bias=%.4f" $setting] }
+    if {$kind ne "committed"} { lappend lines [format ".param mex_bias=%.4f" $setting] }
     return $lines
 }
 

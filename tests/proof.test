@@ -149,7 +149,15 @@ test proof-variant {the scratch copy has the hand sizing's CGS and vdac from a s
 test proof-variant-block {the block takes LG and LS of the hand sizing} -body {
     set block [naklin::proof::variant_block [dict get [naklin::bench::read $root/benches/sparam.sp] block]]
     lindex [regexp -inline -line {^\.param .*$} $block] 0
-} -result {.param lg=7.87n ls=1.93n ll=9.038n ibias=20u}
+} -match glob -result {.param lg=7.87n ls=1.93n ll=* ibias=20u}
+
+test proof-chosen-copy {the chosen block's copy keeps the design's CGS and holds vdac by a source} -body {
+    naklin::proof::variant $root/design $work/chosen ""
+    set cgs {^XCGS .*$}
+    list [expr {[regexp -inline -line $cgs [naklin::text $work/chosen/lna.spice ""]] eq
+        [regexp -inline -line $cgs [naklin::text $root/design/lna.spice ""]]}] \
+        [regexp -line {^Vvdac vdac VSS \{mex_bias\}$} [naklin::text $work/chosen/lna_dac.spice ""]]
+} -result {1 1}
 
 test proof-variant-no-cgs {a design without the line of CGS fails} -body {
     file mkdir $work/bare

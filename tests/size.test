@@ -12,7 +12,8 @@ foreach process $naklin::size::processes {
 # the sizing once, and the probe runs of the block (design/lna.spice) at tt and ss_hot
 set work [makeDirectory size_work]
 set run [dict create work $work jobs 2 kit ihp-sg13g2]
-set chosen [naklin::size::choose $targets $corners $curves $root/design/curves $run]
+set chosen [naklin::size::choose $targets $corners $curves $root/design/curves $run \
+    [dict get [naklin::size::read_study $root/design/leverage.tcl] inputs]]
 set design [dict get $chosen design]
 set trim [dict get $chosen trim]
 set jobs {}
@@ -44,7 +45,7 @@ proc simulated {name} {
 }
 
 # proof against ngspice
-test size-sizes {the sizing of this run equals design/sizes.tcl} -body {
+test size-sizes {the sizing of this run equals the netlists of design/} -body {
     naklin::size::write_sizes $work/sizes.tcl $design $targets
     naklin::sizes::compare [naklin::sizes::read $work/sizes.tcl] [naklin::size::design_instances $root/design]
 } -result {}
@@ -170,16 +171,22 @@ test size-mcg-error {the step stops and names the corner of least headroom where
     naklin::size::choose_mcg $design [dict replace $targets headroom 0.45] $curves $corners
 } -returnCodes error -match regexp -result {^no Mcg up to 100 fingers of 1\.8 um gives Mm 450 mV of headroom at ss_hot \(3[0-9][0-9]\.[0-9] mV at 100 fingers\)$}
 
-test size-mcg-smallest {Mcg is the smallest even count that gives the headroom} -body {
-    set fewer [dict replace $design Mcg.nf [expr {[dict get $design Mcg.nf] - 2}]]
+proc short_at {fingers} {
+    global design targets curves corners
+    set trial [dict replace $design Mcg.nf $fingers]
     set short {}
     foreach corner $corners {
         set tables [dict get $curves [dict get $corner process],[dict get $corner temp]]
-        set op [naklin::size::operating_point $fewer $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
+        set op [naklin::size::operating_point $trial $targets $tables [dict get $corner vdd] [dict get $corner res] [dict get $corner temp]]
         if {[dict get $op headroom] < [dict get $targets headroom]} { lappend short [dict get $corner name] }
     }
-    list [naklin::size::choose_mcg $design $targets $curves $corners] [expr {[llength $short] > 0}]
-} -result [list [dict get $design Mcg.nf] 1]
+    return $short
+}
+
+test size-mcg-smallest {the floor of Mcg is the smallest even count that gives the headroom, and the study's Mcg is not below it} -body {
+    set floor [naklin::size::choose_mcg $design $targets $curves $corners]
+    list [llength [short_at $floor]] [expr {[llength [short_at [expr {$floor - 2}]]] > 0}] [expr {[dict get $design Mcg.nf] >= $floor}]
+} -result {0 1 1}
 
 test size-supply-aim {the predicted supply at the top code of the DAC holds the aim at every process corner, temperature and supply} -body {
     set over {}

@@ -48,7 +48,7 @@ test trim-bench-corner {at tt on the stand-in: the code next to the null, its in
         [expr {abs([dict get $figures slope_high] - 3.0) < 0.05}] [expr {[dict get $figures floor_db] < 0.05}] \
         [dict get $figures trim_bounded] \
         [expr {[dict get $figures twotone_runs] - [dict get $figures trim_evaluations]}] [expr {[dict get $figures twotone_cpu_s] > 0}]
-} -result {0 6 3.02 1 -10.20 1 15 1 1 1 1 4 1}
+} -result [list 0 6 [format %.2f [hand_iip3 [expr {-2000.0 * (1 - 6 / 6.3)}]]] 1 [format %.2f [hand_iip3 -2000.0]] 1 15 1 1 1 1 4 1]
 
 test trim-bench-sample {a mismatch sample prints its code and intercept, without Mex off and the proofs} -body {
     lassign [trim sample $inputs/stand_in_lna.spice 3] status output

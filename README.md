@@ -15,6 +15,8 @@ make check    # the same, with the guard-ring check and the tcltest suite before
 make extract  # signoff extract of lna_gm into build/extracted/, which the sizing reads
 make check-dac  # the taps of the trim DAC at tt, and every code through the switch tree
 make twotone-proof  # the two-tone method and settle proofs, a study outside CI (doc/twotone_proof.md)
+make leverage-study # the gate drive, Mcg and Mex's width from two-tone runs, a study outside CI (doc/leverage.md, design/leverage.tcl)
+make twotone-proof-chosen  # the two-tone proofs again on the chosen block, outside CI (doc/twotone_proof_chosen.md)
 ```
 
 `tclsh bin/naklin trim` is the twotone bench, Naklin's trim search, which signoff runs as a
@@ -52,7 +54,7 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | folder | contents |
 |---|---|
 | `bin/` | `naklin`, the command-line entry of the tool |
-| `design/` | `targets.tcl`, the targets of the sizing, `sizes.tcl`, the device sizes that `naklin size` generates, the SPICE of each cell and of the top cell `lna`, and `curves/`, the device tables that `naklin characterise` generates |
+| `design/` | `targets.tcl`, the targets of the sizing, `leverage.tcl`, the choices that `naklin leverage` generates and the sizing reads, `sizes.tcl`, the device sizes that `naklin size` generates, the SPICE of each cell and of the top cell `lna`, and `curves/`, the device tables that `naklin characterise` generates |
 | `benches/` | the sparam, noise and supply benches of the specification, plain ngspice decks that signoff runs |
 | `layout/` | the Magic Tcl of each cell, shared helpers, the batch entry, `extblock.py`, the guard-ring list `rings.tcl` and its check `check_guard.tcl` |
 | `naklin/` | the Tcl package, one file a step and its parts (below) |
@@ -65,10 +67,13 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | `characterise.tcl` | the device sweeps and tables of `naklin characterise` |
 | `size.tcl` | the rules of the sizing |
 | `size_model.tcl` | the closed-form model |
-| `size_mex.tcl` | the IM3 analysis of the block, the widths of Mm and Mex and the trim over the corner points |
+| `size_mex.tcl` | the IM3 analysis of the block, kept as a check of direction, and the DAC string over the study's window |
 | `size_sim.tcl` | the ngspice checks of the sizing |
 | `size_report.tcl` | `design/sizes.tcl` and the sizing report's design, corners, aims and supply |
-| `size_report_studies.tcl` | the sizing report's parts on the noise figure, the benches at tt, LS halved, Mm, Mex, the trim, the DAC, the IM3 model and the drawn gate |
+| `size_report_studies.tcl` | the sizing report's parts on the noise figure, the benches at tt, LS halved, the study's inputs, the DAC, the IM3 model and the drawn gate |
+| `leverage.tcl` | `naklin leverage`, the runs of the leverage study: candidates built by the size step's closed form, the Mex bias sweeps, the small-signal figures, mu and the stability ceiling of Mcg |
+| `leverage_rules.tcl` | the rules of that study: its sweep lines, the bounds, the choice of a step and the DAC window |
+| `leverage_report.tcl` | its table (doc/leverage.md) and its choices file (design/leverage.tcl) |
 | `bench.tcl` | reads a bench deck, runs its lines around the block or a stand-in, and reads the figures it prints |
 | `dac_check.tcl` | `naklin dactaps`, the taps of the trim DAC against the string |
 | `im3.tcl` | Volterra IM3 by the method of nonlinear currents |
@@ -78,6 +83,7 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | `twotone_proof.tcl` | `naklin proof`, the runs of the two-tone proofs on the block and a variant with a null, and the side-by-side cost |
 | `twotone_proof_judge.tcl` | the rules of those proofs: windows at every start judged against their reference, the least settle of each scheme, the method and the floor |
 | `twotone_proof_report.tcl` | the tables of those proofs |
+| `twotone_proof_chosen.tcl` | `naklin proof -chosen design/leverage.tcl`, the same proofs on the block that the leverage study chose, at its best biases |
 | `rf.tcl` | two-port S-parameters and mu |
 | `noise.tcl` | reads the noise contributions of a `.noise` run and sums them by part of the sizing's model |
 | `dac.tcl` | the DAC window and taps |
@@ -85,7 +91,7 @@ tools and the ihp-sg13g2 kit under `PDK_ROOT` come with the chip machine.
 | `network.tcl` | complex arithmetic and the nodal solver of the small-signal network |
 | `ngspice.tcl` | runs ngspice decks in parallel, one thread and one folder each, and checks their logs |
 | `spice.tcl` | reads SPICE numbers and the subcircuit instances of a netlist |
-| `sizes.tcl` | reads `design/sizes.tcl` and compares it with the netlists |
+| `sizes.tcl` | reads `design/sizes.tcl`, compares it with the netlists and sets a netlist's sizes from it |
 
 `signoff/lna.limits.toml` is an exact copy of the locked specification, made by
 `rsync -rl --exclude pending` from the shared lock folder, and `signoff lock` compares the two.
@@ -104,6 +110,8 @@ The design notes of each step are in `doc/`.
 | `doc/rf.md` | two-port S-parameters and mu, `naklin/rf.tcl` |
 | `doc/twotone.md` | the coherent two-tone run and its direct DFT, the trim search, the twotone bench, its method, settle and cost |
 | `doc/twotone_proof.md` | the tables that `make twotone-proof` generates: the method against gear, the settle at every window start, the side-by-side cost |
+| `doc/twotone_proof_chosen.md` | the same proofs on the block that the leverage study chose, at its best biases at tt and ss_hot (design review RZ2) |
+| `doc/leverage.md` | the tables that `make leverage-study` generates: each step of the gate drive, Mcg and Mex, the bounds, the choice and the DAC window |
 | `doc/guard_rings.md` | the guard-ring check |
 | `doc/design_review.rst` | the design review table |
 | `doc/sizing_report.rst` | the sizing report that `naklin size` generates |

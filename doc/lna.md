@@ -46,14 +46,14 @@ corners and Supply):
 
 | point | Mm (mA) |
 |---|---|
-| tt, 27 C, 1.2 V | 1.450 |
-| ss_hot, 85 C, 1.14 V | 1.461 |
-| ff_cold, -40 C, 1.26 V | 1.450 |
-| ff, 85 C, 1.26 V, top code (the worst point of design review RW5) | 1.560 |
+| tt, 27 C, 1.2 V | 1.424 |
+| ss_hot, 85 C, 1.14 V | 1.438 |
+| ff_cold, -40 C, 1.26 V | 1.421 |
+| ff, 85 C, 1.26 V, top code (the worst point of design review RW5) | 1.518 |
 
-The sign-off corners run at the code that the sizing predicts for them. Over all thirty process,
-temperature and supply points at the top code Mm runs from 1.419 to 1.560 mA, and the supply
-stays at or below 1.725 mA, inside the 2.0 mA of the specification and the 1.9 mA aim of the
+The sign-off corners run at the code that the sizing sets for them. Over all thirty process,
+temperature and supply points at the top code Mm runs from 1.390 to 1.518 mA, and the supply
+reaches 1.997 mA at ff, 85 C, 1.26 V, inside the 2.0 mA of the specification but above the 1.9 mA aim of the
 sizing. Mrc works in triode, because the VGS of Mb lies below VDD less its threshold, so Mm
 follows `mid` in part.
 
@@ -61,7 +61,7 @@ follows `mid` in part.
 
 TRIM0 to TRIM3 (TRIM3 the MSB) and their complements from four inverters drive a tree of 30
 sg13_lv_nmos pass switches in four levels. TRIM0 picks one of each pair of taps, and TRIM3 the
-half of the string that reaches `vdac`. At tt the taps run from 0.361 to 0.436 V (`make
+half of the string that reaches `vdac`. At tt the taps run from 0.361 to 0.522 V (`make
 check-dac`), well below VDD less a threshold, so NMOS switches with their gates at VDD pass
 them. No DC current flows in the tree, so `vdac` equals the chosen tap. `vdac` reaches `gex` through Rex (20 kOhm), and Cex couples the gate of
 Mm to `gex`. `make check-dac` (`naklin dactaps`) holds the sixteen taps at tt to VGS(Mrep) plus

@@ -1,41 +1,36 @@
 # Sizing
 
-`naklin size` sizes the LNA from the device curves and `design/targets.tcl`, and writes
-`design/sizes.tcl` and the sizing report `doc/sizing_report.rst`, both marked as generated. It
-follows the rules of the architecture (Bias, Trim DAC), in this order.
+`naklin size` sizes the LNA from the device curves, `design/targets.tcl` and the choices of the
+leverage study in `design/leverage.tcl`, and writes `design/sizes.tcl` and the sizing report
+`doc/sizing_report.rst`, both marked as generated. It is closed form on the study's inputs (CGS,
+Mcg, Mex's width, the S21 that the drain network keeps at ss_hot and the DAC window), and it
+stops, naming each value, where what it would write differs from the candidate that the study
+ran and committed (design review RZ4). It follows the rules of the architecture (Bias, Trim DAC),
+in this order.
 
-1. The current of Mm. A first sizing puts Mm 110 mV below its g3 zero at tt and Mex of 24
-   fingers at a fifth of Mm's current, and lowers that current until the predicted supply, with
-   the DAC counted, holds 1.9 mA at every process corner and temperature at 1.2 and 1.26 V. The
-   current stays fixed from here on.
-2. The width of Mm at that current, from the IM3 model below. Widths of 32 to 96 fingers in
-   steps of 8 are tried, each with the total gate capacitance of the first sizing (CGS gives way
-   to Mm's own) and matched again. The width of highest trimmed IIP3 at the worst sign-off
-   corner is taken among those that keep the headroom floor and the NF aim at ss_hot.
-3. The width of Mex, judged on noise and linearity together: the narrowest of 8, 12, 16, 24 and
-   32 fingers whose trimmed IIP3 at the worst sign-off corner lies within 0.5 dB of the best
-   width's, among those that hold the NF aim at ss_hot. Mrep has as many fingers as Mex, and Cex
-   passes 0.7 of the gate signal to Mex's gate.
-4. Mcg is the smallest even count of fingers that leaves Mm 250 mV between VDS and VDSsat at
-   every sign-off corner. The step stops and names the corner where 100 fingers do not. The
-   choice of Mcg from a simulated sweep between this floor and a stability ceiling (design
-   review, T5 and RY5) is not built yet.
-5. CGS, LS and LG come from the real-part and resonance conditions at tt. CGS is the value of
-   lowest predicted NF at ss_hot, with Mex at a fifth of Mm's current, among those that give
-   12 dB of S21 there with Mex at the bottom tap of the DAC, so that every code holds the gain.
-6. LL and Cout match the drain to 50 Ohm at tt, with the load that the steering branch puts on
+1. The current of Mm. The sizing puts Mm 110 mV below its g3 zero at tt and Mex at a fifth of
+   Mm's current, and lowers that current until the predicted supply, with the DAC counted, holds
+   1.9 mA at every process corner and temperature at 1.2 and 1.26 V. Mm's width follows from
+   that current at that VGS, in steps of four fingers. No width comes from the IM3 model.
+2. Mex and Mrep have the study's count of fingers, and Cex passes 0.7 of the gate signal to
+   Mex's gate.
+3. Mcg has the study's count, which must leave Mm 250 mV between VDS and VDSsat at every
+   sign-off corner; the step stops where it does not. Without a study, Mcg is the smallest even
+   count that does.
+4. CGS is the study's, and LS and LG come from the real-part and resonance conditions at tt.
+   Without a study, CGS is the value of lowest predicted NF at ss_hot among those that give
+   12 dB of S21 there with Mex at the bottom tap of the DAC.
+5. LL and Cout match the drain to 50 Ohm at tt, with the load that the steering branch puts on
    the drain in the maximum mode (a series R and C at 2.14 GHz from an ngspice `.ac` of
-   lna_steer at tt, 30.5 fF behind 288 Ohm). Gain above 12 dB at ss_hot goes into a damped
-   capacitor at the drain, which lowers LL. The model reads S21 at ss_hot about 0.6 dB above the
-   `.ac` run of the netlists, so the gain is sized 1 dB above the aim of 11 dB.
-7. The trim. At each process corner at -40, 27 and 85 C (1.2 V, resistors typical) and at each
-   sign-off corner at its own supply, the bias of Mex of highest predicted IIP3 is searched from
-   the shortest segment 0 of the DAC string that can be drawn (2 mV above VGS(Mrep)) up to the
-   supply ceiling, the highest bias whose supply holds 1.9 mA at all thirty process, temperature
-   and supply points. The DAC window is the spread of those best biases with a fifth of it on
-   each side, held within the floor and the ceiling, and `naklin/dac.tcl` places the sixteen
-   taps for the least worst IIP3 lost over the points. No segment is shorter than the shortest
-   that can be drawn. Each segment is an rppd of 1 um, and the string carries Is (10 uA).
+   lna_steer at tt). Predicted gain at ss_hot above the study's S21 aim (12 dB where the study
+   leaves the closed form's, the aim of 11 dB and the model's 1 dB over the `.ac`) goes into a
+   damped capacitor at the drain, Cadd, which lowers LL.
+6. The DAC string: sixteen taps in fifteen equal steps over the study's window, each segment an
+   rppd of 1 um carrying Is (10 uA). Each sign-off corner's code is the tap nearest the study's
+   best bias there.
+
+`naklin leverage` (`make leverage-study`, outside CI) builds each candidate by this closed form
+and runs it; its method and tables are in `doc/leverage.md`.
 
 The bias of Mex is written as an offset above VGS(Mrep). At a corner the string's rppd moves
 with its corner and temperature, and Mrep with the device, so the model puts Mex at VGS(Mrep)
