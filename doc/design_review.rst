@@ -131,10 +131,9 @@ lands.
      - None to the design. The sizing report predicts the LS-halved S11 at each corner, and
        a miss is listed.
      - The ``[[fault]]`` entry ``ls_halved`` (fails = "spec:s11_max"). In this sizing S11 with
-       LS halved stays further from the limit than the case says: the sizing report (LS
-       halved) predicts -15.50, -16.55 and -14.51 dB at tt, ss_hot and ff_cold, and the sparam
-       bench reads -16.02, -16.46 and -14.58 dB (``signoff sim`` on the patched benches gives
-       the same). The fault is not caught, and signoff cannot judge it while s11_max is open
+       LS halved stays further from the limit than the case says: on the sizes of the leverage
+       study the sizing report (LS halved) predicts -13.38, -13.42 and -12.66 dB at tt, ss_hot
+       and ff_cold, and the sparam bench reads -13.64, -13.37 and -12.70 dB. The fault is not caught, and signoff cannot judge it while s11_max is open
        for the missing layout; the miss is listed (pending ``lna:faults:ls_halved``).
    * - R2-1
      - With the fifth-order term at 2% of the third-order term of Mex at -35 dBm, a code
