@@ -80,17 +80,8 @@ proc naklin::proof::chosen_report {configs analysis biases choice proofs source}
     lappend lines "## The runs and their references" "" \
         [table {run {IIP3 (dBm)} {lower under tone (dB)} {upper under tone (dB)} {100 ns earlier} {gear reference}} $rows] ""
 
-    set header [list run]
-    foreach {scheme options} $schemes { lappend header $scheme }
-    set rows {}
-    foreach config $configs {
-        set row [list [dict get $config name]]
-        foreach {scheme options} $schemes {
-            set least [dict get $analysis [dict get $config name] schemes $scheme least]
-            lappend row [if {$least eq ""} { string cat none } else { ns [start_time $least] }]
-        }
-        lappend rows $row
-    }
+    set header [settle_header]
+    set rows [settle_rows $configs $analysis]
     set bench [dict get $naklin::twotone::defaults settle]
     set weighted [lmap config $configs { dict get $analysis [dict get $config name] schemes weighted least }]
     set holds [expr {"" ni $weighted && [start_time [tcl::mathfunc::max {*}$weighted]] <= $bench + 1e-12}]

@@ -34,6 +34,28 @@ proc naklin::proof::shown {value pattern} {
     return [format $pattern $value]
 }
 
+# The header and one row a config of the least settle of each scheme.
+proc naklin::proof::settle_header {} {
+    variable schemes
+    set header [list run]
+    foreach {scheme options} $schemes { lappend header $scheme }
+    return $header
+}
+
+proc naklin::proof::settle_rows {configs analysis} {
+    variable schemes
+    set rows {}
+    foreach config $configs {
+        set row [list [dict get $config name]]
+        foreach {scheme options} $schemes {
+            set least [dict get $analysis [dict get $config name] schemes $scheme least]
+            lappend row [if {$least eq ""} { string cat none } else { ns [start_time $least] }]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 proc naklin::proof::report {configs analysis biases choice proofs cost} {
     variable schemes
     variable limits
@@ -64,17 +86,8 @@ proc naklin::proof::report {configs analysis biases choice proofs cost} {
     lappend lines [table {run {IIP3 (dBm)} {lower under tone (dB)} {upper under tone (dB)} {100 ns earlier} {gear reference}} $rows] ""
 
     lappend lines "## Least settle of each scheme" ""
-    set header [list run]
-    foreach {scheme options} $schemes { lappend header $scheme }
-    set rows {}
-    foreach config $configs {
-        set row [list [dict get $config name]]
-        foreach {scheme options} $schemes {
-            set least [dict get $analysis [dict get $config name] schemes $scheme least]
-            lappend row [if {$least eq ""} { string cat none } else { ns [start_time $least] }]
-        }
-        lappend rows $row
-    }
+    set header [settle_header]
+    set rows [settle_rows $configs $analysis]
     set row [list "run length (ns)"]
     foreach {scheme options} $schemes {
         set entry [dict get $choice table $scheme]
