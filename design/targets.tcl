@@ -30,14 +30,6 @@ set target(mm_below_zero) 0.110
 set target(mex_fingers) 24
 set target(mex_share)  0.2
 
-# Mm's width is searched at the fixed current over these finger counts, and Mex's over these.
-# Trimmed IIP3 within mex_tie (dB) of the best counts as equal when the narrowest Mex is taken.
-set target(mm_nf_min)  32
-set target(mm_nf_max)  96
-set target(mm_nf_step) 8
-set target(mex_candidates) {8 12 16 24 32}
-set target(mex_tie)    0.5
-
 # The IM3 model is held to two-tone runs at tt with Mex off and at the predicted best bias and
 # this far (V) either side of it.
 set target(im3_check_spread) 0.020

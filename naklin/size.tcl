@@ -24,8 +24,8 @@ proc naklin::size::read_targets {path} {
     }
     set needed {f_low f_high f0 rs q supply headroom nf_db s21_db mu mu_band bond_wire finger length
         mcg_max mm_below_zero mex_fingers mex_share ibias is dac rbias rex mrc_w cex_share cin cdec
-        rdec rl radd s21_reserve cb tone1 tone2 dac_w dac_l mm_nf_min mm_nf_max mm_nf_step
-        mex_candidates mex_tie im3_check_spread im3_angle im3_bias mu_port}
+        rdec rl radd s21_reserve cb tone1 tone2 dac_w dac_l
+        im3_check_spread im3_angle im3_bias mu_port}
     foreach key $needed {
         if {![dict exists $targets $key]} { error "$path: no target($key)" }
     }

@@ -235,26 +235,6 @@ proc naklin::size::code_of {trim name} {
     return [dict get $trim codes $name]
 }
 
-# Taps moved apart where they lie closer than the least step, upward from the first and, if
-# that pushes the last past its place, downward from the last.
-proc naklin::size::keep_apart {taps least} {
-    set high [lindex $taps end]
-    set count [llength $taps]
-    if {$count < 2} { error "no steps between [llength $taps] taps" }
-    if {$high - [lindex $taps 0] < ($count - 1) * $least - 1e-12} {
-        error [format "%d taps do not fit %.1f mV steps between %.1f and %.1f mV" $count [expr {$least * 1e3}] \
-            [expr {[lindex $taps 0] * 1e3}] [expr {$high * 1e3}]]
-    }
-    for {set k 1} {$k < $count} {incr k} {
-        lset taps $k [expr {max([lindex $taps $k], [lindex $taps $k-1] + $least)}]
-    }
-    lset taps end [expr {min([lindex $taps end], $high)}]
-    for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
-        lset taps $k [expr {min([lindex $taps $k], [lindex $taps $k+1] - $least)}]
-    }
-    return $taps
-}
-
 # How far apart two phasors point, in degrees from 0 to 180.
 proc naklin::size::angle_apart {a b} {
     set difference [expr {[naklin::im3::degrees $a] - [naklin::im3::degrees $b]}]
