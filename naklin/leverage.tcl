@@ -192,6 +192,17 @@ proc naklin::leverage::find_step {table name {strict 1}} {
     return ""
 }
 
+# The S-parameters of .ac runs, run only where their decks changed, as naklin::rf::measure
+# gives them.
+proc naklin::leverage::rf_results {study jobs} {
+    run $study $jobs
+    lmap job $jobs {
+        set folder [dict get $job folder]
+        set voltages [naklin::rf::read [file join $folder $naklin::rf::output]]
+        dict merge [dict create folder $folder file [dict get $voltages file]] [naklin::rf::sparameters $voltages]
+    }
+}
+
 proc naklin::leverage::run {study jobs} {
     if {![llength $jobs]} return
     naklin::proof::run [dict create jobs [dict get $study jobs] kit [dict get $study kit]] $jobs
@@ -258,7 +269,7 @@ proc naklin::leverage::evaluate {study steps {corners ""}} {
         foreach bond [dict get $study targets bond_wire] { lappend rf [rf_job $study $sweep $best $bond] }
     }
     run $study $jobs
-    set measured [naklin::rf::measure $rf [dict get $study jobs] [dict get $study kit]]
+    set measured [rf_results $study $rf]
 
     set table {}
     set index 0
@@ -514,7 +525,7 @@ proc naklin::leverage::mcg_ceiling {study base} {
             }
         }
     }
-    set measured [naklin::rf::measure $rf [dict get $study jobs] [dict get $study kit]]
+    set measured [rf_results $study $rf]
     set rows {}
     set ceiling ""
     set holding 1
