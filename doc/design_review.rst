@@ -824,3 +824,9 @@ Layout faults of the first cells
      - None. No own script is written for these rules.
      - signoff's drc on every cell. Magic's DRC in the build also reports LU.b, and a cell
        with its ptap ring deleted does not build.
+   * - L4
+     - On the extracted lna_gm and lna_cg, S11 fails at ss, 85 C with bcs resistors and
+       capacitors (passives against transistors).
+     - high
+     - None yet; the crossing study is not built.
+     - Pending ``lna:spec:s11_max`` and ``naklin:study:corner_crossings``.
